@@ -1,0 +1,33 @@
+CELLS := ai_load negm_pair tail_mirror amp_loop buffer
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+BENCH ?= function
+CORNER ?= tt
+PYTHON ?= python3
+
+export PDK := ihp-sg13g2
+
+.PHONY: netlist sim test signoff schematics clean
+
+netlist: $(NETLISTS)
+
+# xschem exits 0 without writing when HOME has no .xschem folder
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath $(@D)) $<
+	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+schematics:
+	$(PYTHON) xschem/place.py
+
+sim: netlist
+	signoff sim signoff/tunko.toml $(BENCH) --corner $(CORNER)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist
+	signoff run signoff/tunko.toml
+
+clean:
+	rm -rf build

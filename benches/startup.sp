@@ -1,0 +1,25 @@
+Tunko start-up bench, range B, first start and a restart after 30 ns off
+.include $ROOT/spice/tunko.spice
+.include $ROOT/benches/drive.inc
+.param en_off=405n en_again=435n vtune_level=0.6
+vtune_src vtune_drive 0 {vtune_level}
+rtune vtune_drive vtune 10k
+vrange range_drive 0 {vdd}
+rrange range_drive range 1k
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(xdut.out_p) v(xdut.out_n) v(xdut.vctl) v(xdut.xloop.peak)
+let point = 0
+foreach level 0.2 0.6 1.0
+  alterparam vtune_level=$level
+  reset
+  tran 20p 835n 0 20p
+  let core = v(xdut.out_p)-v(xdut.out_n)
+  wrdata startup_{$&point}.txt core v(xdut.vctl) v(xdut.xloop.peak)
+  let point = point + 1
+end
+.endc
+.end

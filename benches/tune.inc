@@ -1,0 +1,24 @@
+* five vtune points, each run to a detected settle
+vtune_src vtune_drive 0 {vtune_level}
+rtune vtune_drive vtune 10k
+vrange range_drive 0 {range_level*vdd}
+rrange range_drive range 1k
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(xdut.out_p) v(xdut.out_n) v(clk) v(clk_div2) i(vsupply) @n.xdut.xcore.xload.xm2p.nsg13_lv_nmos[ids]
+let point = 0
+foreach level 0.2 0.4 0.6 0.8 1.0
+  alterparam vtune_level=$level
+  reset
+  tran 20p 600n 0 20p
+  let core = v(xdut.out_p)-v(xdut.out_n)
+  let idd = -i(vsupply)
+  let ifollower = @n.xdut.xcore.xload.xm2p.nsg13_lv_nmos[ids]
+  wrdata tune_{$&point}.txt core v(clk) v(clk_div2) idd ifollower
+  echo "vtune_{$&point} = $level"
+  let point = point + 1
+end
+.endc

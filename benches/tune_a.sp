@@ -1,0 +1,6 @@
+Tunko tuning bench, range A
+.include $ROOT/spice/tunko.spice
+.include $ROOT/benches/drive.inc
+.param range_level=0 vtune_level=0.2
+.include $ROOT/benches/tune.inc
+.end

@@ -1,0 +1,16 @@
+* tunko top level
+.subckt tunko vdd vss en range vtune iref clk clk_div2
+xcore vdd vss out_p out_n gate_p gate_n tail irep vtune range en core
+xmirror vdd vss iref en vctl tail out_p out_n irep ibias_loop ibias_buf tail_mirror
+xloop vdd vss en gate_p gate_n vctl ibias_loop amp_loop
+xbuffer vdd vss en out_p out_n ibias_buf clk buffer
+* divide by two, held in reset while en is low
+xdivider clk_div2 clk_div2_n clk clk_div2_n en vdd vss sg13g2_dfrbp_1
+xwires_mirror vss tail irep vctl wires_tail_mirror
+xwires_loop vss gate_p gate_n vctl ibias_loop wires_amp_loop
+xwires_buffer vss out_p out_n ibias_buf clk wires_buffer
+.ends
+.include core.spice
+.include wires/tail_mirror.spice
+.include wires/amp_loop.spice
+.include wires/buffer.spice

@@ -1,0 +1,1 @@
+"""Tunko support code for benches and signoff."""

@@ -1,0 +1,216 @@
+#!/usr/bin/env python3
+# types out the five leaf schematics: each device on a grid, a net label on
+# every pin and its sizing reason beside it
+from pathlib import Path
+
+NMOS = ("sg13g2_pr/sg13_lv_nmos.sym", {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)})
+PMOS = ("sg13g2_pr/sg13_lv_pmos.sym", {"S": (20, -30), "G": (-20, 0), "D": (20, 30), "B": (20, 0)})
+RPPD = ("sg13g2_pr/rppd.sym", {"P": (0, -30), "M": (0, 30)})
+CMIM = ("sg13g2_pr/cap_cmim.sym", {"c0": (0, -30), "c1": (0, 30)})
+
+HEAD = "v {xschem version=3.4.8RC file_version=1.3}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
+
+
+def mos(name, kind, d, g, s, b, w, l, ng, why):
+    symbol = NMOS if kind == "n" else PMOS
+    attrs = f"name={name} l={l} w={w} ng={ng} m=1 model=sg13_lv_{'nmos' if kind == 'n' else 'pmos'} spiceprefix=X"
+    return symbol, {"D": d, "G": g, "S": s, "B": b}, attrs, why
+
+
+def rppd(name, p, m, body, w, l, why):
+    attrs = f"name={name} w={w} l={l} model=rppd body={body} spiceprefix=X b=0 m=1"
+    return RPPD, {"P": p, "M": m}, attrs, why
+
+
+def cmim(name, top, bottom, w, l, why):
+    attrs = f"name={name} model=cap_cmim w={w} l={l} m=1 spiceprefix=X"
+    return CMIM, {"c0": top, "c1": bottom}, attrs, why
+
+
+def schematic(ports, devices, columns=4):
+    lines = [HEAD.rstrip("\n"), "T {written by xschem/place.py} -400 -260 0 0 0.3 0.3 {}"]
+    for index, (port, kind) in enumerate(ports):
+        lines.append(f"C {{{kind}.sym}} -400 {-200 + 30 * index} 0 0 {{name=p{index} lab={port}}}")
+    label = 0
+    for index, ((symbol, pins), nets, attrs, why) in enumerate(devices):
+        x = 300 * (index % columns)
+        y = 220 * (index // columns)
+        lines.append(f"C {{{symbol}}} {x} {y} 0 0 {{{attrs}}}")
+        lines.append(f"T {{{why}}} {x + 40} {y - 60} 0 0 0.2 0.2 {{}}")
+        for pin, net in nets.items():
+            dx, dy = pins[pin]
+            label += 1
+            flip = 1 if dx >= 0 else 0
+            lines.append(f"C {{lab_pin.sym}} {x + dx} {y + dy} 0 {flip} {{name=l{label} lab={net}}}")
+    return "\n".join(lines) + "\n"
+
+
+AI_LOAD = (
+    [("vdd", "iopin"), ("vss", "iopin"), ("out_p", "iopin"), ("out_n", "iopin"),
+     ("vtune", "ipin"), ("range", "ipin"), ("en", "ipin")],
+    [
+        mos("M2p", "n", "vdd", "g_p", "out_p", "out_p", "24u", "0.13u", 12, "follower at 0.8 mA, bulk on source"),
+        mos("M2n", "n", "vdd", "g_n", "out_n", "out_n", "24u", "0.13u", 12, "follower at 0.8 mA, bulk on source"),
+        cmim("Cxp", "g_p", "out_p", "13u", "13u", "250 fF gate boost keeps C_g/C low"),
+        cmim("Cxn", "g_n", "out_n", "13u", "13u", "250 fF gate boost keeps C_g/C low"),
+        rppd("RAp", "vdd", "mid_p", "vss", "0.5u", "80u", "range-A segment, 42 kOhm"),
+        rppd("RAn", "vdd", "mid_n", "vss", "0.5u", "80u", "range-A segment, 42 kOhm"),
+        rppd("RBp", "mid_p", "g_p", "vss", "0.5u", "20u", "range-B segment, 10.5 kOhm"),
+        rppd("RBn", "mid_n", "g_n", "vss", "0.5u", "20u", "range-B segment, 10.5 kOhm"),
+        mos("MSp", "p", "mid_p", "rangeb", "vdd", "vdd", "6u", "0.13u", 3, "range switch, 300 Ohm, source on vdd"),
+        mos("MSn", "p", "mid_n", "rangeb", "vdd", "vdd", "6u", "0.13u", 3, "range switch, 300 Ohm, source on vdd"),
+        mos("MTAp", "p", "mid_p", "ta_p", "vdd", "vdd", "2.2u", "0.13u", 1, "triode, a quarter of MTB like its segment"),
+        mos("MTAn", "p", "mid_n", "ta_n", "vdd", "vdd", "2.2u", "0.13u", 1, "triode, a quarter of MTB like its segment"),
+        mos("MTBp", "p", "g_p", "tb_p", "mid_p", "vdd", "9u", "0.13u", 3, "triode, sets the top of each range"),
+        mos("MTBn", "p", "g_n", "tb_n", "mid_n", "vdd", "9u", "0.13u", 3, "triode, sets the top of each range"),
+        rppd("RTAp", "vp", "ta_p", "vss", "0.5u", "190u", "100 kOhm lets the gate follow the channel"),
+        rppd("RTAn", "vp", "ta_n", "vss", "0.5u", "190u", "100 kOhm lets the gate follow the channel"),
+        rppd("RTBp", "vp", "tb_p", "vss", "0.5u", "190u", "100 kOhm lets the gate follow the channel"),
+        rppd("RTBn", "vp", "tb_n", "vss", "0.5u", "190u", "100 kOhm lets the gate follow the channel"),
+        cmim("CAp1", "vdd", "ta_p", "5u", "5u", "gate at the channel midpoint"),
+        cmim("CAp2", "mid_p", "ta_p", "5u", "5u", "gate at the channel midpoint"),
+        cmim("CAn1", "vdd", "ta_n", "5u", "5u", "gate at the channel midpoint"),
+        cmim("CAn2", "mid_n", "ta_n", "5u", "5u", "gate at the channel midpoint"),
+        cmim("CBp1", "mid_p", "tb_p", "5u", "5u", "gate at the channel midpoint"),
+        cmim("CBp2", "g_p", "tb_p", "5u", "5u", "gate at the channel midpoint"),
+        cmim("CBn1", "mid_n", "tb_n", "5u", "5u", "gate at the channel midpoint"),
+        cmim("CBn2", "g_n", "tb_n", "5u", "5u", "gate at the channel midpoint"),
+        mos("MD", "p", "vp", "vp", "vdd", "vdd", "2u", "0.13u", 1, "vdd-referenced replica of the triode devices"),
+        mos("MV", "n", "vp", "vtune", "sv", "vss", "4u", "0.5u", 2, "converter, long for matching"),
+        rppd("RS", "sv", "se", "vss", "0.5u", "19u", "10 kOhm sets 55 uA at vtune 1.0 V"),
+        mos("ME", "n", "se", "en", "vss", "vss", "2u", "0.13u", 1, "converter off while en is low"),
+        mos("MIp", "p", "rangeb", "range", "vdd", "vdd", "1u", "0.13u", 1, "range inverter"),
+        mos("MIn", "n", "rangeb", "range", "vss", "vss", "0.5u", "0.13u", 1, "range inverter"),
+    ],
+)
+
+NEGM_PAIR = (
+    [("vdd", "iopin"), ("vss", "iopin"), ("out_p", "iopin"), ("out_n", "iopin"),
+     ("gate_p", "iopin"), ("gate_n", "iopin"), ("tail", "iopin"), ("irep", "iopin")],
+    [
+        mos("M1p", "n", "out_p", "gate_p", "tail", "vss", "60u", "0.13u", 30, "near weak inversion, so it limits the swing early"),
+        mos("M1n", "n", "out_n", "gate_n", "tail", "vss", "60u", "0.13u", 30, "near weak inversion, so it limits the swing early"),
+        cmim("Ccp", "out_n", "gate_p", "10u", "10u", "150 fF sets k near 0.55"),
+        cmim("Ccn", "out_p", "gate_n", "10u", "10u", "150 fF sets k near 0.55"),
+        rppd("RGp", "gate_p", "vb", "vss", "0.5u", "96u", "50 kOhm, 15 ns bias settling after en"),
+        rppd("RGn", "gate_n", "vb", "vss", "0.5u", "96u", "50 kOhm, 15 ns bias settling after en"),
+        mos("M2r", "n", "vdd", "vdd", "irep", "irep", "3u", "0.13u", 2, "follower replica at one eighth"),
+        rppd("RA", "vdd", "vb", "vss", "0.5u", "67u", "divider puts vb 0.3 Vgs above the replica"),
+        rppd("RB", "vb", "irep", "vss", "0.5u", "29u", "divider puts vb 0.3 Vgs above the replica"),
+        cmim("CB", "vb", "vss", "10u", "10u", "bias decoupling"),
+    ],
+)
+
+TAIL_MIRROR = (
+    [("vdd", "iopin"), ("vss", "iopin"), ("iref", "iopin"), ("en", "ipin"), ("vctl", "ipin"),
+     ("tail", "iopin"), ("bleed_p", "iopin"), ("bleed_n", "iopin"), ("irep", "iopin"),
+     ("ibias_loop", "iopin"), ("ibias_buf", "iopin")],
+    [
+        mos("MR", "n", "iref", "iref", "vss", "vss", "2u", "1u", 1, "reference diode, stays on while en is low"),
+        mos("MS1", "n", "pd", "iref", "s1", "vss", "4u", "1u", 2, "2x reference into the pmos mirror"),
+        mos("ES1", "n", "s1", "en", "vss", "vss", "2u", "0.13u", 1, "enable"),
+        mos("MPD", "p", "pd", "pd", "vdd", "vdd", "8u", "0.5u", 4, "pmos mirror diode"),
+        mos("MPS", "p", "cs", "pd", "vdd", "vdd", "8u", "0.5u", 4, "steering current 40 uA"),
+        mos("MSA", "p", "dbn", "vctl", "sa", "vdd", "16u", "0.5u", 8, "steers to the bleed sinks while vctl is low"),
+        mos("MSB", "p", "dtn", "vref", "sb", "vdd", "16u", "0.5u", 8, "steers to the tail"),
+        rppd("RDA", "cs", "sa", "vss", "0.5u", "4.5u", "2.5 kOhm widens the steering"),
+        rppd("RDB", "cs", "sb", "vss", "0.5u", "4.5u", "2.5 kOhm widens the steering"),
+        mos("MDT", "n", "dtn", "dtn", "vss", "vss", "4u", "0.3u", 2, "tail diode"),
+        mos("MDB", "n", "dbn", "dbn", "vss", "vss", "2u", "0.5u", 1, "bleed diode"),
+        mos("MT", "n", "tail", "dtn", "vss", "vss", "160u", "0.3u", 80, "tail, 1 to 40, up to I0 = 1.6 mA"),
+        mos("MBp", "n", "bleed_p", "dbn", "vss", "vss", "40u", "0.5u", 20, "bleed sink 1 to 20, long for low loss on the tank"),
+        mos("MBn", "n", "bleed_n", "dbn", "vss", "vss", "40u", "0.5u", 20, "bleed sink 1 to 20, long for low loss on the tank"),
+        mos("MVR", "n", "vref", "vref", "vss", "vss", "2u", "1u", 1, "steering reference near 0.35 V"),
+        mos("MVS", "p", "vref", "pd", "vdd", "vdd", "1u", "0.5u", 1, "5 uA into the reference diode"),
+        mos("MREP", "n", "irep", "iref", "s3", "vss", "10u", "1u", 5, "100 uA, the replica follower at one eighth"),
+        mos("ES3", "n", "s3", "en", "vss", "vss", "4u", "0.13u", 1, "enable"),
+        mos("MBL", "n", "ibias_loop", "iref", "s4", "vss", "1u", "1u", 1, "10 uA for the amplitude loop"),
+        mos("ES4", "n", "s4", "en", "vss", "vss", "1u", "0.13u", 1, "enable"),
+        mos("MBB", "n", "ibias_buf", "iref", "s5", "vss", "1u", "1u", 1, "10 uA for the buffer"),
+        mos("ES5", "n", "s5", "en", "vss", "vss", "1u", "0.13u", 1, "enable"),
+    ],
+)
+
+AMP_LOOP = (
+    [("vdd", "iopin"), ("vss", "iopin"), ("en", "ipin"), ("gate_p", "ipin"), ("gate_n", "ipin"),
+     ("vctl", "opin"), ("ibias", "iopin")],
+    [
+        mos("MP1", "p", "ibias", "ibias", "vdd", "vdd", "4u", "0.5u", 2, "bias diode, 10 uA"),
+        mos("MP2", "p", "tail", "ibias", "vdd", "vdd", "8u", "0.5u", 1, "amplifier tail 20 uA"),
+        mos("MP4", "p", "sink", "ibias", "vdd", "vdd", "0.8u", "0.5u", 1, "2 uA into the sink mirror"),
+        mos("MN1", "n", "sink", "sink", "vss", "vss", "2u", "4u", 2, "sink diode, long for matching"),
+        mos("MN4", "n", "vdd", "gate_p", "peak", "vss", "4u", "0.5u", 1, "detector, weak inversion"),
+        mos("MN5", "n", "vdd", "gate_n", "peak", "vss", "4u", "0.5u", 1, "detector, weak inversion"),
+        cmim("C1", "peak", "vss", "20u", "20u", "hold 0.6 pF, release 1.7 mV/ns"),
+        rppd("R1", "peak", "low", "vss", "0.5u", "20u", "target offset, 10 mV at 1 uA"),
+        mos("MN2", "n", "low", "sink", "vss", "vss", "1u", "4u", 1, "release 1 uA"),
+        rppd("R2", "gate_p", "middle", "vss", "0.5u", "48u", "gate average"),
+        rppd("R3", "gate_n", "middle", "vss", "0.5u", "48u", "gate average"),
+        cmim("C2", "middle", "vss", "14u", "14u", "filters the gate average"),
+        mos("MN6", "n", "vdd", "middle", "reference", "vss", "4u", "0.5u", 1, "replica of MN4"),
+        mos("MN7", "n", "vdd", "middle", "reference", "vss", "4u", "0.5u", 1, "replica of MN5"),
+        mos("MN3", "n", "reference", "sink", "vss", "vss", "1u", "4u", 1, "replica of the release"),
+        cmim("C4", "reference", "vss", "20u", "20u", "replica of the hold"),
+        mos("MP5", "p", "mirror", "reference", "tail", "tail", "4u", "2u", 1, "input pair"),
+        mos("MP6", "p", "vctl", "low", "tail", "tail", "4u", "2u", 1, "input pair"),
+        mos("MN8", "n", "mirror", "mirror", "vss", "vss", "4u", "4u", 1, "load near the vctl level, small offset"),
+        mos("MN9", "n", "vctl", "mirror", "vss", "vss", "4u", "4u", 1, "load near the vctl level, small offset"),
+        rppd("R4", "vctl", "comp", "vss", "0.5u", "200u", "100 kOhm zero, damps the start"),
+        cmim("C3", "comp", "vss", "18.3u", "18.3u", "0.5 pF dominant pole"),
+        mos("MP7", "p", "off", "en", "vdd", "vdd", "0.5u", "0.13u", 1, "enable inverter"),
+        mos("MN10", "n", "off", "en", "vss", "vss", "0.3u", "0.13u", 1, "enable inverter"),
+        mos("MN11", "n", "vctl", "off", "vss", "vss", "1u", "0.13u", 1, "holds vctl low while off"),
+        mos("MN12", "n", "peak", "off", "vss", "vss", "1u", "0.5u", 1, "empties the hold while off"),
+        mos("MN13", "n", "reference", "off", "vss", "vss", "1u", "0.5u", 1, "empties the replica hold while off"),
+    ],
+)
+
+BUFFER = (
+    [("vdd", "iopin"), ("vss", "iopin"), ("en", "ipin"), ("out_p", "ipin"), ("out_n", "ipin"),
+     ("ibias", "iopin"), ("clk", "opin")],
+    [
+        mos("M1", "p", "ibias", "ibias", "vdd", "vdd", "1u", "0.5u", 1, "bias diode, 10 uA from ibias"),
+        mos("M2", "p", "ibias", "en", "vdd", "vdd", "0.3u", "0.13u", 1, "bias off while en low"),
+        mos("M3", "p", "tail_gate", "ibias", "vdd", "vdd", "1u", "0.5u", 1, "copies 10 uA, long l to match"),
+        mos("M4", "n", "tail_gate", "tail_gate", "vss", "vss", "1u", "0.5u", 1, "tail mirror diode"),
+        mos("M5", "n", "tail_gate", "enable_bar", "vss", "vss", "0.3u", "0.13u", 1, "tail gate off while en low"),
+        mos("M6", "n", "tail", "tail_gate", "vss", "vss", "8u", "0.5u", 8, "eight units, triode at tt, near 55 uA"),
+        mos("M7", "n", "enable_bar", "en", "vss", "vss", "0.3u", "0.13u", 1, "enable inverter, minimum"),
+        mos("M8", "p", "enable_bar", "en", "vdd", "vdd", "0.6u", "0.13u", 1, "enable inverter, minimum"),
+        cmim("C1", "out_p", "coupled_p", "6u", "6u", "54 fF, input under 15 fF"),
+        cmim("C2", "out_n", "coupled_n", "6u", "6u", "54 fF, input under 15 fF"),
+        rppd("R1", "coupled_p", "middle_p", "vss", "0.5u", "100u", "52 kOhm, corner well below 330 MHz"),
+        rppd("R2", "coupled_n", "middle_n", "vss", "0.5u", "100u", "52 kOhm, corner well below 330 MHz"),
+        rppd("R3", "middle_p", "amplified_p", "vss", "0.5u", "100u", "52 kOhm, light output load"),
+        rppd("R4", "middle_n", "amplified_n", "vss", "0.5u", "100u", "52 kOhm, light output load"),
+        cmim("C3", "middle_p", "vss", "10u", "10u", "150 fF, grounds the feedback midpoint"),
+        cmim("C4", "middle_n", "vss", "10u", "10u", "150 fF, grounds the feedback midpoint"),
+        mos("M9", "n", "amplified_p", "coupled_p", "foot", "vss", "1u", "0.13u", 1, "about 20 uA at its trip point"),
+        mos("M10", "p", "amplified_p", "coupled_p", "vdd", "vdd", "2u", "0.13u", 1, "twice n width, trip near vdd/2"),
+        mos("M11", "n", "amplified_n", "coupled_n", "foot", "vss", "1u", "0.13u", 1, "about 20 uA at its trip point"),
+        mos("M12", "p", "amplified_n", "coupled_n", "vdd", "vdd", "2u", "0.13u", 1, "twice n width, trip near vdd/2"),
+        mos("M13", "n", "foot", "en", "vss", "vss", "4u", "0.13u", 2, "foot switch, under 10 mV drop"),
+        mos("M14", "p", "amplified_p", "en", "vdd", "vdd", "0.3u", "0.13u", 1, "holds output high while off"),
+        mos("M15", "p", "amplified_n", "en", "vdd", "vdd", "0.3u", "0.13u", 1, "holds output high while off"),
+        mos("M16", "n", "mirror", "amplified_p", "tail", "vss", "2u", "0.2u", 2, "pair, l 0.2u for matching"),
+        mos("M17", "n", "pair_out", "amplified_n", "tail", "vss", "2u", "0.2u", 2, "pair, l 0.2u for matching"),
+        mos("M18", "p", "mirror", "mirror", "vdd", "vdd", "2u", "0.2u", 1, "mirror load, l as the pair"),
+        mos("M19", "p", "pair_out", "mirror", "vdd", "vdd", "2u", "0.2u", 1, "mirror load, l as the pair"),
+        cmim("C5", "pair_out", "restored", "5u", "5u", "37 fF, drops the pair offset"),
+        rppd("R5", "restored", "clock_bar", "vss", "0.5u", "100u", "52 kOhm, self bias at trip point"),
+        mos("M20", "n", "inverter_foot", "en", "vss", "vss", "1u", "0.13u", 1, "foot switch for the inverter"),
+        mos("M21", "n", "clock_bar", "restored", "inverter_foot", "vss", "0.5u", "0.13u", 1, "self biased, small load on the pair"),
+        mos("M22", "p", "clock_bar", "restored", "vdd", "vdd", "1u", "0.13u", 1, "self biased, small load on the pair"),
+        mos("M23", "p", "clock_bar", "en", "vdd", "vdd", "0.3u", "0.13u", 1, "holds clk low while off"),
+        mos("M24", "n", "clk", "clock_bar", "vss", "vss", "0.5u", "0.13u", 1, "drives the flip-flop clock pin"),
+        mos("M25", "p", "clk", "clock_bar", "vdd", "vdd", "1.3u", "0.13u", 1, "wider p centres the duty cycle"),
+    ],
+)
+
+CELLS = {"ai_load": AI_LOAD, "negm_pair": NEGM_PAIR, "tail_mirror": TAIL_MIRROR,
+         "amp_loop": AMP_LOOP, "buffer": BUFFER}
+
+if __name__ == "__main__":
+    folder = Path(__file__).resolve().parent
+    for cell, (ports, devices) in CELLS.items():
+        (folder / f"{cell}.sch").write_text(schematic(ports, devices))
