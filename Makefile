@@ -7,7 +7,7 @@ PYTHON ?= python3
 
 export PDK := ihp-sg13g2
 
-.PHONY: netlist sim test signoff schematics clean
+.PHONY: deps netlist sim test signoff schematics clean
 
 netlist: $(NETLISTS)
 
@@ -20,10 +20,13 @@ build/netlist/%.spice: xschem/%.sch
 schematics:
 	$(PYTHON) xschem/place.py
 
-sim: netlist
+deps:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
+sim: deps netlist
 	signoff sim signoff/tunko.toml $(BENCH) --corner $(CORNER)
 
-test:
+test: deps
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlist

@@ -41,7 +41,9 @@ run that covers it. Where that bench is not built yet, the case stands in signof
      - With fixed bleed sinks the follower current moves with the loop, and so does the frequency.
      - serious
      - A fixed current is steered between the tail and the two bleed sinks, so each follower
-       carries I0/2 whatever the loop does.
+       carries I0/2 whatever the loop does. The first cut does not hold this yet: at tt the
+       follower current moves from 0.45 to 0.74 mA over the vtune sweep, against 0.8 mA meant,
+       because the steering source leaves saturation as vctl rises.
      - tune_a and tune_b print the follower current at each vtune point
    * - R5
      - Recharging the mirror gate line from 20 uA takes about 26 ns at slow_cold.
@@ -89,12 +91,16 @@ run that covers it. Where that bench is not built yet, the case stands in signof
        core amplitude out of 250 to 450 mVpp, and no row runs the amplitude with mismatch.
      - serious
      - The duty bench also prints the core amplitude of every mismatch sample, held to 250 to
-       450 mVpp by the project's rows duty_amplitude_min and duty_amplitude_max.
+       450 mVpp by the project's rows duty_amplitude_min and duty_amplitude_max. The case holds:
+       at tt the 32 samples give 201 to 482 mVpp, and 7 of them do not oscillate in range B at
+       vtune 1.0 V. The detector and amplifier are not yet sized to an offset budget, so the rows
+       stand in the pending list.
      - duty (32 samples)
    * - S2
      - Away from typical, clk and clk_div2 were compared with the core only at mid-vtune, so a
        buffer that drops pulses near 0.9 GHz at slow_hot passes.
      - serious
      - tune_a and tune_b compare clk and clk_div2 with the core at every vtune point, held by the
-       project's rows ratio_a and ratio_b at every corner.
+       project's rows ratio_a and ratio_b at every corner. The buffer's own bench showed the case at
+       slow_hot: the flip-flop skips toggles at 1.5 GHz while clk is clean.
      - tune_a and tune_b

@@ -1,1 +1,0 @@
-"""Tunko support code for benches and signoff."""

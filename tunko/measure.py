@@ -1,24 +1,3 @@
-"""Measurements on the tables that ngspice writes with wrdata.
-
-The benches write their tables with `set wr_singlescale`, `set wr_vecnames` and
-`wrdata FILE vec ...`. Each table has one header line of vector names and one
-row of numbers per time point. Time steps are not uniform, so every measure
-works from interpolated crossings and never assumes a fixed step.
-
-A cycle of a differential signal runs from one rising crossing of zero to the
-next. Its peak-to-peak value runs from the vertex of a parabola through the
-largest sample and its two neighbours to the vertex of one through the
-smallest sample and its neighbours. The largest sample alone reads low by up
-to 1 - cos(pi * step / period), which changes from cycle to cycle with the
-sampling phase and would show as envelope ripple. The vertex is never taken
-further from the extreme sample than the extreme sample is from the lower of
-its neighbours, so a noisy triple cannot throw it far.
-
-The vertex is good to about 0.1 % of the peak-to-peak at 20 samples per period
-and to about 1 % at 10, so benches keep tmax at a twentieth of the period or
-below.
-"""
-
 from pathlib import Path
 from typing import NamedTuple
 
@@ -317,6 +296,11 @@ def _settled_index(data, amp_tol, freq_tol, hold):
     return first
 
 
+# The largest sample alone reads a peak low by up to 1 - cos(pi * step / period),
+# which changes from cycle to cycle with the sampling phase and would show as
+# envelope ripple, so each peak is taken at the vertex of a parabola through the
+# extreme sample and its neighbours. The vertex is never moved further than the
+# extreme sample lies from the lower neighbour, so a noisy triple cannot throw it.
 def _vertex(t, v, index, sign):
     if index == 0 or index == v.size - 1:
         return v[index]

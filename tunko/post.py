@@ -82,7 +82,11 @@ def tune():
     report("amp_max_mvpp", 1e3 * measure.worst(amp, "max"))
     report("idd_max_ma", 1e3 * measure.worst(idd, "max"))
     report("ratio_error_pct", measure.worst(errors, "max"))
-    report("kvco_ratio", measure.kvco_ratio(VTUNE, freq))
+    # a tuning curve that turns back has no gain ratio; the other figures stand
+    try:
+        report("kvco_ratio", measure.kvco_ratio(VTUNE, freq))
+    except MeasureError as error:
+        print(f"post tune: kvco_ratio not measured, {error}", file=sys.stderr)
 
 
 def impedance(name):

@@ -1,0 +1,77 @@
+Design failures
+===============
+
+Each entry is a failure met while designing, with its cause and the fix. Runs named here are
+schematic simulations at tt unless the entry says otherwise.
+
+Rtune of meters
+---------------
+The first ac run of the core showed no inductive band at all. The rppd length had been written as
+Rtune/260*0.5 with no unit, so each segment was metres long. The length is now given in microns.
+
+Frequency pulled by the gate bias resistors
+-------------------------------------------
+With 31 kOhm gate bias resistors and 55 fF coupling capacitors, the tank frequency stopped falling
+with Rtune above about 20 kOhm. The high-pass phase of the coupling network adds a reactive part to
+the pair's admittance. The bias resistor and the coupling capacitor were both raised until the
+phase at 0.33 GHz is a few degrees.
+
+Range switch and triode devices on the gate node
+------------------------------------------------
+With the range switch across the segment at the gate end and 0.5 um triode devices, the gate-node
+capacitance C_g was near 0.3 of C, and range B topped out at 0.8 GHz. The range-A segment now sits
+at the vdd end, so the switch's source is on vdd and its capacitance does not load the gate in
+range B, and the triode devices use the minimum length, which cuts their gate capacitance for the
+same conductance by about 15.
+
+Hard start from the triode nonlinearity
+---------------------------------------
+The oscillator jumped from nothing to about 850 mVpp as vctl crossed threshold, and the amplitude
+loop fell into a relaxation cycle between a 1.3 Vpp overshoot and a dead tank. With an ideal
+limiter across the outputs, the frequency fell from 1.61 to 1.45 GHz as the swing rose from 150 to
+720 mVpp at vtune 1.0 V, and did not move at vtune 0.2 V. The triode PMOS devices carry nearly the
+whole gate swing between drain and source, and their conductance falls as the swing grows, which
+lowers the frequency and the tank loss with amplitude. Each triode gate is now biased through
+100 kOhm and held at the midpoint of its channel by two 37 fF capacitors, which cancels the
+square-law term. The same run now moves the frequency by 2% over that swing, and the tank holds a
+stable amplitude from about 330 mVpp up.
+
+Weak amplitude limiting in the pair
+-----------------------------------
+With 20 um pair devices in moderate inversion the pair hardly compressed below 1 Vpp. The pair is
+now 60 um wide, close to weak inversion, and the coupling capacitors grew to 150 fF to keep k near
+0.55. The follower current rose from 0.6 to 0.8 mA so the inductor current stays small against it.
+
+Detector stuck high after enable
+--------------------------------
+While en is low the replica follower has no current, so the pair's gates start near vdd and settle
+after en. The detector charged to that early level and then released at its slow release rate,
+while the original reference had no hold at all, so the amplifier held vctl low for over 100 ns.
+The reference follower is now an exact copy of the detector, with its own equal hold capacitor and
+release current, so both move together while the bias settles.
+
+Start-up still slow
+-------------------
+The amplitude loop settles in about 320 to 350 ns at tt, against the 150 ns of the start-up row.
+The amplifier's input common mode starts high while the hold capacitors release, so vctl rises at
+about 3 mV/ns, and a faster ramp tried with the gates pulled low during power-down overshot to
+900 mVpp and restarted. The row stays in the pending list with its figure.
+
+Follower current moves with the loop
+------------------------------------
+tune_a and tune_b print the follower current at each vtune point. At tt it moves from 0.45 to
+0.74 mA, against 0.8 mA meant. The steering pair's degeneration raises its common source to about
+1 V as vctl rises, so the steering current source leaves saturation and the steered total falls.
+Not fixed yet.
+
+Amplitude spread over mismatch
+------------------------------
+In the duty bench at tt, 25 of 32 mismatch samples settle with 201 to 482 mVpp, and 7 do not
+oscillate in range B at vtune 1.0 V within 600 ns. The detector moves only about 5 mV per 100 mVpp
+of core swing, so a few millivolts of offset in the detector, its reference or the amplifier
+moves the amplitude target out of the window or below the start threshold. Not fixed yet.
+
+Divider at slow_hot and 1.5 GHz
+-------------------------------
+In the buffer's own bench at slow_hot, the kit's flip-flop skips toggles at 1.5 GHz while clk is
+clean, with a clk duty cycle of 56.7 %. At 1.0 and 1.4 GHz it divides correctly. Not fixed yet.

@@ -1,0 +1,136 @@
+import numpy as np
+import pytest
+
+from tunko import post
+
+VDD = 1.2
+STEP = 20e-12
+
+
+def write(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, rows, fmt="%.9e")
+
+
+def square(t, f, phase=0.0):
+    return np.where(np.sin(2 * np.pi * f * t + phase) >= 0, VDD, 0.0)
+
+
+def function_table(path, f_core, f_div2):
+    t = np.arange(0, 150e-9, STEP)
+    write(path, {
+        "time": t,
+        "core": 0.35 * np.sin(2 * np.pi * f_core * t),
+        "v(clk)": square(t, f_core, 0.3),
+        "v(clk_div2)": square(t, f_div2, 0.7),
+    })
+
+
+@pytest.fixture
+def run_folder(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    return tmp_path
+
+
+def figures(text):
+    values = {}
+    for line in text.splitlines():
+        name, value = line.split(" = ")
+        values[name] = float(value)
+    return values
+
+
+def test_function_clean_divider(run_folder, capsys):
+    function_table(run_folder / "function_0.txt", 0.45e9, 0.225e9)
+    function_table(run_folder / "function_1.txt", 0.9e9, 0.45e9)
+    assert post.main(["post", "function"]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["f_a_ghz"] == pytest.approx(0.45, rel=2e-3)
+    assert values["f_b_ghz"] == pytest.approx(0.9, rel=2e-3)
+    assert values["ratio_error_pct"] < 0.2
+
+
+@pytest.mark.parametrize("wrong", [0, 1])
+def test_function_worst_range_either_order(run_folder, capsys, wrong):
+    for level, f_core in ((0, 0.45e9), (1, 0.9e9)):
+        f_div2 = f_core / 2 * (1.03 if level == wrong else 1.0)
+        function_table(run_folder / f"function_{level}.txt", f_core, f_div2)
+    assert post.main(["post", "function"]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["ratio_error_pct"] == pytest.approx(3.0, abs=0.3)
+
+
+def test_function_missing_range_fails(run_folder, capsys):
+    function_table(run_folder / "function_0.txt", 0.45e9, 0.225e9)
+    assert post.main(["post", "function"]) == 1
+    assert "function_1.txt" in capsys.readouterr().err
+
+
+def duty_table(path, high_fraction, f=0.9e9, amplitude=0.35):
+    t = np.arange(0, 120e-9, STEP)
+    phase = (f * t) % 1.0
+    write(path, {
+        "time": t,
+        "core": amplitude * np.sin(2 * np.pi * f * t),
+        "v(clk)": np.where(phase < high_fraction, VDD, 0.0),
+    })
+
+
+@pytest.mark.parametrize("low_in", ["a", "b"])
+def test_duty_picks_both_worsts(run_folder, capsys, low_in):
+    duty_table(run_folder / "duty_a.txt", 0.44 if low_in == "a" else 0.53, amplitude=0.30)
+    duty_table(run_folder / "duty_b.txt", 0.53 if low_in == "a" else 0.44, amplitude=0.40)
+    assert post.main(["post", "duty"]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["duty_min_pct"] == pytest.approx(44.0, abs=0.3)
+    assert values["duty_max_pct"] == pytest.approx(53.0, abs=0.3)
+    assert values["amp_min_mvpp"] == pytest.approx(600, rel=0.01)
+    assert values["amp_max_mvpp"] == pytest.approx(800, rel=0.01)
+
+
+def test_unknown_bench_is_refused(run_folder, capsys):
+    assert post.main(["post", "nobench"]) == 2
+
+
+def test_run_folder_must_be_set(monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert post.main(["post", "function"]) == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+def tune_tables(folder, frequencies):
+    t = np.arange(0, 100e-9, STEP)
+    for point, f in enumerate(frequencies):
+        write(folder / f"tune_{point}.txt", {
+            "time": t,
+            "core": 0.35 * np.sin(2 * np.pi * f * t),
+            "v(clk)": square(t, f, 0.3),
+            "v(clk_div2)": square(t, f / 2, 0.7),
+            "idd": np.full(t.size, 1.5e-3 + point * 1e-4),
+            "ifollower": np.full(t.size, 0.8e-3),
+        })
+
+
+def test_tune_ends_and_gain_ratio(run_folder, capsys):
+    tune_tables(run_folder, [0.60e9, 0.80e9, 0.95e9, 1.05e9, 1.10e9])
+    assert post.main(["post", "tune_b"]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["f_low_ghz"] == pytest.approx(0.60, rel=2e-3)
+    assert values["f_high_ghz"] == pytest.approx(1.10, rel=2e-3)
+    assert values["idd_max_ma"] == pytest.approx(1.9, rel=1e-3)
+    assert values["kvco_ratio"] == pytest.approx(1.0 / 0.25, rel=0.02)
+
+
+def test_tune_turning_curve_keeps_other_figures(run_folder, capsys):
+    tune_tables(run_folder, [0.60e9, 0.80e9, 0.95e9, 0.90e9, 1.10e9])
+    assert post.main(["post", "tune_b"]) == 0
+    captured = capsys.readouterr()
+    values = figures(captured.out)
+    assert "kvco_ratio" not in values
+    assert values["f_high_ghz"] == pytest.approx(1.10, rel=2e-3)
+    assert "kvco_ratio not measured" in captured.err
