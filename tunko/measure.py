@@ -208,14 +208,8 @@ def worst(values, pick):
 
 def kvco_ratio(vtune, freq):
     """Largest over smallest absolute slope of frequency against vtune."""
-    vtune = np.asarray(vtune, dtype=float)
-    freq = np.asarray(freq, dtype=float)
-    if vtune.ndim != 1 or vtune.shape != freq.shape:
-        raise MeasureError("vtune and freq must be 1-D arrays of equal length")
-    if vtune.size < 3:
-        raise MeasureError("kvco ratio needs three tuning points or more")
-    if not (np.all(np.isfinite(vtune)) and np.all(np.isfinite(freq))):
-        raise MeasureError("vtune or freq holds a value that is not finite")
+    vtune, freq = _pair(vtune, freq, "vtune", "freq", 3,
+                        "kvco ratio needs three tuning points or more")
     order = np.argsort(vtune, kind="stable")
     vtune, freq = vtune[order], freq[order]
     if np.any(np.diff(vtune) == 0):
@@ -255,15 +249,20 @@ def overshoot_pct(t, v, t_step, min_move=1e-3):
     return float(100.0 * max(beyond, 0.0) / abs(move))
 
 
+def _pair(x, y, x_name, y_name, least, too_few):
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape:
+        raise MeasureError(f"{x_name} and {y_name} must be 1-D arrays of equal length")
+    if x.size < least:
+        raise MeasureError(too_few)
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasureError(f"{x_name} or {y_name} holds a value that is not finite")
+    return x, y
+
+
 def _signal(t, v):
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape:
-        raise MeasureError("t and v must be 1-D arrays of equal length")
-    if t.size < 2:
-        raise MeasureError("a signal needs two samples or more")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise MeasureError("t or v holds a value that is not finite")
+    t, v = _pair(t, v, "t", "v", 2, "a signal needs two samples or more")
     if np.any(np.diff(t) < 0):
         raise MeasureError("time runs backwards")
     return t, v
