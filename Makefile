@@ -7,7 +7,7 @@ PYTHON ?= python3
 
 export PDK := ihp-sg13g2
 
-.PHONY: deps netlist sim test signoff schematics clean
+.PHONY: deps netlist sim test signoff crossings schematics clean
 
 netlist: $(NETLISTS)
 
@@ -31,6 +31,18 @@ test: deps
 
 signoff: netlist
 	signoff run signoff/tunko.toml
+
+# once before the corners close; results go to doc/crossings.rst
+CROSSINGS := slow_cold_high fast_hot_low fast_wcs slow_bcs
+CROSSING_BENCHES := function startup
+
+crossings: netlist
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  log=build/crossings/$$bench.$$corner.log; \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner > $$log 2>&1 || echo "$$bench $$corner failed, see $$log"; \
+	  grep -E "^$$bench $$corner:|^row " $$log; \
+	done; done
 
 clean:
 	rm -rf build

@@ -9,14 +9,17 @@ from tunko.measure import (
     crossings,
     cycles,
     duty_cycle,
+    envelope_trend,
     frequency,
     kvco_ratio,
+    level_at,
     overshoot_pct,
     ratio_error_pct,
     read_table,
-    ripple_pct,
     settle_time,
+    start_profile,
     start_time,
+    time_mean,
     worst,
 )
 
@@ -185,13 +188,25 @@ def test_amplitude_of_sine():
     assert amplitude_pp(t, v, 2 * PERIOD) == pytest.approx(0.7, rel=1e-3)
 
 
-def test_ripple_of_modulated_envelope():
+def test_envelope_trend_tells_limit_cycle_from_drift():
     t = uneven_time(200e-9, PERIOD / 40)
-    envelope = 0.3 * (1 + 0.02 * np.sin(2 * np.pi * 20e6 * t))
-    v = envelope * np.sin(2 * np.pi * F_CORE * t)
-    assert ripple_pct(t, v, 10e-9, 190e-9) == pytest.approx(4.0, abs=0.2)
-    steady = 0.3 * np.sin(2 * np.pi * F_CORE * t)
-    assert ripple_pct(t, steady, 10e-9) < 0.5
+    cycle = 0.3 * (1 + 0.02 * np.sin(2 * np.pi * 20e6 * t))
+    ripple, drift = envelope_trend(t, cycle * np.sin(2 * np.pi * F_CORE * t), 10e-9, 190e-9)
+    assert ripple == pytest.approx(4.0, abs=0.3)
+    assert abs(drift) < 0.5
+    rising = 0.3 * (1 + 0.05 * t / 200e-9)
+    ripple, drift = envelope_trend(t, rising * np.sin(2 * np.pi * F_CORE * t), 10e-9, 190e-9)
+    assert ripple < 0.3
+    assert drift == pytest.approx(100 * 0.05 * 0.9 / 1.05, rel=0.05)
+    falling = 0.3 * (1 - 0.05 * t / 200e-9)
+    _, drift = envelope_trend(t, falling * np.sin(2 * np.pi * F_CORE * t), 10e-9, 190e-9)
+    assert drift < -4.0
+
+
+def test_envelope_trend_needs_cycles():
+    t = uneven_time(3 * PERIOD, PERIOD / 40)
+    with pytest.raises(MeasureError, match="needs 4 whole cycles"):
+        envelope_trend(t, np.sin(2 * np.pi * F_CORE * t), 0.0)
 
 
 # duty cycle
@@ -363,3 +378,56 @@ def test_overshoot_rejects_small_move():
     v = 0.5 + 0.5e-3 * (t > 20e-9)
     with pytest.raises(MeasureError, match="too small"):
         overshoot_pct(t, v, 20e-9)
+
+
+# start-up budget lines
+
+
+def test_level_at_and_time_mean_of_ramp():
+    t = np.linspace(0, 100e-9, 501)
+    v = 0.2 + 1e7 * t
+    assert level_at(t, v, 20e-9) == pytest.approx(0.4, abs=1e-9)
+    assert time_mean(t, v, 40e-9, 60e-9) == pytest.approx(0.7, abs=1e-9)
+    assert time_mean(t, v, 90e-9) == pytest.approx(1.15, abs=1e-9)
+
+
+@pytest.mark.parametrize("call", [
+    lambda t, v: level_at(t, v, 150e-9),
+    lambda t, v: time_mean(t, v, 60e-9, 40e-9),
+    lambda t, v: time_mean(t, v, -1e-9),
+])
+def test_level_and_mean_outside_record(call):
+    t = np.linspace(0, 100e-9, 501)
+    with pytest.raises(MeasureError):
+        call(t, np.zeros_like(t))
+
+
+def stepped_envelope(t, t_enable, steps):
+    envelope = np.zeros_like(t)
+    for begin, level in steps:
+        envelope = np.where(t >= begin, level, envelope)
+    return envelope * np.sin(2 * np.pi * F_CORE * (t - t_enable))
+
+
+def test_start_profile_half_swing_and_overshoot():
+    t_enable = 5e-9
+    t = uneven_time(150e-9, PERIOD / 40)
+    v = stepped_envelope(t, t_enable, [(t_enable, 0.05), (30e-9, 0.26), (50e-9, 0.2)])
+    half, over = start_profile(t, v, t_enable)
+    assert half == pytest.approx(25e-9, abs=PERIOD)
+    assert over == pytest.approx(30.0, abs=1.0)
+
+
+def test_start_profile_without_overshoot():
+    t_enable = 5e-9
+    t = uneven_time(150e-9, PERIOD / 40)
+    v = stepped_envelope(t, t_enable, [(t_enable, 0.05), (30e-9, 0.09), (50e-9, 0.2)])
+    half, over = start_profile(t, v, t_enable)
+    assert half == pytest.approx(45e-9, abs=PERIOD)
+    assert over == pytest.approx(0.0, abs=0.5)
+
+
+def test_start_profile_record_too_short():
+    t = uneven_time(10 * PERIOD, PERIOD / 40)
+    with pytest.raises(MeasureError, match="too short"):
+        start_profile(t, np.sin(2 * np.pi * F_CORE * t), 0.0)

@@ -134,3 +134,70 @@ def test_tune_turning_curve_keeps_other_figures(run_folder, capsys):
     assert "kvco_ratio" not in values
     assert values["f_high_ghz"] == pytest.approx(1.10, rel=2e-3)
     assert "kvco_ratio not measured" in captured.err
+
+
+def startup_table(path, overshoot, gate_late_mv, f=0.9e9):
+    """First start at en, off, restart: envelopes step from a small start to a peak, then settle."""
+    t = np.arange(0, 535e-9, STEP)
+    envelope = np.zeros_like(t)
+    gate = np.full(t.size, 0.55)
+    for t_enable, t_stop in ((post.EN_ON, post.EN_OFF), (post.EN_AGAIN, t[-1] + STEP)):
+        inside = (t >= t_enable) & (t < t_stop)
+        since = t - t_enable
+        level = np.where(since < 30e-9, 0.02, np.where(since < 50e-9, 0.175 * (1 + overshoot / 100), 0.175))
+        envelope = np.where(inside, level, envelope)
+        gate = np.where(inside & (since < 21e-9), 0.55 + gate_late_mv * 1e-3, gate)
+    write(path, {
+        "time": t,
+        "core": envelope * np.sin(2 * np.pi * f * t),
+        "gate": gate,
+        "v(xdut.vctl)": np.full(t.size, 0.5),
+    })
+
+
+@pytest.mark.parametrize("worst", [0, 2])
+def test_startup_picks_worst_point(run_folder, capsys, worst):
+    for point in range(3):
+        bad = point == worst
+        startup_table(run_folder / f"startup_{point}.txt", 40.0 if bad else 10.0, 8.0 if bad else 1.0)
+    assert post.main(["post", "startup"]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["overshoot_pct"] == pytest.approx(40.0, abs=1.0)
+    assert values["gate_error_mv"] == pytest.approx(8.0, abs=0.1)
+    assert values["first_1_half_ns"] == pytest.approx(30.0, abs=1.2)
+    assert values["t_start_ns"] == pytest.approx(50.0, abs=1.2)
+    assert values["restart_1_gate_final_v"] == pytest.approx(0.55, abs=1e-6)
+
+
+def test_startup_missing_gate_fails(run_folder, capsys):
+    for point in range(3):
+        startup_table(run_folder / f"startup_{point}.txt", 10.0, 1.0)
+    text = (run_folder / "startup_1.txt").read_text().replace("gate", "gat", 1)
+    (run_folder / "startup_1.txt").write_text(text)
+    assert post.main(["post", "startup"]) == 1
+    assert "no column gate" in capsys.readouterr().err
+
+
+def ai_tables(folder, diff_scale):
+    f = np.logspace(7, np.log10(4e9), 200)
+    s = 2j * np.pi * f
+    gm, c, r, c_g = 5e-3, 150e-15, 10e3, 15e-15
+    half = 1 / ((gm + s * c) * (1 + s * r * c_g) / (1 + s * r * (c + c_g)))
+    for level in (0, 1):
+        tables = {
+            "half": half,
+            "diff": 2 * diff_scale[level] * half,
+            "follower": 1 / (gm + s * c),
+            "gate": 1 / (1 / r + s * (c + c_g)),
+        }
+        for name, z in tables.items():
+            write(folder / f"ai_{name}_{level}.txt", {"frequency": f, "zr": z.real, "zi": z.imag})
+
+
+@pytest.mark.parametrize("scales", [(1.03, 0.99), (0.99, 1.03)])
+def test_ai_ac_factor_of_two_worst_range(run_folder, capsys, scales):
+    ai_tables(run_folder, scales)
+    assert post.main(["post", "ai_ac"]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["diff_to_half_error_pct"] == pytest.approx(3.0, abs=0.05)
+    assert values["gm_a_ms"] == pytest.approx(5.0, rel=1e-3)

@@ -136,12 +136,6 @@ def amplitude_pp(t, v, start, stop=None):
     return float(np.mean(_window_cycles(t, v, start, stop, "amplitude").pp))
 
 
-def ripple_pct(t, v, start, stop=None):
-    """Envelope ripple, (max - min) of the per-cycle peak-to-peak over its mean."""
-    pp = _window_cycles(t, v, start, stop, "ripple").pp
-    return float(100.0 * (pp.max() - pp.min()) / pp.mean())
-
-
 def duty_cycle(t, v, level, start, stop=None):
     """High time over whole periods between rising edges, in percent."""
     t, v = _signal(t, v)
@@ -183,6 +177,59 @@ def start_time(t, v, t_enable, amp_tol=0.10, freq_tol=0.01, hold=20):
     data = cycles(t, v, start=t_enable)
     first = _settled_index(data, amp_tol, freq_tol, hold)
     return float(data.start[first] - t_enable)
+
+
+def level_at(t, v, when):
+    """Value of v at time when, by linear interpolation."""
+    t, v = _signal(t, v)
+    if not t[0] <= when <= t[-1]:
+        raise MeasureError(f"{when:.3g} s lies outside the record")
+    return float(np.interp(when, t, v))
+
+
+def time_mean(t, v, begin, end=None):
+    """Time average of v from begin to end (the end of the record by default)."""
+    t, v = _signal(t, v)
+    end = t[-1] if end is None else end
+    if not t[0] <= begin < end <= t[-1]:
+        raise MeasureError("the averaging window lies outside the record or is empty")
+    keep = t <= end
+    return _time_mean(t[keep], v[keep], begin)
+
+
+def start_profile(t, v, t_enable, hold=20):
+    """First cycle above half the final swing, and the highest swing over the final one.
+
+    The final swing is the mean of the last hold cycles. Returns the time from
+    t_enable to the start of the first cycle whose peak-to-peak reaches half
+    of it, and the largest peak-to-peak over it, less one, in percent.
+    """
+    data = cycles(t, v, start=t_enable)
+    if data.start.size < hold:
+        raise MeasureError(f"record too short, it holds {data.start.size} whole cycles "
+                           f"and the hold is {hold}")
+    final = data.pp[-hold:].mean()
+    if final <= 0:
+        raise MeasureError("the final swing is not positive")
+    half = np.nonzero(data.pp >= 0.5 * final)[0]
+    return (float(data.start[half[0]] - t_enable),
+            float(100.0 * (data.pp.max() / final - 1.0)))
+
+
+def envelope_trend(t, v, start, stop=None):
+    """Ripple and drift of the per-cycle peak-to-peak, in percent of its mean.
+
+    A straight line is fitted to the envelope. The drift is the line's change
+    over the window, which is what a slow settle leaves, and the ripple is the
+    spread of what remains about the line, which is what a limit cycle leaves.
+    """
+    data = _window_cycles(t, v, start, stop, "envelope trend")
+    mean = data.pp.mean()
+    slope, offset = np.polyfit(data.start, data.pp, 1)
+    residual = data.pp - (slope * data.start + offset)
+    span = data.start[-1] - data.start[0]
+    return (float(100.0 * (residual.max() - residual.min()) / mean),
+            float(100.0 * slope * span / mean))
 
 
 def ratio_error_pct(f_core, f_clk, f_div2):

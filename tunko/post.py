@@ -102,6 +102,7 @@ def at(frequency, values, f):
 
 def ai_ac():
     """Active inductor against the closed form R/w_T and the full form with C_g."""
+    factor_errors = []
     for level, name, f_eval in ((0, "a", 0.45e9), (1, "b", 0.9e9)):
         frequency, z_half = impedance(f"ai_half_{level}.txt")
         _, z_diff = impedance(f"ai_diff_{level}.txt")
@@ -131,26 +132,47 @@ def ai_ac():
         report(f"full_error_{name}_pct", 100 * abs(full - measured) / abs(measured))
         report(f"closed_diff_error_{name}_pct", 100 * (2 * r / w_t / (differential.imag / w) - 1))
         report(f"diff_to_half_{name}", (differential.imag / w) / l_measured)
+        factor_errors.append(100 * abs((differential.imag / w) / (2 * l_measured) - 1))
+    report("diff_to_half_error_pct", measure.worst(factor_errors, "max"))
 
 
-EN_ON, EN_OFF, EN_AGAIN = 5.05e-9, 405e-9, 435.05e-9
+EN_ON, EN_OFF, EN_AGAIN = 5.05e-9, 255e-9, 285.05e-9
+GATE_AT = 20e-9
+GATE_WINDOW = 2e-9
+FINAL_WINDOW = 20e-9
+
+
+def start_figures(t, core, gate, t_enable, name):
+    """Settle time, the budget lines of the start and the gate level 20 ns after en."""
+    settle = measure.start_time(t, core, t_enable)
+    half, over = measure.start_profile(t, core, t_enable)
+    early = measure.time_mean(t, gate, t_enable + GATE_AT - GATE_WINDOW / 2,
+                              t_enable + GATE_AT + GATE_WINDOW / 2)
+    final = measure.time_mean(t, gate, t[-1] - FINAL_WINDOW)
+    report(f"{name}_ns", 1e9 * settle)
+    report(f"{name}_half_ns", 1e9 * half)
+    report(f"{name}_overshoot_pct", over)
+    report(f"{name}_gate_20ns_v", early)
+    report(f"{name}_gate_final_v", final)
+    return 1e9 * settle, over, 1e3 * abs(early - final)
 
 
 def startup():
-    times = []
+    times, overshoots, gate_errors = [], [], []
     for point, vtune in enumerate((0.2, 0.6, 1.0)):
-        data = table(f"startup_{point}.txt", [CORE, "v(xdut.vctl)", "v(xdut.xloop.peak)"])
-        t, core = data["time"], data[CORE]
-        first = t < EN_OFF
-        again = t >= EN_AGAIN - 1e-9
-        first_ns = 1e9 * measure.start_time(t[first], core[first], EN_ON)
-        again_ns = 1e9 * measure.start_time(t[again], core[again], EN_AGAIN)
-        times += [first_ns, again_ns]
-        report(f"first_{point}_ns", first_ns)
-        report(f"restart_{point}_ns", again_ns)
-        report(f"vctl_peak_{point}_v", data["v(xdut.vctl)"].max())
-        report(f"detector_peak_{point}_v", data["v(xdut.xloop.peak)"].max())
+        data = table(f"startup_{point}.txt", [CORE, "gate", "v(xdut.vctl)"])
+        t = data["time"]
+        for name, t_enable, keep in (("first", EN_ON, t < EN_OFF),
+                                     ("restart", EN_AGAIN, t >= EN_AGAIN - 1e-9)):
+            settle, over, gate_error = start_figures(t[keep], data[CORE][keep], data["gate"][keep],
+                                                     t_enable, f"{name}_{point}")
+            times.append(settle)
+            overshoots.append(over)
+            gate_errors.append(gate_error)
+        report(f"vctl_start_{point}_v", measure.level_at(t, data["v(xdut.vctl)"], EN_ON))
     report("t_start_ns", measure.worst(times, "max"))
+    report("overshoot_pct", measure.worst(overshoots, "max"))
+    report("gate_error_mv", measure.worst(gate_errors, "max"))
 
 
 def duty():
@@ -180,7 +202,9 @@ def amploop():
         t, core = data["time"], data[CORE]
         before = t < STEP
         start = measure.settle_time(t[before], core[before])
-        ripples.append(measure.ripple_pct(t, core, start, STEP))
+        ripple, drift = measure.envelope_trend(t, core, start, STEP)
+        ripples.append(ripple)
+        report(f"drift_{name}_pct", drift)
         after = t >= STEP - 20e-9
         overshoots.append(measure.overshoot_pct(t[after], data["v(xdut.vctl)"][after], STEP))
         report(f"ripple_{name}_pct", ripples[-1])
