@@ -19,11 +19,11 @@ def square(t, f, phase=0.0):
     return np.where(np.sin(2 * np.pi * f * t + phase) >= 0, VDD, 0.0)
 
 
-def function_table(path, f_core, f_div2):
+def function_table(path, f_core, f_div2, amplitude=0.35):
     t = np.arange(0, 150e-9, STEP)
     write(path, {
         "time": t,
-        "core": 0.35 * np.sin(2 * np.pi * f_core * t),
+        "core": amplitude * np.sin(2 * np.pi * f_core * t),
         "v(clk)": square(t, f_core, 0.3),
         "v(clk_div2)": square(t, f_div2, 0.7),
     })
@@ -62,6 +62,17 @@ def test_function_worst_range_either_order(run_folder, capsys, wrong):
     assert post.main(["post", "function"]) == 0
     values = figures(capsys.readouterr().out)
     assert values["ratio_error_pct"] == pytest.approx(3.0, abs=0.3)
+
+
+@pytest.mark.parametrize("small", [0, 1])
+def test_function_amplitude_both_orders(run_folder, capsys, small):
+    for level, f_core in ((0, 0.45e9), (1, 0.9e9)):
+        amplitude = 0.12 if level == small else 0.21
+        function_table(run_folder / f"function_{level}.txt", f_core, f_core / 2, amplitude)
+    assert post.main(["post", "function"]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["amp_min_mvpp"] == pytest.approx(240, rel=0.01)
+    assert values["amp_max_mvpp"] == pytest.approx(420, rel=0.01)
 
 
 def test_function_missing_range_fails(run_folder, capsys):

@@ -43,17 +43,20 @@ def clocks(data, start, vdd):
 
 def function():
     vdd = supply()
-    errors = []
+    errors, amps = [], []
     for level, name in ((0, "a"), (1, "b")):
         data = table(f"function_{level}.txt", [CORE, "v(clk)", "v(clk_div2)"])
         start = measure.settle_time(data["time"], data[CORE])
         f_core, f_clk, f_div2 = clocks(data, start, vdd)
         errors.append(measure.ratio_error_pct(f_core, f_clk, f_div2))
+        amps.append(measure.amplitude_pp(data["time"], data[CORE], start))
         report(f"f_{name}_ghz", f_core / 1e9)
         report(f"f_div2_{name}_ghz", f_div2 / 1e9)
-        report(f"amp_{name}_mvpp", 1e3 * measure.amplitude_pp(data["time"], data[CORE], start))
+        report(f"amp_{name}_mvpp", 1e3 * amps[-1])
         report(f"settle_{name}_ns", 1e9 * start)
     report("ratio_error_pct", measure.worst(errors, "max"))
+    report("amp_min_mvpp", 1e3 * measure.worst(amps, "min"))
+    report("amp_max_mvpp", 1e3 * measure.worst(amps, "max"))
 
 
 VTUNE = (0.2, 0.4, 0.6, 0.8, 1.0)
