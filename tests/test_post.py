@@ -103,16 +103,16 @@ def test_run_folder_must_be_set(monkeypatch, capsys):
     assert "SIGNOFF_DIR" in capsys.readouterr().err
 
 
-def tune_tables(folder, frequencies):
+def tune_tables(folder, frequencies, followers=(0.8e-3,) * 5):
     t = np.arange(0, 100e-9, STEP)
-    for point, f in enumerate(frequencies):
+    for point, (f, follower) in enumerate(zip(frequencies, followers)):
         write(folder / f"tune_{point}.txt", {
             "time": t,
             "core": 0.35 * np.sin(2 * np.pi * f * t),
             "v(clk)": square(t, f, 0.3),
             "v(clk_div2)": square(t, f / 2, 0.7),
             "idd": np.full(t.size, 1.5e-3 + point * 1e-4),
-            "ifollower": np.full(t.size, 0.8e-3),
+            "ifollower": np.full(t.size, follower),
         })
 
 
@@ -134,3 +134,12 @@ def test_tune_turning_curve_keeps_other_figures(run_folder, capsys):
     assert "kvco_ratio" not in values
     assert values["f_high_ghz"] == pytest.approx(1.10, rel=2e-3)
     assert "kvco_ratio not measured" in captured.err
+
+
+def test_tune_follower_spread(run_folder, capsys):
+    followers = [0.60e-3, 0.65e-3, 0.70e-3, 0.65e-3, 0.65e-3]
+    tune_tables(run_folder, [0.60e9, 0.80e9, 0.95e9, 1.05e9, 1.10e9], followers)
+    assert post.main(["post", "tune_b"]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["ifollower_2_ma"] == pytest.approx(0.70, rel=1e-3)
+    assert values["ifollower_spread_pct"] == pytest.approx(100 * 0.10 / 0.65, rel=1e-3)

@@ -61,7 +61,7 @@ VTUNE = (0.2, 0.4, 0.6, 0.8, 1.0)
 
 def tune():
     vdd = supply()
-    freq, amp, idd, errors = [], [], [], []
+    freq, amp, idd, follower, errors = [], [], [], [], []
     for point, vtune in enumerate(VTUNE):
         data = table(f"tune_{point}.txt", [CORE, "v(clk)", "v(clk_div2)", "idd", "ifollower"])
         t = data["time"]
@@ -75,13 +75,18 @@ def tune():
         report(f"f_{point}_ghz", f_core / 1e9)
         report(f"amp_{point}_mvpp", 1e3 * amp[-1])
         report(f"idd_{point}_ma", 1e3 * idd[-1])
-        report(f"ifollower_{point}_ma", 1e3 * np.mean(data["ifollower"][keep]))
+        follower.append(np.mean(data["ifollower"][keep]))
+        report(f"ifollower_{point}_ma", 1e3 * follower[-1])
     report("f_low_ghz", measure.worst(freq, "min") / 1e9)
     report("f_high_ghz", measure.worst(freq, "max") / 1e9)
     report("amp_min_mvpp", 1e3 * measure.worst(amp, "min"))
     report("amp_max_mvpp", 1e3 * measure.worst(amp, "max"))
     report("idd_max_ma", 1e3 * measure.worst(idd, "max"))
     report("ratio_error_pct", measure.worst(errors, "max"))
+    follower = np.asarray(follower)
+    if not (np.all(np.isfinite(follower)) and follower.min() > 0):
+        raise MeasureError("the follower current must be positive at every vtune point")
+    report("ifollower_spread_pct", 100 * (follower.max() - follower.min()) / follower.mean())
     # a tuning curve that turns back has no gain ratio; the other figures stand
     try:
         report("kvco_ratio", measure.kvco_ratio(VTUNE, freq))
