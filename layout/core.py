@@ -146,3 +146,362 @@ class Sheet:
             else:
                 self.contacts(tie.left + 0.07, tie.bottom + 0.07, tie.right - 0.07, tie.top - 0.07)
         return outer
+
+
+def shapes(cell, layout, name):
+    number, datatype = LAYERS[name]
+    boxes = []
+    found = cell.begin_shapes_rec(layout.layer(number, datatype))
+    while not found.at_end():
+        if not found.shape().is_text():
+            boxes.append(found.shape().dbbox().transformed(found.dtrans()))
+        found.next()
+    return boxes
+
+
+class Leaf(Sheet):
+    """a leaf cell drawn as one row of devices over a channel of tracks, capacitors below
+
+    Each terminal drops straight down on Metal3 to its net's track on Metal4. Capacitor
+    plates rise on Metal5 to the same tracks."""
+
+    TOP = -5.0      # channel top
+    PITCH = 0.8     # track pitch
+
+    def __init__(self, layout, name):
+        super().__init__(layout, name)
+        self.cursor = 0.0
+        self.leads = []         # (net, x, y, metal at the terminal)
+        self.cap_leads = []     # (net, x, y) on Metal5
+        self.west = 0.0
+
+    # terminals
+    def stack(self, x, y, lower, upper="Metal3"):
+        first, last = METALS.index(lower), METALS.index(upper)
+        for index in range(first, last + 1):
+            self.box(METALS[index], x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        for index in range(first, last):
+            self.box(VIAS[index], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+    def lead(self, net, x, y, metal):
+        self.stack(x, y, metal)
+        self.leads.append((net, round(x, 3), y))
+
+    # devices
+    def mos(self, kind, size, d=None, g=None, s=None, bulk=None, dummy=None, tie_down=-4.0):
+        """a multi-finger MOS at the cursor; sources join below, gates above, drains on Metal2
+
+        A dummy has all its terminals on Metal1 down to the tie at tie_down."""
+        w, l, ng = size
+        x = self.cursor + 1.25
+        device = self.layout.create_cell(kind, "SG13_dev", {"w": w, "l": l, "ng": str(ng)})
+        self.cell.insert(db.DCellInstArray(device.cell_index(), db.DCplxTrans(1.0, 0, False, x, 0)))
+        active = max(shapes(device, self.layout, "Activ"), key=lambda b: b.area())
+        width, height = active.width(), active.height()
+        strips = sorted({(round(b.left, 3), round(b.right, 3)) for b in shapes(device, self.layout, "Metal1")})
+        polys = sorted({(round(b.left, 3), round(b.right, 3)) for b in shapes(device, self.layout, "GatPoly")})
+        centres = [x + (a + b) / 2 for a, b in strips]
+        # gate bar, widened to hold a contact on a single short finger
+        left, right = x + polys[0][0], x + polys[-1][1]
+        if right - left < 0.3:
+            middle = (left + right) / 2
+            left, right = middle - 0.15, middle + 0.15
+        self.box("GatPoly", left, height + 0.1, right, height + 0.475)
+        self.contacts(left + 0.07, height + 0.245, right - 0.07, height + 0.405)
+        if dummy:
+            self.box("Metal1", x, tie_down, x + width, height + 0.45)
+            self.cursor = x + width + 1.25
+            return x, width, height
+        self.box("Metal1", left, height + 0.2, x + width + 0.9, height + 0.45)
+        self.lead(g, x + width + 0.7, height + 0.325, "Metal1")
+        # sources
+        for centre in centres[0::2]:
+            self.box("Metal1", centre - 0.08, -0.6, centre + 0.08, 0)
+        self.box("Metal1", x - 1.0, -0.6, centres[0::2][-1] + 0.08, -0.3)
+        self.lead(s, x - 0.7, -0.45, "Metal1")
+        # drains
+        for centre in centres[1::2]:
+            self.box("Metal1", centre - 0.13, 0, centre + 0.13, height)
+            self.box("Metal2", centre - 0.13, 0, centre + 0.13, height)
+            self.cuts("Via1", centre - 0.095, 0.1, centre + 0.095, height - 0.1, 0.19, 0.29)
+        drains = centres[1::2]
+        self.box("Metal2", drains[0] - 0.13, height / 2 - 0.2, drains[-1] + 0.13, height / 2 + 0.2)
+        self.stack(drains[0], height / 2, "Metal2")
+        self.leads.append((d, round(drains[0], 3), height / 2))
+        right_edge = x + width + 1.25
+        if kind == "pmos":
+            # n-well tie below the sources, joined to them when the source is the bulk
+            extra = 0.0 if s == bulk else 0.8
+            self.box("NWell", x - 1.3, -1.8, x + width + 1.3 + extra, height + 0.8)
+            tie = (x - 1.0, -1.45, x + width + 1.0 + extra, -1.05)
+            self.box("Activ", *tie)
+            self.box("Metal1", *tie)
+            self.contacts(tie[0] + 0.07, tie[1] + 0.07, tie[2] - 0.07, tie[3] - 0.07)
+            if s == bulk:
+                self.box("Metal1", x - 1.0, -1.45, x - 0.6, -0.3)
+            else:
+                self.lead(bulk, x + width + 1.5, -1.25, "Metal1")
+            right_edge += extra
+        elif s == bulk:
+            self.box("Metal1", x - 1.0, tie_down, x - 0.6, -0.3)
+        self.cursor = right_edge
+        return x, width, height
+
+    def pockets(self, size, nets):
+        """followers with their bulk on their source, one isolated p-well for each entry of nets
+
+        Every pocket holds a dummy, the device and a dummy over a p-well tie on the source."""
+        w, l, ng = size
+        finger = (f"{um(w) / ng:g}u", l, 1)
+        inner = []
+        for d, g, s in nets:
+            start = self.cursor
+            self.cursor = start + 0.9 - 1.25
+            self.mos("nmos", finger, dummy=True, tie_down=-1.45)
+            _, _, height = self.mos("nmos", size, d, g, s, bulk=s, tie_down=-1.45)
+            self.mos("nmos", finger, dummy=True, tie_down=-1.45)
+            end = self.cursor - 1.25 + 0.9
+            self.ptap(start + 0.8, -1.45, end - 0.8, -1.05)
+            inner.append((start, end))
+            self.cursor = end + 1.05
+        walls = [right + 0.525 for (_, right) in inner[:-1]]
+        x0, x1 = inner[0][0], inner[-1][1]
+        self.isolated_well(x0, -2.25, x1, height + 0.8, walls)
+        for x in [x0 - 0.525] + walls + [x1 + 0.525]:
+            self.lead("vdd", x, -2.775, "Metal1")
+        self.cursor = x1 + 1.05 + 0.4
+        return x0, x1
+
+    def resistor(self, w, length, p, m):
+        """one rppd in an even number of serial segments, both ends at the bottom"""
+        total = um(length)
+        segments = max(2, 2 * int(-(-total // 50)))
+        x = self.cursor + 1.25
+        params = {"w": w, "l": f"{total / segments:g}u", "b": "0", "NumberOfSegments": segments,
+                  "SegmentConnection": "Serial", "SegmentSpacing": "2u"}
+        device = self.layout.create_cell("rppd", "SG13_dev", params)
+        self.cell.insert(db.DCellInstArray(device.cell_index(), db.DCplxTrans(1.0, 0, False, x, 0)))
+        ends = sorted(b.center().x for b in shapes(device, self.layout, "Metal1") if b.top < 0 and b.width() < 1)
+        self.lead(p, x + ends[0], -0.28, "Metal1")
+        self.lead(m, x + ends[-1], -0.28, "Metal1")
+        self.cursor = x + device.dbbox().right + 1.25
+        return x
+
+    def interleaved(self, units, chains):
+        """rppd units side by side at a 2 um pitch, joined into chains on Metal2
+
+        units lists (chain, length) from left to right; chains maps a chain to its two end nets
+        and its link level."""
+        x0 = self.cursor + 1.25
+        pitch = 2.0
+        tallest = max(um(length) for _, length in units)
+        places = {}
+        for index, (chain, length) in enumerate(units):
+            x = x0 + index * pitch
+            device = self.layout.create_cell("rppd", "SG13_dev", {"w": "0.5u", "l": length, "b": "0"})
+            self.cell.insert(db.DCellInstArray(device.cell_index(), db.DCplxTrans(1.0, 0, False, x, 0)))
+            places.setdefault(chain, []).append((x + 0.25, um(length)))
+        for chain, ((first, last), level) in chains.items():
+            members = places[chain]
+            self.lead(first, members[0][0], -0.28, "Metal1")
+            self.lead(last, members[-1][0], -0.28, "Metal1")
+            for index in range(len(members) - 1):
+                (xa, la), (xb, lb) = members[index], members[index + 1]
+                if index % 2 == 0:
+                    y = tallest + 1.2 + 0.7 * level
+                    for xc, lc in ((xa, la), (xb, lb)):
+                        self.box("Metal1", xc - 0.23, lc + 0.13, xc + 0.23, y + 0.2)
+                else:
+                    y = -1.0 - 0.7 * level
+                    for xc, _ in ((xa, la), (xb, lb)):
+                        self.box("Metal1", xc - 0.23, y - 0.2, xc + 0.23, -0.13)
+                self.box("Metal2", xa - 0.2, y - 0.2, xb + 0.2, y + 0.2)
+                for xc in (xa, xb):
+                    self.box("Via1", xc - 0.095, y - 0.095, xc + 0.095, y + 0.095)
+        self.cursor = x0 + (len(units) - 1) * pitch + 0.5 + 1.25
+
+    def gap(self, width):
+        self.cursor += width
+
+    # capacitors
+    def capacitor(self, size, top, bottom, x, mirror=False, row_top=None):
+        """a cap_cmim with its top edge structures ending at row_top; x is its left MIM edge"""
+        w, l = um(size[0]), um(size[1])
+        y = row_top - 2.8 - l
+        self.pcell("cmim", {"w": size[0], "l": size[1]}, x, y)
+        edge = y + l
+        tab = (x, x + 2.0) if mirror else (x + w - 2.0, x + w)
+        middle = (tab[0] + tab[1]) / 2
+        self.box("TopMetal1", tab[0], edge - 1.0, tab[1], edge + 2.8)
+        self.box("Metal5", middle - 0.5, edge + 1.6, middle + 0.5, edge + 2.4)
+        self.box("TopVia1", middle - 0.21, edge + 1.79, middle + 0.21, edge + 2.21)
+        self.cap_leads.append((top, round(middle, 3), edge + 2.0))
+        plate = x + w - 0.4 if mirror else x + 0.4
+        self.cap_leads.append((bottom, round(plate, 3), edge + 0.4))
+        return x + w
+
+    # channel
+    def finish(self, ports):
+        nets = []
+        for net, *_ in self.leads + self.cap_leads:
+            if net not in nets:
+                nets.append(net)
+        nets.sort(key=lambda net: (net not in ports, ports.index(net) if net in ports else 0))
+        tracks = {net: self.TOP - 0.6 - index * self.PITCH for index, net in enumerate(nets)}
+        spans = {}
+        drawn = []
+        for net, x, y in self.leads:
+            track = tracks[net]
+            self.box("Metal3", x - 0.2, track - 0.2, x + 0.2, y + 0.2)
+            self.box("Via3", x - 0.095, track - 0.095, x + 0.095, track + 0.095)
+            spans.setdefault(net, []).append(x)
+            drawn.append(("Metal3", net, x, track, y))
+        for net, x, y in self.cap_leads:
+            track = tracks[net]
+            self.box("Metal5", x - 0.2, y, x + 0.2, track + 0.2)
+            self.box("Via4", x - 0.095, track - 0.095, x + 0.095, track + 0.095)
+            spans.setdefault(net, []).append(x)
+            drawn.append(("Metal5", net, x, y, track))
+        for net, xs in spans.items():
+            left = min(xs) - 0.2
+            if net in ports:
+                left = min(left, self.west - 2.0)
+                self.label("Metal4", left + 0.3, tracks[net], net)
+            self.box("Metal4", left, tracks[net] - 0.2, max(xs) + 0.2, tracks[net] + 0.2)
+        # two wires of different nets on one metal must keep 0.25 um apart
+        for index, (metal, net, x, y0, y1) in enumerate(drawn):
+            for other, onet, ox, oy0, oy1 in drawn[index + 1:]:
+                if metal == other and net != onet and abs(x - ox) < 0.65:
+                    low, high = sorted((y0, y1))
+                    olow, ohigh = sorted((oy0, oy1))
+                    if low < ohigh + 0.65 and olow < high + 0.65:
+                        raise SystemExit(f"{self.cell.name}: {metal} leads of {net} and {onet} meet near x {x}")
+        return tracks
+
+    def substrate_strip(self, x0, x1):
+        # one p+ tie along the whole row, within LU.b's 20 um of every n+ area outside a well
+        self.ptap(x0 - 1.3, -4.3, x1 + 1.3, -3.9)
+        self.lead("vss", x0 - 1.0, -4.1, "Metal1")
+        self.lead("vss", x1 + 1.0, -4.1, "Metal1")
+
+
+def mos_size(key):
+    w, l, ng = SIZES[key]
+    return w, l, ng
+
+
+def half(key):
+    w, l, ng = SIZES[key]
+    if ng % 2:
+        raise SystemExit(f"{key} needs an even finger count to be split for common centroid")
+    return f"{um(w) / 2:g}u", l, ng // 2
+
+
+def caps_about(leaf, centre, row_top, left, right):
+    """capacitors mirrored about the centre line, listed from the centre outwards"""
+    edge = centre - 1.5
+    for size, top, bottom in left:
+        edge -= um(size[0])
+        leaf.capacitor(size, top, bottom, edge, mirror=False, row_top=row_top)
+        edge -= 3.0
+    edge = centre + 1.5
+    for size, top, bottom in right:
+        leaf.capacitor(size, top, bottom, edge, mirror=True, row_top=row_top)
+        edge += um(size[0]) + 3.0
+    return edge
+
+
+def row_top(nets):
+    # caps start below the last track
+    return Leaf.TOP - 0.6 - (nets - 1) * Leaf.PITCH - 1.2
+
+
+def ai_load(layout):
+    leaf = Leaf(layout, "ai_load")
+    ports = ["vdd", "vss", "out_p", "out_n", "vtune", "range", "en"]
+    leaf.mos("nmos", mos_size("MIn"), "rangeb", "range", "vss", bulk="vss")
+    leaf.mos("nmos", mos_size("ME"), "se", "en", "vss", bulk="vss")
+    leaf.mos("nmos", mos_size("MV"), "vp", "vtune", "sv", bulk="vss")
+    leaf.resistor(*SIZES["RS"], "sv", "se")
+    leaf.mos("pmos", mos_size("MIp"), "rangeb", "range", "vdd", bulk="vdd")
+    leaf.mos("pmos", mos_size("MD"), "vp", "vp", "vdd", bulk="vdd")
+    leaf.resistor(*SIZES["RT"], "vp", "ta_p")
+    leaf.resistor(*SIZES["RT"], "vp", "tb_p")
+    # Rtune, range-A units interleaved, range-B units at the ends and centre
+    a = f"{um(SIZES['RA'][1]) / 4:g}u"
+    b = f"{um(SIZES['RB'][1]) / 2:g}u"
+    leaf.interleaved(
+        [("RBp", b), ("RAp", a), ("RAn", a), ("RAp", a), ("RAn", a), ("RBn", b),
+         ("RBn", b), ("RAn", a), ("RAp", a), ("RAn", a), ("RAp", a), ("RBp", b)],
+        {"RAp": (("vdd", "mid_p"), 0), "RAn": (("vdd", "mid_n"), 1),
+         "RBp": (("mid_p", "g_p"), 2), "RBn": (("mid_n", "g_n"), 0)})
+    leaf.mos("pmos", mos_size("MTA"), "mid_p", "ta_p", "vdd", bulk="vdd")
+    leaf.mos("pmos", mos_size("MTB"), "g_p", "tb_p", "mid_p", bulk="vdd")
+    leaf.mos("pmos", mos_size("MS"), "mid_p", "rangeb", "vdd", bulk="vdd")
+    # the wide n-well of the pmos group grows its own nBuLay (NBL.b)
+    leaf.gap(3.0)
+    a_side = ("vdd", "g_p", "out_p")
+    b_side = ("vdd", "g_n", "out_n")
+    x0, x1 = leaf.pockets(half("M2"), [a_side, b_side, b_side, a_side])
+    centre = (x0 + x1) / 2
+    leaf.gap(3.0)
+    leaf.mos("pmos", mos_size("MS"), "mid_n", "rangeb", "vdd", bulk="vdd")
+    leaf.mos("pmos", mos_size("MTB"), "g_n", "tb_n", "mid_n", bulk="vdd")
+    leaf.mos("pmos", mos_size("MTA"), "mid_n", "ta_n", "vdd", bulk="vdd")
+    leaf.resistor(*SIZES["RT"], "vp", "tb_n")
+    leaf.resistor(*SIZES["RT"], "vp", "ta_n")
+    leaf.substrate_strip(0.0, leaf.cursor)
+    nets = 19
+    top = row_top(nets)
+    cx, ct = SIZES["Cx"], SIZES["CT"]
+    caps_about(leaf, centre, top,
+               [(cx, "g_p", "out_p"), (ct, "g_p", "tb_p"), (ct, "mid_p", "tb_p"),
+                (ct, "mid_p", "ta_p"), (ct, "vdd", "ta_p")],
+               [(cx, "g_n", "out_n"), (ct, "g_n", "tb_n"), (ct, "mid_n", "tb_n"),
+                (ct, "mid_n", "ta_n"), (ct, "vdd", "ta_n")])
+    tracks = leaf.finish(ports)
+    assert len(tracks) == nets, sorted(tracks)
+    return leaf
+
+
+def negm_pair(layout):
+    leaf = Leaf(layout, "negm_pair")
+    ports = ["vdd", "vss", "out_p", "out_n", "gate_p", "gate_n", "tail", "irep"]
+    leaf.resistor(*SIZES["RDA"], "vdd", "vb")
+    leaf.resistor(*SIZES["RDB"], "vb", "irep")
+    leaf.gap(1.0)
+    leaf.pockets(SIZES["M2r"], [("vdd", "vdd", "irep")])
+    leaf.gap(1.0)
+    leaf.resistor(*SIZES["RG"], "gate_p", "vb")
+    # pair, common centroid between dummies
+    part = half("M1")
+    finger = (f"{um(part[0]) / part[2]:g}u", part[1], 1)
+    start = leaf.cursor
+    leaf.mos("nmos", finger, dummy=True)
+    for d, g in (("out_p", "gate_p"), ("out_n", "gate_n"), ("out_n", "gate_n"), ("out_p", "gate_p")):
+        leaf.mos("nmos", part, d, g, "tail", bulk="vss")
+    leaf.mos("nmos", finger, dummy=True)
+    centre = (start + leaf.cursor) / 2
+    leaf.resistor(*SIZES["RG"], "gate_n", "vb")
+    leaf.substrate_strip(0.0, leaf.cursor)
+    nets = 9
+    top = row_top(nets)
+    cc = SIZES["Cc"]
+    caps_about(leaf, centre, top,
+               [(cc, "out_n", "gate_p"), (SIZES["CB"], "vb", "vss")],
+               [(cc, "out_p", "gate_n")])
+    tracks = leaf.finish(ports)
+    assert len(tracks) == nets, sorted(tracks)
+    return leaf
+
+
+if __name__ == "__main__":
+    out = ROOT / "build" / "layout"
+    out.mkdir(parents=True, exist_ok=True)
+    for draw in (ai_load, negm_pair):
+        layout = db.Layout()
+        layout.dbu = 0.001
+        leaf = draw(layout)
+        box = leaf.cell.dbbox()
+        layout.write(str(out / f"{leaf.cell.name}.gds"))
+        print(f"{leaf.cell.name}: {box.width():.1f} x {box.height():.1f} um")
