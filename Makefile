@@ -7,7 +7,7 @@ PYTHON ?= python3
 
 export PDK := ihp-sg13g2
 
-.PHONY: deps netlist sim test signoff schematics clean
+.PHONY: deps netlist sim test signoff schematics layout pictures clean
 
 netlist: $(NETLISTS)
 
@@ -19,6 +19,16 @@ build/netlist/%.spice: xschem/%.sch
 
 schematics:
 	$(PYTHON) xschem/place.py
+
+# KLayout's python module and the kit's PCell library
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+LAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout:
+	$(LAYOUT_ENV) $(LAYOUT_PYTHON) layout/core.py
+
+pictures: layout
+	$(LAYOUT_ENV) $(LAYOUT_PYTHON) layout/picture.py
 
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt

@@ -173,7 +173,6 @@ class Leaf(Sheet):
         self.cursor = 0.0
         self.leads = []         # (net, x, y, metal at the terminal)
         self.cap_leads = []     # (net, x, y) on Metal5
-        self.west = 0.0
 
     # terminals
     def stack(self, x, y, lower, upper="Metal3"):
@@ -341,13 +340,12 @@ class Leaf(Sheet):
         return x + w
 
     # channel
-    def finish(self, ports):
-        nets = []
-        for net, *_ in self.leads + self.cap_leads:
-            if net not in nets:
-                nets.append(net)
-        nets.sort(key=lambda net: (net not in ports, ports.index(net) if net in ports else 0))
-        tracks = {net: self.TOP - 0.6 - index * self.PITCH for index, net in enumerate(nets)}
+    def finish(self, ports, order):
+        """tracks in the given order, each differential net between two quiet ones"""
+        used = {net for net, *_ in self.leads + self.cap_leads}
+        if used != set(order):
+            raise SystemExit(f"{self.cell.name}: track order differs from the nets drawn: {sorted(used ^ set(order))}")
+        tracks = {net: self.TOP - 0.6 - index * self.PITCH for index, net in enumerate(order)}
         spans = {}
         drawn = []
         for net, x, y in self.leads:
@@ -362,10 +360,15 @@ class Leaf(Sheet):
             self.box("Via4", x - 0.095, track - 0.095, x + 0.095, track + 0.095)
             spans.setdefault(net, []).append(x)
             drawn.append(("Metal5", net, x, y, track))
+        # the tank and gate nets of a pair get tracks of one span, so that their loads match
+        for net in list(spans):
+            if net in ("out_p", "g_p", "gate_p") and net[:-2] + "_n" in spans:
+                both = spans[net] + spans[net[:-2] + "_n"]
+                spans[net] = spans[net] + [min(both), max(both)]
+                spans[net[:-2] + "_n"] = spans[net[:-2] + "_n"] + [min(both), max(both)]
         for net, xs in spans.items():
             left = min(xs) - 0.2
             if net in ports:
-                left = min(left, self.west - 2.0)
                 self.label("Metal4", left + 0.3, tracks[net], net)
             self.box("Metal4", left, tracks[net] - 0.2, max(xs) + 0.2, tracks[net] + 0.2)
         # two wires of different nets on one metal must keep 0.25 um apart
@@ -427,6 +430,17 @@ def ai_load(layout):
     leaf.mos("pmos", mos_size("MD"), "vp", "vp", "vdd", bulk="vdd")
     leaf.resistor(*SIZES["RT"], "vp", "ta_p")
     leaf.resistor(*SIZES["RT"], "vp", "tb_p")
+    leaf.mos("pmos", mos_size("MTA"), "mid_p", "ta_p", "vdd", bulk="vdd")
+    leaf.mos("pmos", mos_size("MTB"), "g_p", "tb_p", "mid_p", bulk="vdd")
+    leaf.mos("pmos", mos_size("MS"), "mid_p", "rangeb", "vdd", bulk="vdd")
+    # the wide n-well of the pmos group grows its own nBuLay (NBL.b)
+    leaf.gap(3.0)
+    # followers A B | Rtune | B A, common centroid about the centre line
+    a_side = ("vdd", "g_p", "out_p")
+    b_side = ("vdd", "g_n", "out_n")
+    leaf.pockets(half("M2"), [a_side, b_side])
+    leaf.gap(1.0)
+    start = leaf.cursor
     # Rtune, range-A units interleaved, range-B units at the ends and centre
     a = f"{um(SIZES['RA'][1]) / 4:g}u"
     b = f"{um(SIZES['RB'][1]) / 2:g}u"
@@ -435,15 +449,9 @@ def ai_load(layout):
          ("RBn", b), ("RAn", a), ("RAp", a), ("RAn", a), ("RAp", a), ("RBp", b)],
         {"RAp": (("vdd", "mid_p"), 0), "RAn": (("vdd", "mid_n"), 1),
          "RBp": (("mid_p", "g_p"), 2), "RBn": (("mid_n", "g_n"), 0)})
-    leaf.mos("pmos", mos_size("MTA"), "mid_p", "ta_p", "vdd", bulk="vdd")
-    leaf.mos("pmos", mos_size("MTB"), "g_p", "tb_p", "mid_p", bulk="vdd")
-    leaf.mos("pmos", mos_size("MS"), "mid_p", "rangeb", "vdd", bulk="vdd")
-    # the wide n-well of the pmos group grows its own nBuLay (NBL.b)
-    leaf.gap(3.0)
-    a_side = ("vdd", "g_p", "out_p")
-    b_side = ("vdd", "g_n", "out_n")
-    x0, x1 = leaf.pockets(half("M2"), [a_side, b_side, b_side, a_side])
-    centre = (x0 + x1) / 2
+    centre = (start + leaf.cursor) / 2
+    leaf.gap(1.0)
+    leaf.pockets(half("M2"), [b_side, a_side])
     leaf.gap(3.0)
     leaf.mos("pmos", mos_size("MS"), "mid_n", "rangeb", "vdd", bulk="vdd")
     leaf.mos("pmos", mos_size("MTB"), "g_n", "tb_n", "mid_n", bulk="vdd")
@@ -451,16 +459,16 @@ def ai_load(layout):
     leaf.resistor(*SIZES["RT"], "vp", "tb_n")
     leaf.resistor(*SIZES["RT"], "vp", "ta_n")
     leaf.substrate_strip(0.0, leaf.cursor)
-    nets = 19
-    top = row_top(nets)
+    order = ["vdd", "out_p", "vss", "out_n", "vtune", "g_p", "range", "g_n", "en", "mid_p",
+             "rangeb", "mid_n", "vp", "ta_p", "sv", "ta_n", "se", "tb_p", "tb_n"]
+    top = row_top(len(order))
     cx, ct = SIZES["Cx"], SIZES["CT"]
     caps_about(leaf, centre, top,
                [(cx, "g_p", "out_p"), (ct, "g_p", "tb_p"), (ct, "mid_p", "tb_p"),
                 (ct, "mid_p", "ta_p"), (ct, "vdd", "ta_p")],
                [(cx, "g_n", "out_n"), (ct, "g_n", "tb_n"), (ct, "mid_n", "tb_n"),
                 (ct, "mid_n", "ta_n"), (ct, "vdd", "ta_n")])
-    tracks = leaf.finish(ports)
-    assert len(tracks) == nets, sorted(tracks)
+    leaf.finish(ports, order)
     return leaf
 
 
@@ -484,14 +492,13 @@ def negm_pair(layout):
     centre = (start + leaf.cursor) / 2
     leaf.resistor(*SIZES["RG"], "gate_n", "vb")
     leaf.substrate_strip(0.0, leaf.cursor)
-    nets = 9
-    top = row_top(nets)
+    order = ["vss", "out_p", "vdd", "out_n", "irep", "gate_p", "vb", "gate_n", "tail"]
+    top = row_top(len(order))
     cc = SIZES["Cc"]
     caps_about(leaf, centre, top,
                [(cc, "out_n", "gate_p"), (SIZES["CB"], "vb", "vss")],
                [(cc, "out_p", "gate_n")])
-    tracks = leaf.finish(ports)
-    assert len(tracks) == nets, sorted(tracks)
+    leaf.finish(ports, order)
     return leaf
 
 
