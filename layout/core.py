@@ -327,16 +327,19 @@ class Leaf(Sheet):
         """a cap_cmim with its top edge structures ending at row_top; x is its left MIM edge"""
         w, l = um(size[0]), um(size[1])
         y = row_top - 2.8 - l
-        self.pcell("cmim", {"w": size[0], "l": size[1]}, x, y)
+        device = self.layout.create_cell("cmim", "SG13_dev", {"w": size[0], "l": size[1]})
+        self.cell.insert(db.DCellInstArray(device.cell_index(), db.DCplxTrans(1.0, 0, False, x, y)))
+        # the PCell insets its top plate by a varying amount, so the tab starts from the plate drawn
+        plate = shapes(device, self.layout, "TopMetal1")[0].moved(x, y)
         edge = y + l
-        tab = (x, x + 2.0) if mirror else (x + w - 2.0, x + w)
+        tab = (plate.left, plate.left + 2.0) if mirror else (plate.right - 2.0, plate.right)
         middle = (tab[0] + tab[1]) / 2
-        self.box("TopMetal1", tab[0], edge - 1.0, tab[1], edge + 2.8)
+        self.box("TopMetal1", tab[0], plate.top - 1.0, tab[1], edge + 2.8)
         self.box("Metal5", middle - 0.5, edge + 1.6, middle + 0.5, edge + 2.4)
         self.box("TopVia1", middle - 0.21, edge + 1.79, middle + 0.21, edge + 2.21)
         self.cap_leads.append((top, round(middle, 3), edge + 2.0))
-        plate = x + w - 0.4 if mirror else x + 0.4
-        self.cap_leads.append((bottom, round(plate, 3), edge + 0.4))
+        bottom_lead = x + w - 0.4 if mirror else x + 0.4
+        self.cap_leads.append((bottom, round(bottom_lead, 3), edge + 0.4))
         return x + w
 
     # channel
