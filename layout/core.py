@@ -12,30 +12,39 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# device sizes, as in xschem/place.py (w, l, fingers for MOS, w, l for rppd and cap_cmim)
+# device sizes from xschem/place.py, one entry for each matched pair (p and n side alike)
+# MOS (w, l, fingers), rppd (w, l), cap_cmim (w, l)
 SIZES = {
-    "M2": ("24u", "0.13u", 12),     # followers M2p, M2n
-    "MS": ("6u", "0.13u", 3),       # range switches
-    "MTA": ("2.2u", "0.13u", 1),    # triode devices across the range-A segments
-    "MTB": ("9u", "0.13u", 3),      # triode devices across the range-B segments
-    "MD": ("2u", "0.13u", 1),       # triode gate replica
-    "MV": ("4u", "0.5u", 2),        # vtune converter
-    "ME": ("2u", "0.13u", 1),       # converter enable
-    "MIp": ("1u", "0.13u", 1),      # range inverter
-    "MIn": ("0.5u", "0.13u", 1),
-    "RA": ("0.5u", "80u"),          # range-A segments RAp, RAn
-    "RB": ("0.5u", "20u"),          # range-B segments RBp, RBn
-    "RT": ("0.5u", "190u"),         # triode gate resistors
-    "RS": ("0.5u", "19u"),          # converter resistor
-    "Cx": ("13u", "13u"),           # gate boost capacitors Cxp, Cxn
-    "CT": ("5u", "5u"),             # triode midpoint capacitors
-    "M1": ("60u", "0.13u", 30),     # pair M1p, M1n
-    "M2r": ("3u", "0.13u", 2),      # follower replica
-    "Cc": ("10u", "10u"),           # coupling capacitors Ccp, Ccn
-    "RG": ("0.5u", "96u"),          # gate bias resistors RGp, RGn
-    "RDA": ("0.5u", "67u"),         # bias divider RA
-    "RDB": ("0.5u", "29u"),         # bias divider RB
-    "CB": ("10u", "10u"),           # bias decoupling
+    "ai_load": {
+        "M2": ("24u", "0.13u", 12),     # followers, split in two for common centroid
+        "Cx": ("13u", "13u"),           # gate boost
+        "RA": ("0.5u", "80u"),          # range-A segment, drawn as 4 units
+        "RB": ("0.5u", "20u"),          # range-B segment, drawn as 2 units
+        "MS": ("6u", "0.13u", 3),       # range switch
+        "MTA": ("2.2u", "0.13u", 1),    # triode across RA
+        "MTB": ("9u", "0.13u", 3),      # triode across RB
+        "RTA": ("0.5u", "190u"),        # triode gate resistors
+        "RTB": ("0.5u", "190u"),
+        "CA1": ("5u", "5u"),            # triode gates at the channel midpoint
+        "CA2": ("5u", "5u"),
+        "CB1": ("5u", "5u"),
+        "CB2": ("5u", "5u"),
+        "MD": ("2u", "0.13u", 1),       # triode gate replica
+        "MV": ("4u", "0.5u", 2),        # vtune converter
+        "RS": ("0.5u", "19u"),
+        "ME": ("2u", "0.13u", 1),
+        "MIp": ("1u", "0.13u", 1),      # range inverter
+        "MIn": ("0.5u", "0.13u", 1),
+    },
+    "negm_pair": {
+        "M1": ("60u", "0.13u", 30),     # pair, split in two for common centroid
+        "Cc": ("10u", "10u"),           # coupling
+        "RG": ("0.5u", "96u"),          # gate bias
+        "M2r": ("3u", "0.13u", 2),      # follower replica
+        "RA": ("0.5u", "67u"),          # bias divider
+        "RB": ("0.5u", "29u"),
+        "CB": ("10u", "10u"),           # bias decoupling
+    },
 }
 
 LAYERS = {
@@ -67,9 +76,6 @@ class Sheet:
         self.cell.shapes(self.layer(name)).insert(
             db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
 
-    def region(self, name, region):
-        self.cell.shapes(self.layer(name)).insert(region)
-
     def label(self, metal, x, y, text):
         # the pin box stays inside the narrowest wire, a finger's Metal1
         self.cell.shapes(self.layer(metal, 25)).insert(db.DText(text, x, y))
@@ -100,18 +106,6 @@ class Sheet:
     def contacts(self, x0, y0, x1, y1):
         self.cuts("Cont", x0, y0, x1, y1, 0.16, 0.18)
 
-    def via(self, lower, upper, x0, y0, x1, y1):
-        # cuts between two metals, with both metals drawn over the box
-        first, last = METALS.index(lower), METALS.index(upper)
-        for index in range(first, last + 1):
-            self.box(METALS[index], x0, y0, x1, y1)
-        for index in range(first, last):
-            margin = 0.1
-            if VIAS[index] == "TopVia1":
-                self.cuts("TopVia1", x0 + 0.42, y0 + 0.42, x1 - 0.42, y1 - 0.42, 0.42, 0.42)
-            else:
-                self.cuts(VIAS[index], x0 + margin, y0 + margin, x1 - margin, y1 - margin, 0.19, 0.29)
-
     def ptap(self, x0, y0, x1, y1):
         # substrate or p-well tie, drawn plainly so that it extracts as a wire
         self.box("Activ", x0, y0, x1, y1)
@@ -122,8 +116,8 @@ class Sheet:
     def isolated_well(self, x0, y0, x1, y1, walls=()):
         """p-well pockets in the box, split at each wall's centre x, in one ring of NWell on nBuLay
 
-        The NWell ring and walls are 1.05 um wide with an N+ tie and Metal1 along them; the Metal1
-        ring is returned as boxes so that the caller can tie it to vdd."""
+        The ring and walls are 1.05 um wide, with an n+ tie and Metal1 along them for the caller
+        to tie to vdd. nBuLay stops 0.4 um inside the ring's outer edge, as in the kit's isolbox."""
         ring = 1.05
         outer = db.DBox(x0 - ring, y0 - ring, x1 + ring, y1 + ring)
         bars = [db.DBox(outer.left, outer.bottom, outer.right, y0),
@@ -171,7 +165,7 @@ class Leaf(Sheet):
     def __init__(self, layout, name):
         super().__init__(layout, name)
         self.cursor = 0.0
-        self.leads = []         # (net, x, y, metal at the terminal)
+        self.leads = []         # (net, x, y) on Metal3
         self.cap_leads = []     # (net, x, y) on Metal5
 
     # terminals
@@ -286,20 +280,20 @@ class Leaf(Sheet):
         self.cursor = x + device.dbbox().right + 1.25
         return x
 
-    def interleaved(self, units, chains):
-        """rppd units side by side at a 2 um pitch, joined into chains on Metal2
+    def interleaved(self, units, chains, width):
+        """rppd units side by side, joined into chains on Metal2
 
         units lists (chain, length) from left to right; chains maps a chain to its two end nets
         and its link level."""
         x0 = self.cursor + 1.25
-        pitch = 2.0
+        pitch = um(width) + 1.5
         tallest = max(um(length) for _, length in units)
         places = {}
         for index, (chain, length) in enumerate(units):
             x = x0 + index * pitch
-            device = self.layout.create_cell("rppd", "SG13_dev", {"w": "0.5u", "l": length, "b": "0"})
+            device = self.layout.create_cell("rppd", "SG13_dev", {"w": width, "l": length, "b": "0"})
             self.cell.insert(db.DCellInstArray(device.cell_index(), db.DCplxTrans(1.0, 0, False, x, 0)))
-            places.setdefault(chain, []).append((x + 0.25, um(length)))
+            places.setdefault(chain, []).append((x + um(width) / 2, um(length)))
         for chain, ((first, last), level) in chains.items():
             members = places[chain]
             self.lead(first, members[0][0], -0.28, "Metal1")
@@ -317,7 +311,7 @@ class Leaf(Sheet):
                 self.box("Metal2", xa - 0.2, y - 0.2, xb + 0.2, y + 0.2)
                 for xc in (xa, xb):
                     self.box("Via1", xc - 0.095, y - 0.095, xc + 0.095, y + 0.095)
-        self.cursor = x0 + (len(units) - 1) * pitch + 0.5 + 1.25
+        self.cursor = x0 + (len(units) - 1) * pitch + um(width) + 1.25
 
     def gap(self, width):
         self.cursor += width
@@ -391,16 +385,11 @@ class Leaf(Sheet):
         self.lead("vss", x1 + 1.0, -4.1, "Metal1")
 
 
-def mos_size(key):
-    w, l, ng = SIZES[key]
-    return w, l, ng
-
-
-def half(key):
-    w, l, ng = SIZES[key]
-    if ng % 2:
-        raise SystemExit(f"{key} needs an even finger count to be split for common centroid")
-    return f"{um(w) / 2:g}u", l, ng // 2
+def halves(size):
+    w, l, fingers = size
+    if fingers % 2:
+        raise SystemExit(f"{size} needs an even finger count to be split for common centroid")
+    return f"{um(w) / 2:g}u", l, fingers // 2
 
 
 def caps_about(leaf, centre, row_top, left, right):
@@ -423,69 +412,73 @@ def row_top(nets):
 
 
 def ai_load(layout):
+    size = SIZES["ai_load"]
     leaf = Leaf(layout, "ai_load")
     ports = ["vdd", "vss", "out_p", "out_n", "vtune", "range", "en"]
-    leaf.mos("nmos", mos_size("MIn"), "rangeb", "range", "vss", bulk="vss")
-    leaf.mos("nmos", mos_size("ME"), "se", "en", "vss", bulk="vss")
-    leaf.mos("nmos", mos_size("MV"), "vp", "vtune", "sv", bulk="vss")
-    leaf.resistor(*SIZES["RS"], "sv", "se")
-    leaf.mos("pmos", mos_size("MIp"), "rangeb", "range", "vdd", bulk="vdd")
-    leaf.mos("pmos", mos_size("MD"), "vp", "vp", "vdd", bulk="vdd")
-    leaf.resistor(*SIZES["RT"], "vp", "ta_p")
-    leaf.resistor(*SIZES["RT"], "vp", "tb_p")
-    leaf.mos("pmos", mos_size("MTA"), "mid_p", "ta_p", "vdd", bulk="vdd")
-    leaf.mos("pmos", mos_size("MTB"), "g_p", "tb_p", "mid_p", bulk="vdd")
-    leaf.mos("pmos", mos_size("MS"), "mid_p", "rangeb", "vdd", bulk="vdd")
+    leaf.mos("nmos", size["MIn"], "rangeb", "range", "vss", bulk="vss")
+    leaf.mos("nmos", size["ME"], "se", "en", "vss", bulk="vss")
+    leaf.mos("nmos", size["MV"], "vp", "vtune", "sv", bulk="vss")
+    leaf.resistor(*size["RS"], "sv", "se")
+    leaf.mos("pmos", size["MIp"], "rangeb", "range", "vdd", bulk="vdd")
+    leaf.mos("pmos", size["MD"], "vp", "vp", "vdd", bulk="vdd")
+    leaf.resistor(*size["RTA"], "vp", "ta_p")
+    leaf.resistor(*size["RTB"], "vp", "tb_p")
+    leaf.mos("pmos", size["MTA"], "mid_p", "ta_p", "vdd", bulk="vdd")
+    leaf.mos("pmos", size["MTB"], "g_p", "tb_p", "mid_p", bulk="vdd")
+    leaf.mos("pmos", size["MS"], "mid_p", "rangeb", "vdd", bulk="vdd")
     # the wide n-well of the pmos group grows its own nBuLay (NBL.b)
     leaf.gap(3.0)
     # followers A B | Rtune | B A, common centroid about the centre line
     a_side = ("vdd", "g_p", "out_p")
     b_side = ("vdd", "g_n", "out_n")
-    leaf.pockets(half("M2"), [a_side, b_side])
+    leaf.pockets(halves(size["M2"]), [a_side, b_side])
     leaf.gap(1.0)
     start = leaf.cursor
     # Rtune, range-A units interleaved, range-B units at the ends and centre
-    a = f"{um(SIZES['RA'][1]) / 4:g}u"
-    b = f"{um(SIZES['RB'][1]) / 2:g}u"
+    unit_a = f"{um(size['RA'][1]) / 4:g}u"
+    unit_b = f"{um(size['RB'][1]) / 2:g}u"
     leaf.interleaved(
-        [("RBp", b), ("RAp", a), ("RAn", a), ("RAp", a), ("RAn", a), ("RBn", b),
-         ("RBn", b), ("RAn", a), ("RAp", a), ("RAn", a), ("RAp", a), ("RBp", b)],
+        [("RBp", unit_b), ("RAp", unit_a), ("RAn", unit_a), ("RAp", unit_a), ("RAn", unit_a),
+         ("RBn", unit_b), ("RBn", unit_b), ("RAn", unit_a), ("RAp", unit_a), ("RAn", unit_a),
+         ("RAp", unit_a), ("RBp", unit_b)],
         {"RAp": (("vdd", "mid_p"), 0), "RAn": (("vdd", "mid_n"), 1),
-         "RBp": (("mid_p", "g_p"), 2), "RBn": (("mid_n", "g_n"), 0)})
+         "RBp": (("mid_p", "g_p"), 2), "RBn": (("mid_n", "g_n"), 0)},
+        size["RA"][0])
     centre = (start + leaf.cursor) / 2
     leaf.gap(1.0)
-    leaf.pockets(half("M2"), [b_side, a_side])
+    leaf.pockets(halves(size["M2"]), [b_side, a_side])
     leaf.gap(3.0)
-    leaf.mos("pmos", mos_size("MS"), "mid_n", "rangeb", "vdd", bulk="vdd")
-    leaf.mos("pmos", mos_size("MTB"), "g_n", "tb_n", "mid_n", bulk="vdd")
-    leaf.mos("pmos", mos_size("MTA"), "mid_n", "ta_n", "vdd", bulk="vdd")
-    leaf.resistor(*SIZES["RT"], "vp", "tb_n")
-    leaf.resistor(*SIZES["RT"], "vp", "ta_n")
+    leaf.mos("pmos", size["MS"], "mid_n", "rangeb", "vdd", bulk="vdd")
+    leaf.mos("pmos", size["MTB"], "g_n", "tb_n", "mid_n", bulk="vdd")
+    leaf.mos("pmos", size["MTA"], "mid_n", "ta_n", "vdd", bulk="vdd")
+    leaf.resistor(*size["RTB"], "vp", "tb_n")
+    leaf.resistor(*size["RTA"], "vp", "ta_n")
     leaf.substrate_strip(0.0, leaf.cursor)
     order = ["vdd", "out_p", "vss", "out_n", "vtune", "g_p", "range", "g_n", "en", "mid_p",
              "rangeb", "mid_n", "vp", "ta_p", "sv", "ta_n", "se", "tb_p", "tb_n"]
-    top = row_top(len(order))
-    cx, ct = SIZES["Cx"], SIZES["CT"]
-    caps_about(leaf, centre, top,
-               [(cx, "g_p", "out_p"), (ct, "g_p", "tb_p"), (ct, "mid_p", "tb_p"),
-                (ct, "mid_p", "ta_p"), (ct, "vdd", "ta_p")],
-               [(cx, "g_n", "out_n"), (ct, "g_n", "tb_n"), (ct, "mid_n", "tb_n"),
-                (ct, "mid_n", "ta_n"), (ct, "vdd", "ta_n")])
+    caps_about(leaf, centre, row_top(len(order)),
+               [(size["Cx"], "g_p", "out_p"), (size["CB2"], "g_p", "tb_p"),
+                (size["CB1"], "mid_p", "tb_p"), (size["CA2"], "mid_p", "ta_p"),
+                (size["CA1"], "vdd", "ta_p")],
+               [(size["Cx"], "g_n", "out_n"), (size["CB2"], "g_n", "tb_n"),
+                (size["CB1"], "mid_n", "tb_n"), (size["CA2"], "mid_n", "ta_n"),
+                (size["CA1"], "vdd", "ta_n")])
     leaf.finish(ports, order)
     return leaf
 
 
 def negm_pair(layout):
+    size = SIZES["negm_pair"]
     leaf = Leaf(layout, "negm_pair")
     ports = ["vdd", "vss", "out_p", "out_n", "gate_p", "gate_n", "tail", "irep"]
-    leaf.resistor(*SIZES["RDA"], "vdd", "vb")
-    leaf.resistor(*SIZES["RDB"], "vb", "irep")
+    leaf.resistor(*size["RA"], "vdd", "vb")
+    leaf.resistor(*size["RB"], "vb", "irep")
     leaf.gap(1.0)
-    leaf.pockets(SIZES["M2r"], [("vdd", "vdd", "irep")])
+    leaf.pockets(size["M2r"], [("vdd", "vdd", "irep")])
     leaf.gap(1.0)
-    leaf.resistor(*SIZES["RG"], "gate_p", "vb")
+    leaf.resistor(*size["RG"], "gate_p", "vb")
     # pair, common centroid between dummies
-    part = half("M1")
+    part = halves(size["M1"])
     finger = (f"{um(part[0]) / part[2]:g}u", part[1], 1)
     start = leaf.cursor
     leaf.mos("nmos", finger, dummy=True)
@@ -493,14 +486,12 @@ def negm_pair(layout):
         leaf.mos("nmos", part, d, g, "tail", bulk="vss")
     leaf.mos("nmos", finger, dummy=True)
     centre = (start + leaf.cursor) / 2
-    leaf.resistor(*SIZES["RG"], "gate_n", "vb")
+    leaf.resistor(*size["RG"], "gate_n", "vb")
     leaf.substrate_strip(0.0, leaf.cursor)
     order = ["vss", "out_p", "vdd", "out_n", "irep", "gate_p", "vb", "gate_n", "tail"]
-    top = row_top(len(order))
-    cc = SIZES["Cc"]
-    caps_about(leaf, centre, top,
-               [(cc, "out_n", "gate_p"), (SIZES["CB"], "vb", "vss")],
-               [(cc, "out_p", "gate_n")])
+    caps_about(leaf, centre, row_top(len(order)),
+               [(size["Cc"], "out_n", "gate_p"), (size["CB"], "vb", "vss")],
+               [(size["Cc"], "out_p", "gate_n")])
     leaf.finish(ports, order)
     return leaf
 

@@ -98,6 +98,40 @@ The five schematics are written by xschem/place.py from its device tables, which
 size and the reason for it. The estimated wire loads of each block are in spice/wires/ and go when
 the block is drawn.
 
+## Layout
+
+The core's two leaves are drawn by layout/core.py with the kit's KLayout PCells, and `make layout`
+writes build/layout/ai_load.gds and build/layout/negm_pair.gds. Each leaf is one row of devices above
+a channel of Metal4 tracks, one track for each net, with its capacitors below the channel. Every
+terminal drops straight down on Metal3 to its track, and every capacitor plate rises on Metal5 to its
+track. Ports are labelled on their tracks.
+
+| cell | size | drc | lvs | wiring (pex) |
+|---|---|---|---|---|
+| ai_load | 205.3 x 62.0 um | clean | matched | 381.6 fF |
+| negm_pair | 97.2 x 51.2 um | clean | matched | 145.1 fF |
+
+These come from `make netlist layout` and `signoff run signoff/core.toml --only drc,lvs,pex`.
+The followers M2p and M2n are split in halves, A B on one side of the Rtune block and B A on the
+other, and each half sits with a dummy on either side in its own isolated p-well (nBuLay under an
+NWell ring tied to vdd, a p+ tie on the source). The replica M2r has its bulk on its source too,
+so it has such a well of its own. The pair M1p and M1n is drawn A B B A between two dummies. The
+range-A units of Rtune are interleaved and the range-B units sit at the ends and the centre of one
+block. The capacitors are mirrored about the centre line, and the tracks of out_p and out_n (and of
+the gate nets) have one span, so that their wire loads match.
+
+Device sizes are in the table SIZES at the top of layout/core.py, one entry for each matched pair,
+with the same names as in xschem/place.py. Change an entry there together with the schematic, then
+run `make netlist layout` and the check above. A split device needs an even finger count, and the
+drawing stops with a message where two leads would meet. The resistors are drawn as serial segments
+of 50 um or less, so their extracted netlist holds one pair of end resistances per segment, about 1%
+more than the schematic's resistance. `make pictures` writes doc/ai_load.png and doc/negm_pair.png.
+
+layout/test/iso_nmos.py draws the one-device cell that tried the isolated p-well first, with its
+schematic in layout/test/iso_nmos.spice. Magic extracts its NMOS with the bulk on the source and no
+diode, and reports the well only as capacitance (0.43 fF from source to vdd, 0.80 fF from vdd to
+vss).
+
 ## Use
 
 `signoff` is a tool that the project needs. It judges the benches against the specification's
@@ -121,4 +155,5 @@ runs the whole sign-off, which takes about 40 minutes on 8 cores.
 | tunko | measurement code (measure.py) and the benches' post scripts (post.py) |
 | tests | pytest cases, with their inputs in tests/cases (the three ngspice tables there are written by make_tables.cir beside them) |
 | signoff | the configuration, the locked limits and the pending list |
-| doc | the design review and the design failures |
+| layout | the drawing script of the core's leaves, the picture script and the isolated-well test cell |
+| doc | the design review, the design failures and the pictures of the drawn leaves |
