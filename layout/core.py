@@ -284,7 +284,7 @@ class Leaf(Sheet):
         """rppd units side by side, joined into chains on Metal2
 
         units lists (chain, length) from left to right; chains maps a chain to its two end nets
-        and its link level."""
+        and its link levels above and below, which keep the p and n links apart."""
         x0 = self.cursor + 1.25
         pitch = um(width) + 1.5
         tallest = max(um(length) for _, length in units)
@@ -294,18 +294,18 @@ class Leaf(Sheet):
             device = self.layout.create_cell("rppd", "SG13_dev", {"w": width, "l": length, "b": "0"})
             self.cell.insert(db.DCellInstArray(device.cell_index(), db.DCplxTrans(1.0, 0, False, x, 0)))
             places.setdefault(chain, []).append((x + um(width) / 2, um(length)))
-        for chain, ((first, last), level) in chains.items():
+        for chain, ((first, last), above, below) in chains.items():
             members = places[chain]
             self.lead(first, members[0][0], -0.28, "Metal1")
             self.lead(last, members[-1][0], -0.28, "Metal1")
             for index in range(len(members) - 1):
                 (xa, la), (xb, lb) = members[index], members[index + 1]
                 if index % 2 == 0:
-                    y = tallest + 1.2 + 0.7 * level
+                    y = tallest + 1.2 + 0.7 * above
                     for xc, lc in ((xa, la), (xb, lb)):
                         self.box("Metal1", xc - 0.23, lc + 0.13, xc + 0.23, y + 0.2)
                 else:
-                    y = -1.0 - 0.7 * level
+                    y = -1.0 - 0.7 * below
                     for xc, _ in ((xa, la), (xb, lb)):
                         self.box("Metal1", xc - 0.23, y - 0.2, xc + 0.23, -0.13)
                 self.box("Metal2", xa - 0.2, y - 0.2, xb + 0.2, y + 0.2)
@@ -345,15 +345,19 @@ class Leaf(Sheet):
         tracks = {net: self.TOP - 0.6 - index * self.PITCH for index, net in enumerate(order)}
         spans = {}
         drawn = []
+        # supplies and outputs carry the follower current, the rest is kept narrow
+        half = {net: 0.2 if net in ("vdd", "vss", "out_p", "out_n") else 0.1 for net in order}
         for net, x, y in self.leads:
             track = tracks[net]
-            self.box("Metal3", x - 0.2, track - 0.2, x + 0.2, y + 0.2)
+            self.box("Metal3", x - half[net], track, x + half[net], y)
+            self.box("Metal3", x - 0.2, track - 0.2, x + 0.2, track + 0.2)
             self.box("Via3", x - 0.095, track - 0.095, x + 0.095, track + 0.095)
             spans.setdefault(net, []).append(x)
             drawn.append(("Metal3", net, x, track, y))
         for net, x, y in self.cap_leads:
             track = tracks[net]
-            self.box("Metal5", x - 0.2, y, x + 0.2, track + 0.2)
+            self.box("Metal5", x - half[net], y, x + half[net], track)
+            self.box("Metal5", x - 0.2, track - 0.2, x + 0.2, track + 0.2)
             self.box("Via4", x - 0.095, track - 0.095, x + 0.095, track + 0.095)
             spans.setdefault(net, []).append(x)
             drawn.append(("Metal5", net, x, y, track))
@@ -364,10 +368,12 @@ class Leaf(Sheet):
                 spans[net] = spans[net] + [min(both), max(both)]
                 spans[net[:-2] + "_n"] = spans[net[:-2] + "_n"] + [min(both), max(both)]
         for net, xs in spans.items():
+            # a short narrow track keeps Metal4's least area
+            xs.append(min(xs) + 0.6)
             left = min(xs) - 0.2
             if net in ports:
                 self.label("Metal4", left + 0.3, tracks[net], net)
-            self.box("Metal4", left, tracks[net] - 0.2, max(xs) + 0.2, tracks[net] + 0.2)
+            self.box("Metal4", left, tracks[net] - half[net], max(xs) + 0.2, tracks[net] + half[net])
         # two wires of different nets on one metal must keep 0.25 um apart
         for index, (metal, net, x, y0, y1) in enumerate(drawn):
             for other, onet, ox, oy0, oy1 in drawn[index + 1:]:
@@ -394,12 +400,12 @@ def halves(size):
 
 def caps_about(leaf, centre, row_top, left, right):
     """capacitors mirrored about the centre line, listed from the centre outwards"""
-    edge = centre - 1.5
+    edge = centre - 3.0
     for size, top, bottom in left:
         edge -= um(size[0])
         leaf.capacitor(size, top, bottom, edge, mirror=False, row_top=row_top)
         edge -= 3.0
-    edge = centre + 1.5
+    edge = centre + 3.0
     for size, top, bottom in right:
         leaf.capacitor(size, top, bottom, edge, mirror=True, row_top=row_top)
         edge += um(size[0]) + 3.0
@@ -441,8 +447,8 @@ def ai_load(layout):
         [("RBp", unit_b), ("RAp", unit_a), ("RAn", unit_a), ("RAp", unit_a), ("RAn", unit_a),
          ("RBn", unit_b), ("RBn", unit_b), ("RAn", unit_a), ("RAp", unit_a), ("RAn", unit_a),
          ("RAp", unit_a), ("RBp", unit_b)],
-        {"RAp": (("vdd", "mid_p"), 0), "RAn": (("vdd", "mid_n"), 1),
-         "RBp": (("mid_p", "g_p"), 2), "RBn": (("mid_n", "g_n"), 0)},
+        {"RAp": (("vdd", "mid_p"), 0, 0), "RBp": (("mid_p", "g_p"), 1, 0),
+         "RAn": (("vdd", "mid_n"), 3, 2), "RBn": (("mid_n", "g_n"), 4, 2)},
         size["RA"][0])
     centre = (start + leaf.cursor) / 2
     leaf.gap(1.0)
@@ -454,8 +460,9 @@ def ai_load(layout):
     leaf.resistor(*size["RTB"], "vp", "tb_n")
     leaf.resistor(*size["RTA"], "vp", "ta_n")
     leaf.substrate_strip(0.0, leaf.cursor)
-    order = ["vdd", "out_p", "vss", "out_n", "vtune", "g_p", "range", "g_n", "en", "mid_p",
-             "rangeb", "mid_n", "vp", "ta_p", "sv", "ta_n", "se", "tb_p", "tb_n"]
+    # each side's tracks together, the quiet ones between the sides
+    order = ["vdd", "out_p", "g_p", "mid_p", "tb_p", "ta_p", "vtune", "range", "en", "rangeb",
+             "vp", "sv", "se", "ta_n", "tb_n", "mid_n", "g_n", "out_n", "vss"]
     caps_about(leaf, centre, row_top(len(order)),
                [(size["Cx"], "g_p", "out_p"), (size["CB2"], "g_p", "tb_p"),
                 (size["CB1"], "mid_p", "tb_p"), (size["CA2"], "mid_p", "ta_p"),
@@ -488,7 +495,8 @@ def negm_pair(layout):
     centre = (start + leaf.cursor) / 2
     leaf.resistor(*size["RG"], "gate_n", "vb")
     leaf.substrate_strip(0.0, leaf.cursor)
-    order = ["vss", "out_p", "vdd", "out_n", "irep", "gate_p", "vb", "gate_n", "tail"]
+    # each output two tracks from the gate it drives, the tail between the gates
+    order = ["irep", "out_p", "vss", "gate_n", "tail", "gate_p", "vdd", "out_n", "vb"]
     caps_about(leaf, centre, row_top(len(order)),
                [(size["Cc"], "out_n", "gate_p"), (size["CB"], "vb", "vss")],
                [(size["Cc"], "out_p", "gate_n")])
