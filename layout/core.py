@@ -294,13 +294,15 @@ class Leaf(Sheet):
             device = self.layout.create_cell("rppd", "SG13_dev", {"w": width, "l": length, "b": "0"})
             self.cell.insert(db.DCellInstArray(device.cell_index(), db.DCplxTrans(1.0, 0, False, x, 0)))
             places.setdefault(chain, []).append((x + um(width) / 2, um(length)))
-        for chain, ((first, last), above, below) in chains.items():
+        for chain, ((first, last), above, below, *ends) in chains.items():
             members = places[chain]
-            self.lead(first, members[0][0], -0.28, "Metal1")
-            self.lead(last, members[-1][0], -0.28, "Metal1")
+            # a chain ends at the units' bottoms, or at their tops when asked
+            top = ends == ["top"]
+            for net, (xc, lc) in ((first, members[0]), (last, members[-1])):
+                self.lead(net, xc, lc + 0.28 if top else -0.28, "Metal1")
             for index in range(len(members) - 1):
                 (xa, la), (xb, lb) = members[index], members[index + 1]
-                if index % 2 == 0:
+                if (index % 2 == 0) != top:
                     y = tallest + 1.2 + 0.7 * above
                     for xc, lc in ((xa, la), (xb, lb)):
                         self.box("Metal1", xc - 0.23, lc + 0.13, xc + 0.23, y + 0.2)
@@ -317,32 +319,40 @@ class Leaf(Sheet):
         self.cursor += width
 
     # capacitors
-    def capacitor(self, size, top, bottom, x, mirror=False, row_top=None):
-        """a cap_cmim with its top edge structures ending at row_top; x is its left MIM edge"""
+    def capacitor(self, size, top, bottom, x, row, mirror=False, flip=False):
+        """a cap_cmim whose leads leave from the edge at row; x is its left MIM edge
+
+        The top plate's tab and the bottom plate's lead face up, or down when flipped."""
         w, l = um(size[0]), um(size[1])
-        y = row_top - 2.8 - l
+        sign = -1 if flip else 1
+        y = row + 2.8 if flip else row - 2.8 - l
         device = self.layout.create_cell("cmim", "SG13_dev", {"w": size[0], "l": size[1]})
         self.cell.insert(db.DCellInstArray(device.cell_index(), db.DCplxTrans(1.0, 0, False, x, y)))
         # the PCell insets its top plate by a varying amount, so the tab starts from the plate drawn
         plate = shapes(device, self.layout, "TopMetal1")[0].moved(x, y)
-        edge = y + l
+        edge = y if flip else y + l
+        inner = plate.bottom if flip else plate.top
         tab = (plate.left, plate.left + 2.0) if mirror else (plate.right - 2.0, plate.right)
         middle = (tab[0] + tab[1]) / 2
-        self.box("TopMetal1", tab[0], plate.top - 1.0, tab[1], edge + 2.8)
-        self.box("Metal5", middle - 0.5, edge + 1.6, middle + 0.5, edge + 2.4)
-        self.box("TopVia1", middle - 0.21, edge + 1.79, middle + 0.21, edge + 2.21)
-        self.cap_leads.append((top, round(middle, 3), edge + 2.0))
+        self.box("TopMetal1", tab[0], inner - sign * 1.0, tab[1], edge + sign * 2.8)
+        self.box("Metal5", middle - 0.5, edge + sign * 1.6, middle + 0.5, edge + sign * 2.4)
+        self.box("TopVia1", middle - 0.21, edge + sign * 2.0 - 0.21, middle + 0.21, edge + sign * 2.0 + 0.21)
+        self.cap_leads.append((top, round(middle, 3), edge + sign * 2.0))
         bottom_lead = x + w - 0.4 if mirror else x + 0.4
-        self.cap_leads.append((bottom, round(bottom_lead, 3), edge + 0.4))
+        self.cap_leads.append((bottom, round(bottom_lead, 3), edge + sign * 0.4))
         return x + w
 
     # channel
-    def finish(self, ports, order):
-        """tracks in the given order, each differential net between two quiet ones"""
+    def finish(self, ports, order, upper=(), base=None):
+        """tracks of order in the channel below the row, top down, and of upper in a channel
+        from base up, above the row"""
         used = {net for net, *_ in self.leads + self.cap_leads}
-        if used != set(order):
-            raise SystemExit(f"{self.cell.name}: track order differs from the nets drawn: {sorted(used ^ set(order))}")
+        if used != set(order) | set(upper):
+            raise SystemExit(f"{self.cell.name}: track order differs from the nets drawn: "
+                             f"{sorted(used ^ (set(order) | set(upper)))}")
         tracks = {net: self.TOP - 0.6 - index * self.PITCH for index, net in enumerate(order)}
+        tracks.update({net: base + 0.6 + index * self.PITCH for index, net in enumerate(upper)})
+        order = list(order) + list(upper)
         spans = {}
         drawn = []
         # supplies and outputs carry the follower current, the rest is kept narrow
@@ -398,22 +408,32 @@ def halves(size):
     return f"{um(w) / 2:g}u", l, fingers // 2
 
 
-def caps_about(leaf, centre, row_top, left, right):
+def caps_about(leaf, centre, row, left, right):
     """capacitors mirrored about the centre line, listed from the centre outwards"""
     edge = centre - 3.0
     for size, top, bottom in left:
         edge -= um(size[0])
-        leaf.capacitor(size, top, bottom, edge, mirror=False, row_top=row_top)
+        leaf.capacitor(size, top, bottom, edge, row, mirror=False)
         edge -= 3.0
     edge = centre + 3.0
     for size, top, bottom in right:
-        leaf.capacitor(size, top, bottom, edge, mirror=True, row_top=row_top)
+        leaf.capacitor(size, top, bottom, edge, row, mirror=True)
         edge += um(size[0]) + 3.0
-    return edge
 
 
-def row_top(nets):
-    # caps start below the last track
+def caps_across(leaf, centre, below, above, lower, upper):
+    """one side's capacitors under the lower channel and the other's, their mirror image, over
+    the upper one, each row centred on the centre line"""
+    width = sum(um(size[0]) for size, _, _ in lower) + 3.0 * (len(lower) - 1)
+    for row, caps, flip in ((below, lower, False), (above, upper, True)):
+        edge = centre - width / 2
+        for size, top, bottom in caps:
+            leaf.capacitor(size, top, bottom, edge, row, flip=flip)
+            edge += um(size[0]) + 3.0
+
+
+def channel_bottom(nets):
+    # capacitors start below the last track
     return Leaf.TOP - 0.6 - (nets - 1) * Leaf.PITCH - 1.2
 
 
@@ -448,7 +468,7 @@ def ai_load(layout):
          ("RBn", unit_b), ("RBn", unit_b), ("RAn", unit_a), ("RAp", unit_a), ("RAn", unit_a),
          ("RAp", unit_a), ("RBp", unit_b)],
         {"RAp": (("vdd", "mid_p"), 0, 0), "RBp": (("mid_p", "g_p"), 1, 0),
-         "RAn": (("vdd", "mid_n"), 3, 2), "RBn": (("mid_n", "g_n"), 4, 2)},
+         "RAn": (("vdd", "mid_n"), 3, 2), "RBn": (("mid_n", "g_n"), 4, 3, "top")},
         size["RA"][0])
     centre = (start + leaf.cursor) / 2
     leaf.gap(1.0)
@@ -460,17 +480,18 @@ def ai_load(layout):
     leaf.resistor(*size["RTB"], "vp", "tb_n")
     leaf.resistor(*size["RTA"], "vp", "ta_n")
     leaf.substrate_strip(0.0, leaf.cursor)
-    # each side's tracks together, the quiet ones between the sides
-    order = ["vdd", "out_p", "g_p", "mid_p", "tb_p", "ta_p", "vtune", "range", "en", "rangeb",
-             "vp", "sv", "se", "ta_n", "tb_n", "mid_n", "g_n", "out_n", "vss"]
-    caps_about(leaf, centre, row_top(len(order)),
-               [(size["Cx"], "g_p", "out_p"), (size["CB2"], "g_p", "tb_p"),
-                (size["CB1"], "mid_p", "tb_p"), (size["CA2"], "mid_p", "ta_p"),
-                (size["CA1"], "vdd", "ta_p")],
-               [(size["Cx"], "g_n", "out_n"), (size["CB2"], "g_n", "tb_n"),
-                (size["CB1"], "mid_n", "tb_n"), (size["CA2"], "mid_n", "ta_n"),
-                (size["CA1"], "vdd", "ta_n")])
-    leaf.finish(ports, order)
+    # p-side nets run below the row and n-side nets above it, so that no lead of one side
+    # crosses a track of the other
+    order = ["out_p", "g_p", "mid_p", "tb_p", "ta_p", "vdd", "vtune", "range", "en", "rangeb",
+             "vp", "sv", "se", "vss"]
+    upper = ["out_n", "g_n", "mid_n", "tb_n", "ta_n"]
+    base = leaf.cell.dbbox().top + 1.0
+    caps_across(leaf, centre, channel_bottom(len(order)), base + 0.6 + (len(upper) - 1) * Leaf.PITCH + 1.2,
+                [(size["CA1"], "vdd", "ta_p"), (size["CA2"], "mid_p", "ta_p"), (size["Cx"], "g_p", "out_p"),
+                 (size["CB2"], "g_p", "tb_p"), (size["CB1"], "mid_p", "tb_p")],
+                [(size["CA1"], "vdd", "ta_n"), (size["CA2"], "mid_n", "ta_n"), (size["Cx"], "g_n", "out_n"),
+                 (size["CB2"], "g_n", "tb_n"), (size["CB1"], "mid_n", "tb_n")])
+    leaf.finish(ports, order, upper, base)
     return leaf
 
 
@@ -497,7 +518,7 @@ def negm_pair(layout):
     leaf.substrate_strip(0.0, leaf.cursor)
     # each output two tracks from the gate it drives, the tail between the gates
     order = ["irep", "out_p", "vss", "gate_n", "tail", "gate_p", "vdd", "out_n", "vb"]
-    caps_about(leaf, centre, row_top(len(order)),
+    caps_about(leaf, centre, channel_bottom(len(order)),
                [(size["Cc"], "out_n", "gate_p"), (size["CB"], "vb", "vss")],
                [(size["Cc"], "out_p", "gate_n")])
     leaf.finish(ports, order)

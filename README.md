@@ -101,24 +101,39 @@ the block is drawn.
 ## Layout
 
 The core's two leaves are drawn by layout/core.py with the kit's KLayout PCells, and `make layout`
-writes build/layout/ai_load.gds and build/layout/negm_pair.gds. Each leaf is one row of devices above
-a channel of Metal4 tracks, one track for each net, with its capacitors below the channel. Every
-terminal drops straight down on Metal3 to its track, and every capacitor plate rises on Metal5 to its
-track. Ports are labelled on their tracks.
+writes build/layout/ai_load.gds and build/layout/negm_pair.gds. Each leaf is one row of devices with
+a channel of Metal4 tracks, one track for each net. Every device terminal runs straight on Metal3 to
+its track, and every capacitor plate straight on Metal5. Ports are labelled on their tracks.
 
 | cell | size | drc | lvs | wiring (pex) |
 |---|---|---|---|---|
-| ai_load | 205.3 x 62.0 um | clean | matched | 381.6 fF |
-| negm_pair | 97.2 x 51.2 um | clean | matched | 145.1 fF |
+| ai_load | 205.3 x 80.4 um | clean | matched | 380.5 fF |
+| negm_pair | 97.2 x 51.2 um | clean | matched | 137.5 fF |
 
 These come from `make netlist layout` and `signoff run signoff/core.toml --only drc,lvs,pex`.
+
+In ai_load the p-side nets run in a channel below the row and the n-side nets in one above it, with
+the p-side capacitors below the lower channel and the n-side ones, their mirror image, above the
+upper one. No lead of one side then crosses a track of the other. With one channel for both sides,
+the extracted active inductor read a differential-to-half ratio of 1.86 in range A (ai_ac, tt),
+against 2.00 on the schematic, from 3 fF between the sides, mostly where leads crossed tracks. With
+two channels the sides share 0.4 fF and the ratio is 1.984 to 1.995 at the five corners.
+
 The followers M2p and M2n are split in halves, A B on one side of the Rtune block and B A on the
 other, and each half sits with a dummy on either side in its own isolated p-well (nBuLay under an
-NWell ring tied to vdd, a p+ tie on the source). The replica M2r has its bulk on its source too,
-so it has such a well of its own. The pair M1p and M1n is drawn A B B A between two dummies. The
-range-A units of Rtune are interleaved and the range-B units sit at the ends and the centre of one
-block. The capacitors are mirrored about the centre line, and the tracks of out_p and out_n (and of
-the gate nets) have one span, so that their wire loads match.
+NWell ring tied to vdd, a p+ tie on the source). The replica M2r in negm_pair has its bulk on its
+source too, so it has such a well of its own. The pair M1p and M1n is drawn A B B A between two
+dummies. The range-A units of Rtune are interleaved and the range-B units sit at the ends and the
+centre of one block. The tracks of out_p and out_n, and of the gate nets, have one span, so that
+their wire loads match within 2 fF.
+
+| quantity at tt, ai_ac | schematic | extracted |
+|---|---|---|
+| half-circuit inductance, range A | 94.3 nH | 62.5 nH |
+| half-circuit inductance, range B | 34.9 nH | 28.9 nH |
+| C, the follower's gate-source capacitance with its loads | 276 fF | 300 fF |
+| C_g/C, range A | 0.155 | 0.169 |
+| differential-to-half ratio, range A and B | 2.003, 2.000 | 1.988, 1.993 |
 
 Device sizes are in the table SIZES at the top of layout/core.py, one entry for each matched pair,
 with the same names as in xschem/place.py. Change an entry there together with the schematic, then
