@@ -131,7 +131,7 @@ their wire loads match within 2 fF.
 |---|---|---|
 | half-circuit inductance, range A | 94.3 nH | 62.5 nH |
 | half-circuit inductance, range B | 34.9 nH | 28.9 nH |
-| C, the follower's gate-source capacitance with its loads | 276 fF | 300 fF |
+| C, read at the output with the gate held | 276 fF | 300 fF |
 | C_g/C, range A | 0.155 | 0.169 |
 | differential-to-half ratio, range A and B | 2.003, 2.000 | 1.988, 1.993 |
 
