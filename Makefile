@@ -24,7 +24,8 @@ schematics:
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 LAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-layout:
+# sizes and nets come from the netlists
+layout: build/netlist/ai_load.spice build/netlist/negm_pair.spice
 	$(LAYOUT_ENV) $(LAYOUT_PYTHON) layout/core.py
 
 pictures: layout

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-# draws the oscillator core leaves ai_load and negm_pair with the kit's PCells
+# draws the oscillator core leaves ai_load and negm_pair with the kit's PCells, each device
+# with the sizes and nets of the schematic's netlist in build/netlist
 import os
 import sys
 from pathlib import Path
@@ -12,41 +13,6 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# device sizes from xschem/place.py, one entry for each matched pair (p and n side alike)
-# MOS (w, l, fingers), rppd (w, l), cap_cmim (w, l)
-SIZES = {
-    "ai_load": {
-        "M2": ("24u", "0.13u", 12),     # followers, split in two for common centroid
-        "Cx": ("13u", "13u"),           # gate boost
-        "RA": ("0.5u", "80u"),          # range-A segment, drawn as 4 units
-        "RB": ("0.5u", "20u"),          # range-B segment, drawn as 2 units
-        "MS": ("6u", "0.13u", 3),       # range switch
-        "MTA": ("2.2u", "0.13u", 1),    # triode across RA
-        "MTB": ("9u", "0.13u", 3),      # triode across RB
-        "RTA": ("0.5u", "190u"),        # triode gate resistors
-        "RTB": ("0.5u", "190u"),
-        "CA1": ("5u", "5u"),            # triode gates at the channel midpoint
-        "CA2": ("5u", "5u"),
-        "CB1": ("5u", "5u"),
-        "CB2": ("5u", "5u"),
-        "MD": ("2u", "0.13u", 1),       # triode gate replica
-        "MV": ("4u", "0.5u", 2),        # vtune converter
-        "RS": ("0.5u", "19u"),
-        "ME": ("2u", "0.13u", 1),
-        "MIp": ("1u", "0.13u", 1),      # range inverter
-        "MIn": ("0.5u", "0.13u", 1),
-    },
-    "negm_pair": {
-        "M1": ("60u", "0.13u", 30),     # pair, split in two for common centroid
-        "Cc": ("10u", "10u"),           # coupling
-        "RG": ("0.5u", "96u"),          # gate bias
-        "M2r": ("3u", "0.13u", 2),      # follower replica
-        "RA": ("0.5u", "67u"),          # bias divider
-        "RB": ("0.5u", "29u"),
-        "CB": ("10u", "10u"),           # bias decoupling
-    },
-}
-
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "Metal1": (8, 0),
     "pSD": (14, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
@@ -57,8 +23,110 @@ METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
 
 
+SCALE = {"f": 1e-9, "p": 1e-6, "n": 1e-3, "u": 1.0, "m": 1e3, "": 1e6}
+PINS = {"sg13_lv_nmos": ("d", "g", "s", "b"), "sg13_lv_pmos": ("d", "g", "s", "b"),
+        "rppd": ("p", "m", "body"), "cap_cmim": ("top", "bottom")}
+
+
 def um(value):
-    return float(value.rstrip("u"))
+    """a SPICE length in um"""
+    text = str(value).lower()
+    for suffix in ("f", "p", "n", "u", "m"):
+        if text.endswith(suffix):
+            return float(text[:-1]) * SCALE[suffix]
+    return float(text) * SCALE[""]
+
+
+def grid(value):
+    # a length as the PCells take it, on the 5 nm grid
+    return f"{round(um(value) / 0.005) * 0.005:.3f}".rstrip("0").rstrip(".") + "u"
+
+
+class Device:
+    def __init__(self, name, model, nets, params):
+        self.name, self.model, self.params = name, model, params
+        self.nets = dict(zip(PINS[model], nets))
+
+    def __getattr__(self, pin):
+        try:
+            return self.__dict__["nets"][pin]
+        except KeyError:
+            raise AttributeError(pin) from None
+
+    @property
+    def size(self):
+        """(w, l, fingers) of a MOS, (w, l) of a resistor or capacitor"""
+        w, l = grid(self.params["w"]), grid(self.params["l"])
+        if self.params.get("m", "1") != "1":
+            raise SystemExit(f"{self.name}: m={self.params['m']} is not drawn, draw separate devices")
+        if self.model in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            return w, l, int(self.params.get("ng", "1"))
+        return w, l
+
+
+class Schematic:
+    """the devices of a leaf's netlist from make netlist, each to be drawn exactly once"""
+
+    def __init__(self, cell):
+        path = ROOT / "build" / "netlist" / f"{cell}.spice"
+        if not path.exists():
+            raise SystemExit(f"{path} is missing, run make netlist first")
+        lines = []
+        for line in path.read_text().splitlines():
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            else:
+                lines.append(line)
+        self.cell = cell
+        self.devices = {}
+        inside = False
+        for line in lines:
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                continue
+            if words[0].lower() == ".subckt":
+                inside = words[1] == cell
+            elif words[0].lower() == ".ends":
+                inside = False
+            elif inside and words[0][0] in "xX":
+                params = dict(word.split("=", 1) for word in words if "=" in word)
+                plain = [word for word in words[1:] if "=" not in word]
+                model = plain[-1]
+                if model not in PINS:
+                    raise SystemExit(f"{cell}: {words[0]} is a {model}, which the drawing does not know")
+                self.devices[words[0][1:]] = Device(words[0][1:], model, plain[:-1], params)
+        if not self.devices:
+            raise SystemExit(f"{path} holds no devices of {cell}")
+        self.drawn = set()
+
+    def __contains__(self, name):
+        return name in self.devices
+
+    def take(self, name):
+        if name not in self.devices:
+            raise SystemExit(f"{self.cell}: the schematic has no {name}")
+        if name in self.drawn:
+            raise SystemExit(f"{self.cell}: {name} is drawn twice")
+        self.drawn.add(name)
+        return self.devices[name]
+
+    def rest(self, model):
+        """the devices of a model not yet drawn, in the netlist's order"""
+        return [self.take(name) for name, device in self.devices.items()
+                if device.model == model and name not in self.drawn]
+
+    def done(self):
+        left = [name for name in self.devices if name not in self.drawn]
+        if left:
+            raise SystemExit(f"{self.cell}: the drawing places no {', '.join(left)}")
+
+
+def pair(first, second):
+    """one size for a matched pair, which must agree"""
+    if first.size != second.size:
+        raise SystemExit(f"{first.name} {first.size} and {second.name} {second.size} differ, "
+                         "so they cannot be drawn as one matched pair")
+    return first.size
 
 
 class Sheet:
@@ -240,6 +308,22 @@ class Leaf(Sheet):
         self.cursor = right_edge
         return x, width, height
 
+    def place(self, device):
+        """a MOS or resistor of the schematic, each terminal to its own net"""
+        if device.model == "rppd":
+            return self.resistor(*device.size, device.p, device.m)
+        if device.model == "cap_cmim":
+            raise SystemExit(f"{device.name}: capacitors are placed in their own rows")
+        kind = "nmos" if device.model == "sg13_lv_nmos" else "pmos"
+        return self.mos(kind, device.size, device.d, device.g, device.s, bulk=device.b)
+
+    @staticmethod
+    def follower_nets(device):
+        # a pocket's device has its bulk on its source
+        if device.b != device.s:
+            raise SystemExit(f"{device.name} has its bulk on {device.b}, not on its source {device.s}")
+        return device.d, device.g, device.s
+
     def pockets(self, size, nets):
         """followers with their bulk on their source, one isolated p-well for each entry of nets
 
@@ -270,7 +354,7 @@ class Leaf(Sheet):
         total = um(length)
         segments = max(2, 2 * int(-(-total // 50)))
         x = self.cursor + 1.25
-        params = {"w": w, "l": f"{total / segments:g}u", "b": "0", "NumberOfSegments": segments,
+        params = {"w": w, "l": grid(f"{total / segments}u"), "b": "0", "NumberOfSegments": segments,
                   "SegmentConnection": "Serial", "SegmentSpacing": "2u"}
         device = self.layout.create_cell("rppd", "SG13_dev", params)
         self.cell.insert(db.DCellInstArray(device.cell_index(), db.DCplxTrans(1.0, 0, False, x, 0)))
@@ -280,21 +364,27 @@ class Leaf(Sheet):
         self.cursor = x + device.dbbox().right + 1.25
         return x
 
-    def interleaved(self, units, chains, width):
+    def interleaved(self, units, chains):
         """rppd units side by side, joined into chains on Metal2
 
-        units lists (chain, length) from left to right; chains maps a chain to its two end nets
-        and its link levels above and below, which keep the p and n links apart."""
+        units lists the chains' units from left to right. chains maps a chain to its resistor,
+        which its units divide equally, and to its link levels above and below, which keep the
+        p and n links apart."""
+        counts = {chain: units.count(chain) for chain in chains}
+        unit = {chain: (resistor.size[0], grid(f"{um(resistor.size[1]) / counts[chain]}u"))
+                for chain, (resistor, *_) in chains.items()}
         x0 = self.cursor + 1.25
-        pitch = um(width) + 1.5
-        tallest = max(um(length) for _, length in units)
+        pitch = max(um(w) for w, _ in unit.values()) + 1.5
+        tallest = max(um(l) for _, l in unit.values())
         places = {}
-        for index, (chain, length) in enumerate(units):
+        for index, chain in enumerate(units):
+            w, l = unit[chain]
             x = x0 + index * pitch
-            device = self.layout.create_cell("rppd", "SG13_dev", {"w": width, "l": length, "b": "0"})
+            device = self.layout.create_cell("rppd", "SG13_dev", {"w": w, "l": l, "b": "0"})
             self.cell.insert(db.DCellInstArray(device.cell_index(), db.DCplxTrans(1.0, 0, False, x, 0)))
-            places.setdefault(chain, []).append((x + um(width) / 2, um(length)))
-        for chain, ((first, last), above, below, *ends) in chains.items():
+            places.setdefault(chain, []).append((x + um(w) / 2, um(l)))
+        for chain, (resistor, above, below, *ends) in chains.items():
+            first, last = resistor.p, resistor.m
             members = places[chain]
             # a chain ends at the units' bottoms, or at their tops when asked
             top = ends == ["top"]
@@ -313,7 +403,7 @@ class Leaf(Sheet):
                 self.box("Metal2", xa - 0.2, y - 0.2, xb + 0.2, y + 0.2)
                 for xc in (xa, xb):
                     self.box("Via1", xc - 0.095, y - 0.095, xc + 0.095, y + 0.095)
-        self.cursor = x0 + (len(units) - 1) * pitch + um(width) + 1.25
+        self.cursor = x0 + (len(units) - 1) * pitch + um(unit[units[-1]][0]) + 1.25
 
     def gap(self, width):
         self.cursor += width
@@ -405,31 +495,31 @@ def halves(size):
     w, l, fingers = size
     if fingers % 2:
         raise SystemExit(f"{size} needs an even finger count to be split for common centroid")
-    return f"{um(w) / 2:g}u", l, fingers // 2
+    return grid(f"{um(w) / 2}u"), l, fingers // 2
 
 
 def caps_about(leaf, centre, row, left, right):
     """capacitors mirrored about the centre line, listed from the centre outwards"""
     edge = centre - 3.0
-    for size, top, bottom in left:
-        edge -= um(size[0])
-        leaf.capacitor(size, top, bottom, edge, row, mirror=False)
+    for cap in left:
+        edge -= um(cap.size[0])
+        leaf.capacitor(cap.size, cap.top, cap.bottom, edge, row, mirror=False)
         edge -= 3.0
     edge = centre + 3.0
-    for size, top, bottom in right:
-        leaf.capacitor(size, top, bottom, edge, row, mirror=True)
-        edge += um(size[0]) + 3.0
+    for cap in right:
+        leaf.capacitor(cap.size, cap.top, cap.bottom, edge, row, mirror=True)
+        edge += um(cap.size[0]) + 3.0
 
 
 def caps_across(leaf, centre, below, above, lower, upper):
     """one side's capacitors under the lower channel and the other's, their mirror image, over
     the upper one, each row centred on the centre line"""
-    width = sum(um(size[0]) for size, _, _ in lower) + 3.0 * (len(lower) - 1)
+    width = sum(um(cap.size[0]) for cap in lower) + 3.0 * (len(lower) - 1)
     for row, caps, flip in ((below, lower, False), (above, upper, True)):
         edge = centre - width / 2
-        for size, top, bottom in caps:
-            leaf.capacitor(size, top, bottom, edge, row, flip=flip)
-            edge += um(size[0]) + 3.0
+        for cap in caps:
+            leaf.capacitor(cap.size, cap.top, cap.bottom, edge, row, flip=flip)
+            edge += um(cap.size[0]) + 3.0
 
 
 def channel_bottom(nets):
@@ -438,47 +528,38 @@ def channel_bottom(nets):
 
 
 def ai_load(layout):
-    size = SIZES["ai_load"]
+    parts = Schematic("ai_load")
+    take = parts.take
     leaf = Leaf(layout, "ai_load")
     ports = ["vdd", "vss", "out_p", "out_n", "vtune", "range", "en"]
-    leaf.mos("nmos", size["MIn"], "rangeb", "range", "vss", bulk="vss")
-    leaf.mos("nmos", size["ME"], "se", "en", "vss", bulk="vss")
-    leaf.mos("nmos", size["MV"], "vp", "vtune", "sv", bulk="vss")
-    leaf.resistor(*size["RS"], "sv", "se")
-    leaf.mos("pmos", size["MIp"], "rangeb", "range", "vdd", bulk="vdd")
-    leaf.mos("pmos", size["MD"], "vp", "vp", "vdd", bulk="vdd")
-    leaf.resistor(*size["RTA"], "vp", "ta_p")
-    leaf.resistor(*size["RTB"], "vp", "tb_p")
-    leaf.mos("pmos", size["MTA"], "mid_p", "ta_p", "vdd", bulk="vdd")
-    leaf.mos("pmos", size["MTB"], "g_p", "tb_p", "mid_p", bulk="vdd")
-    leaf.mos("pmos", size["MS"], "mid_p", "rangeb", "vdd", bulk="vdd")
+    # the two sides are drawn alike, so their devices must agree
+    for name in ("MS", "MTA", "MTB", "RTA", "RTB"):
+        pair(parts.devices[name + "p"], parts.devices[name + "n"])
+    for name in ("MIn", "ME", "MV", "RS", "MIp", "MD", "RTAp", "RTBp", "MTAp", "MTBp", "MSp"):
+        leaf.place(take(name))
     # the wide n-well of the pmos group grows its own nBuLay (NBL.b)
     leaf.gap(3.0)
     # followers A B | Rtune | B A, common centroid about the centre line
-    a_side = ("vdd", "g_p", "out_p")
-    b_side = ("vdd", "g_n", "out_n")
-    leaf.pockets(halves(size["M2"]), [a_side, b_side])
+    follower_p, follower_n = take("M2p"), take("M2n")
+    follower = halves(pair(follower_p, follower_n))
+    a_side, b_side = leaf.follower_nets(follower_p), leaf.follower_nets(follower_n)
+    leaf.pockets(follower, [a_side, b_side])
     leaf.gap(1.0)
     start = leaf.cursor
     # Rtune, range-A units interleaved, range-B units at the ends and centre
-    unit_a = f"{um(size['RA'][1]) / 4:g}u"
-    unit_b = f"{um(size['RB'][1]) / 2:g}u"
+    rtune = {name: take(name) for name in ("RAp", "RAn", "RBp", "RBn")}
+    pair(rtune["RAp"], rtune["RAn"])
+    pair(rtune["RBp"], rtune["RBn"])
     leaf.interleaved(
-        [("RBp", unit_b), ("RAp", unit_a), ("RAn", unit_a), ("RAp", unit_a), ("RAn", unit_a),
-         ("RBn", unit_b), ("RBn", unit_b), ("RAn", unit_a), ("RAp", unit_a), ("RAn", unit_a),
-         ("RAp", unit_a), ("RBp", unit_b)],
-        {"RAp": (("vdd", "mid_p"), 0, 0), "RBp": (("mid_p", "g_p"), 1, 0),
-         "RAn": (("vdd", "mid_n"), 3, 2), "RBn": (("mid_n", "g_n"), 4, 3, "top")},
-        size["RA"][0])
+        ["RBp", "RAp", "RAn", "RAp", "RAn", "RBn", "RBn", "RAn", "RAp", "RAn", "RAp", "RBp"],
+        {"RAp": (rtune["RAp"], 0, 0), "RBp": (rtune["RBp"], 1, 0),
+         "RAn": (rtune["RAn"], 3, 2), "RBn": (rtune["RBn"], 4, 3, "top")})
     centre = (start + leaf.cursor) / 2
     leaf.gap(1.0)
-    leaf.pockets(halves(size["M2"]), [b_side, a_side])
+    leaf.pockets(follower, [b_side, a_side])
     leaf.gap(3.0)
-    leaf.mos("pmos", size["MS"], "mid_n", "rangeb", "vdd", bulk="vdd")
-    leaf.mos("pmos", size["MTB"], "g_n", "tb_n", "mid_n", bulk="vdd")
-    leaf.mos("pmos", size["MTA"], "mid_n", "ta_n", "vdd", bulk="vdd")
-    leaf.resistor(*size["RTB"], "vp", "tb_n")
-    leaf.resistor(*size["RTA"], "vp", "ta_n")
+    for name in ("MSn", "MTBn", "MTAn", "RTBn", "RTAn"):
+        leaf.place(take(name))
     leaf.substrate_strip(0.0, leaf.cursor)
     # p-side nets run below the row and n-side nets above it, so that no lead of one side
     # crosses a track of the other
@@ -486,41 +567,53 @@ def ai_load(layout):
              "vp", "sv", "se", "vss"]
     upper = ["out_n", "g_n", "mid_n", "tb_n", "ta_n"]
     base = leaf.cell.dbbox().top + 1.0
+    caps = {side: [take(f"{name}{side}{index}") for name, index in
+                   (("CA", "1"), ("CA", "2"), ("Cx", ""), ("CB", "2"), ("CB", "1"))] for side in "pn"}
+    for cap_p, cap_n in zip(caps["p"], caps["n"]):
+        pair(cap_p, cap_n)
     caps_across(leaf, centre, channel_bottom(len(order)), base + 0.6 + (len(upper) - 1) * Leaf.PITCH + 1.2,
-                [(size["CA1"], "vdd", "ta_p"), (size["CA2"], "mid_p", "ta_p"), (size["Cx"], "g_p", "out_p"),
-                 (size["CB2"], "g_p", "tb_p"), (size["CB1"], "mid_p", "tb_p")],
-                [(size["CA1"], "vdd", "ta_n"), (size["CA2"], "mid_n", "ta_n"), (size["Cx"], "g_n", "out_n"),
-                 (size["CB2"], "g_n", "tb_n"), (size["CB1"], "mid_n", "tb_n")])
+                caps["p"], caps["n"])
+    parts.done()
     leaf.finish(ports, order, upper, base)
     return leaf
 
 
 def negm_pair(layout):
-    size = SIZES["negm_pair"]
+    parts = Schematic("negm_pair")
+    take = parts.take
     leaf = Leaf(layout, "negm_pair")
     ports = ["vdd", "vss", "out_p", "out_n", "gate_p", "gate_n", "tail", "irep"]
-    leaf.resistor(*size["RA"], "vdd", "vb")
-    leaf.resistor(*size["RB"], "vb", "irep")
+    gate_p, gate_n = take("RGp"), take("RGn")
+    pair(gate_p, gate_n)
+    pair_p, pair_n = take("M1p"), take("M1n")
+    coupling = [take("Ccp"), take("Ccn")]
+    pair(*coupling)
+    replica = take("M2r")
+    # the bias resistors (the divider and any other) in the netlist's order, left of the replica
+    for resistor in parts.rest("rppd"):
+        leaf.place(resistor)
     leaf.gap(1.0)
-    leaf.pockets(size["M2r"], [("vdd", "vdd", "irep")])
+    leaf.pockets(replica.size, [leaf.follower_nets(replica)])
     leaf.gap(1.0)
-    leaf.resistor(*size["RG"], "gate_p", "vb")
+    leaf.place(gate_p)
     # pair, common centroid between dummies
-    part = halves(size["M1"])
+    part = halves(pair(pair_p, pair_n))
     finger = (f"{um(part[0]) / part[2]:g}u", part[1], 1)
     start = leaf.cursor
     leaf.mos("nmos", finger, dummy=True)
-    for d, g in (("out_p", "gate_p"), ("out_n", "gate_n"), ("out_n", "gate_n"), ("out_p", "gate_p")):
-        leaf.mos("nmos", part, d, g, "tail", bulk="vss")
+    for device in (pair_p, pair_n, pair_n, pair_p):
+        if device.b != "vss":
+            raise SystemExit(f"negm_pair: {device.name} has its bulk on {device.b}, drawn on vss")
+        leaf.mos("nmos", part, device.d, device.g, device.s, bulk="vss")
     leaf.mos("nmos", finger, dummy=True)
     centre = (start + leaf.cursor) / 2
-    leaf.resistor(*size["RG"], "gate_n", "vb")
+    leaf.place(gate_n)
     leaf.substrate_strip(0.0, leaf.cursor)
     # each output two tracks from the gate it drives, the tail between the gates
     order = ["irep", "out_p", "vss", "gate_n", "tail", "gate_p", "vdd", "out_n", "vb"]
-    caps_about(leaf, centre, channel_bottom(len(order)),
-               [(size["Cc"], "out_n", "gate_p"), (size["CB"], "vb", "vss")],
-               [(size["Cc"], "out_p", "gate_n")])
+    # any other capacitor (a bias decoupling) goes on the left, beyond the coupling pair
+    caps_about(leaf, centre, channel_bottom(len(order)), [coupling[0]] + parts.rest("cap_cmim"), [coupling[1]])
+    parts.done()
     leaf.finish(ports, order)
     return leaf
 
