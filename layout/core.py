@@ -484,11 +484,12 @@ class Leaf(Sheet):
                         raise SystemExit(f"{self.cell.name}: {metal} leads of {net} and {onet} meet near x {x}")
         return tracks
 
-    def substrate_strip(self, x0, x1):
+    def substrate_strip(self, x0, x1, both_ends=True):
         # one p+ tie along the whole row, within LU.b's 20 um of every n+ area outside a well
         self.ptap(x0 - 1.3, -4.3, x1 + 1.3, -3.9)
         self.lead("vss", x0 - 1.0, -4.1, "Metal1")
-        self.lead("vss", x1 + 1.0, -4.1, "Metal1")
+        if both_ends:
+            self.lead("vss", x1 + 1.0, -4.1, "Metal1")
 
 
 def halves(size):
@@ -608,9 +609,11 @@ def negm_pair(layout):
     leaf.mos("nmos", finger, dummy=True)
     centre = (start + leaf.cursor) / 2
     leaf.place(gate_n)
-    leaf.substrate_strip(0.0, leaf.cursor)
-    # each output two tracks from the gate it drives, the tail between the gates
-    order = ["irep", "out_p", "vss", "gate_n", "tail", "gate_p", "vdd", "out_n", "vb"]
+    # vss is tied at the left end only, so that its track, like vdd's, stops short of the gates'
+    leaf.substrate_strip(0.0, leaf.cursor, both_ends=False)
+    # each output two tracks from the gate it drives, the tail between the gates, the bias
+    # nets beyond out_n, where they meet it only left of the pair
+    order = ["out_p", "vss", "gate_n", "tail", "gate_p", "vdd", "out_n", "irep", "vb"]
     # any other capacitor (a bias decoupling) goes on the left, beyond the coupling pair
     caps_about(leaf, centre, channel_bottom(len(order)), [coupling[0]] + parts.rest("cap_cmim"), [coupling[1]])
     parts.done()
