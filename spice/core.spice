@@ -2,6 +2,4 @@
 .subckt core vdd vss out_p out_n gate_p gate_n tail irep vtune range en
 xload vdd vss out_p out_n vtune range en ai_load
 xpair vdd vss out_p out_n gate_p gate_n tail irep negm_pair
-xwires vss out_p out_n gate_p gate_n tail wires_core
 .ends
-.include wires/core.spice
