@@ -8,7 +8,7 @@ rrange range_drive range 1k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xdut.out_p) v(xdut.out_n) v(clk) v(clk_div2) i(vsupply) @n.xdut.xcore.xload.xm2p.nsg13_lv_nmos[ids]
+save v(xdut.out_p) v(xdut.out_n) v(clk) v(clk_div2) i(vsupply) @n.xdut.xmirror.xmcbp.nsg13_lv_nmos[ids] @n.xdut.xmirror.xmt.nsg13_lv_nmos[ids]
 let point = 0
 foreach level 0.2 0.4 0.6 0.8 1.0
   alterparam vtune_level=$level
@@ -16,7 +16,8 @@ foreach level 0.2 0.4 0.6 0.8 1.0
   tran 20p 600n 0 20p
   let core = v(xdut.out_p)-v(xdut.out_n)
   let idd = -i(vsupply)
-  let ifollower = @n.xdut.xcore.xload.xm2p.nsg13_lv_nmos[ids]
+  * M2p as bleed sink plus half the tail, the drawn core has no device names
+  let ifollower = @n.xdut.xmirror.xmcbp.nsg13_lv_nmos[ids] + @n.xdut.xmirror.xmt.nsg13_lv_nmos[ids]/2
   wrdata tune_{$&point}.txt core v(clk) v(clk_div2) idd ifollower
   echo "vtune_{$&point} = $level"
   let point = point + 1
