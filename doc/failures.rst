@@ -75,3 +75,36 @@ Divider at slow_hot and 1.5 GHz
 -------------------------------
 In the buffer's own bench at slow_hot, the kit's flip-flop skips toggles at 1.5 GHz while clk is
 clean, with a clk duty cycle of 56.7 %. At 1.0 and 1.4 GHz it divides correctly. Not fixed yet.
+
+Oscillation in bursts at tt
+---------------------------
+At tt, function, tune_a and tune_b give no figure on the extracted core. The oscillation starts
+100 to 180 ns after en, grows to 0.6 to 1.4 Vpp, dies out within 40 to 80 ns, and restarts 150 to
+250 ns later, so no record settles within 600 ns. The schematic with the estimated wire loads
+does the same (function at tt, at the commit that joined the drawn core branch), so the drawing
+is not the cause. Not fixed yet. The function rows stand in signoff/pending.
+
+Extraction lowers the frequency by 14 to 16 %
+---------------------------------------------
+In function at tt the bursts run at 0.509 GHz in range A and 0.886 GHz in range B on the
+extracted core, against 0.586 and 1.053 GHz on the schematic with estimated wire loads, both at
+0.6 to 1.2 Vpp. The plan leaves 5 %. Each output carries about 43 fF of wiring (24 fF in ai_load,
+19 fF in negm_pair, 9 fF of it to the tail) against the 8 fF estimated, each pair gate 19 fF
+against 3 fF, the tail 31 fF against 10 fF, and each follower gate g_p or g_n 30 fF. In tune_b
+at tt the bursts reach 1.029 GHz at vtune 1.0 V, against the 1.47 GHz that the plan asks at tt.
+Not fixed yet. The ranges must be centred on the extracted core.
+
+Follower current probe on the extracted core
+--------------------------------------------
+tune_a and tune_b read the follower current from M2p's own drain current, and the extracted
+core's devices are renumbered, so every vtune point of both benches stopped with an error. They
+now read it as out_p's bleed sink plus half the tail, both in tail_mirror. On the schematic the
+two agree within 0.1 % (0.6606 and 0.6600 mA, tune_b at tt, vtune 0.6 V).
+
+Unequal gate loads in negm_pair
+-------------------------------
+The extracted gate_n carried 23.0 fF and gate_p 19.4 fF, since gate_n's track ran beside the
+substrate tie's track over the whole pair while gate_p's neighbour, vdd, stopped short of it.
+The substrate strip of negm_pair is now tied at its left end only, and the bias tracks irep and
+vb lie beyond out_n, so that neither output runs beside a bias net along the pair. The gates now
+carry 19.1 and 19.5 fF and the outputs 18.7 and 19.8 fF.
