@@ -34,20 +34,20 @@ pictures: layout
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
-sim: deps netlist
+sim: deps netlist layout
 	signoff sim signoff/tunko.toml $(BENCH) --corner $(CORNER)
 
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist layout
 	signoff run signoff/tunko.toml
 
 # once before the corners close; results go to doc/crossings.rst
 CROSSINGS := slow_cold_high fast_hot_low fast_wcs slow_bcs
 CROSSING_BENCHES := function startup
 
-crossings: netlist
+crossings: netlist layout
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  log=build/crossings/$$bench.$$corner.log; \

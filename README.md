@@ -24,9 +24,11 @@ the pair's current, and a differential-to-CMOS buffer drives a divide-by-two fli
 
 ## Results
 
-All figures come from the schematic at the tt corner (1.2 V, 27 C), with estimated wire loads, from
-`signoff sim signoff/tunko.toml BENCH --corner tt` (the bench is named in each row). Corners,
-extraction and the model are not run yet. Unmet figures are printed as they are and stand in
+All figures in the table come from the schematic at the tt corner (1.2 V, 27 C), with estimated
+wire loads, from `signoff sim signoff/tunko.toml BENCH --corner tt` (the bench is named in each
+row), before the steering stage was replaced and before the core was drawn. The benches now
+simulate the extracted core, on which function, tune_a and tune_b give no figure at tt (see
+Layout). The model is not built yet. Unmet figures are printed as they are and stand in
 signoff/pending.
 
 | row | limit | tt figure | bench | status |
@@ -64,11 +66,11 @@ and range B from 0.577 to 1.260 GHz at tt.
 
 The ai_ac bench compares one active inductor with the closed form L = Rtune/w_T per half circuit
 (2Rtune/w_T across the outputs) and with the full form that includes the gate-node capacitance.
-At vtune 0.6 V, with each follower at 0.8 mA, it reads a differential-to-half ratio of 2.00 in
-both ranges. The closed form reads 57 % high in range B and 129 % high in range A, because the
-gate-source capacitor and C_g are far from negligible here, and the full form is within 11 % and
-20 %. These are figures of the ai_ac run at tt, schematic. The sign-off does not run ai_ac,
-since no row uses it yet, and `make sim BENCH=ai_ac` runs it.
+At vtune 0.6 V, with each follower at 0.69 mA, it reads a differential-to-half ratio of 2.00 in
+both ranges. The closed form reads 63 % high in range B and 134 % high in range A, because the
+gate-source capacitor and C_g are far from negligible here, and the full form is within 12 % and
+21 %. These are figures of the ai_ac run at tt, schematic (`signoff sim signoff/core.toml ai_ac
+--corner tt --schematic`). signoff/core.toml runs ai_ac on the extracted core for its one row.
 
 ## Ports
 
@@ -91,12 +93,12 @@ since no row uses it yet, and `make sim BENCH=ai_ac` runs it.
 | tail_mirror | xschem/tail_mirror.sch | reference diode, a steering pair that splits a fixed current between the tail and the two bleed sinks, bias outputs switched by en |
 | amp_loop | xschem/amp_loop.sch | follower peak detector on the pair's gates, an identical reference on their average, a PMOS-input five-transistor amplifier driving vctl |
 | buffer | xschem/buffer.sch | ac-coupled self-biased inverters, a differential pair, a restoring inverter and the clock driver |
-| core | spice/core.spice | ai_load and negm_pair with the core's wire loads |
+| core | spice/core.spice | ai_load and negm_pair, simulated from their extracted layout |
 | tunko | spice/tunko.spice | the top level, with the kit's sg13g2_dfrbp_1 as the divider |
 
 The five schematics are written by xschem/place.py from its device tables, which hold each device's
-size and the reason for it. The estimated wire loads of each block are in spice/wires/ and go when
-the block is drawn.
+size and the reason for it. The estimated wire loads of the blocks not yet drawn are in
+spice/wires/.
 
 ## Layout
 
@@ -105,42 +107,89 @@ writes build/layout/ai_load.gds and build/layout/negm_pair.gds. Each leaf is one
 a channel of Metal4 tracks, one track for each net. Every device terminal runs straight on Metal3 to
 its track, and every capacitor plate straight on Metal5. Ports are labelled on their tracks.
 
-| cell | size | drc | lvs | wiring (pex) |
-|---|---|---|---|---|
-| ai_load | 205.3 x 80.4 um | clean | matched | 380.5 fF |
-| negm_pair | 97.2 x 51.2 um | clean | matched | 137.5 fF |
+The drawing takes every device's size and nets from the schematic's netlist, build/netlist/CELL.spice
+as `make netlist` writes it, so a size changed in xschem/place.py reaches the layout with
+`make netlist layout`. The script places the devices by name and stops with a message where the
+netlist holds a device that it does not place, lacks one that it does, gives the two halves of a
+matched pair different sizes, or gives a split device an odd finger count. In negm_pair the bias
+resistors other than RGp and RGn are drawn in the netlist's order left of the replica, and any
+capacitor other than Ccp and Ccn beside Ccp, so a bias device added or removed there needs no
+change to the script.
 
-These come from `make netlist layout` and `signoff run signoff/core.toml --only drc,lvs,pex`.
+| cell | device list | size | drc | lvs | wiring (pex) |
+|---|---|---|---|---|---|
+| ai_load | this branch | 205.3 x 80.4 um | clean | matched | 380.5 fF |
+| negm_pair | this branch (CB, no RK) | 97.2 x 51.2 um | clean | matched | 128.4 fF |
+| negm_pair | the loop branch (RK, no CB, Cc 11u, RG 23u, RA 22u, RB 9.7u) | 94.4 x 43.2 um | clean | matched | 106.6 fF |
+
+The first two rows come from `make netlist layout` and `signoff run signoff/core.toml`, which ends
+in SIGNOFF PASS with drc, lvs, pex, the planted missing-substrate-tie fault and ai_factor_of_two.
+The third comes from the same commands on this branch with the loop branch's xschem/place.py and
+schematics, which also end in SIGNOFF PASS. As a check that other sizes still draw, ai_load was drawn with RA 77.77u, RB 23.3u,
+RS 51u, RTA 205u and MTA 3.3u in two fingers, and negm_pair with RB 51.3u and RK 33u. Both passed
+drc, lvs and pex, and the extracted segment lengths of each resistor add up to the netlist's length
+within 0.02 %. LVS does not compare resistor bodies, so that sum was read from the extracted
+netlists.
 
 In ai_load the p-side nets run in a channel below the row and the n-side nets in one above it, with
 the p-side capacitors below the lower channel and the n-side ones, their mirror image, above the
 upper one. No lead of one side then crosses a track of the other. With one channel for both sides,
 the extracted active inductor read a differential-to-half ratio of 1.86 in range A (ai_ac, tt),
 against 2.00 on the schematic, from 3 fF between the sides, mostly where leads crossed tracks. With
-two channels the sides share 0.4 fF and the ratio is 1.984 to 1.995 at the five corners.
+two channels the sides share 0.4 fF and the ratio is 1.983 to 1.995 at the five corners (ai_ac,
+extracted, followers at 0.69 mA).
 
 The followers M2p and M2n are split in halves, A B on one side of the Rtune block and B A on the
 other, and each half sits with a dummy on either side in its own isolated p-well (nBuLay under an
 NWell ring tied to vdd, a p+ tie on the source). The replica M2r in negm_pair has its bulk on its
 source too, so it has such a well of its own. The pair M1p and M1n is drawn A B B A between two
 dummies. The range-A units of Rtune are interleaved and the range-B units sit at the ends and the
-centre of one block. The tracks of out_p and out_n, and of the gate nets, have one span, so that
-their wire loads match within 2 fF.
+centre of one block. A substrate strip runs under each row, within LU.b's 20 um of every n+ area
+outside a well. The tracks of out_p and out_n, and of the gate nets, have one span. In negm_pair the
+substrate strip is tied to its track at the left end only and the bias tracks lie beyond out_n, so
+that no output or gate runs beside a supply or bias track along the pair. The extracted loads then
+match within 2 fF.
 
-| quantity at tt, ai_ac | schematic | extracted |
+| extracted net load at tt | p side | n side |
 |---|---|---|
-| half-circuit inductance, range A | 94.3 nH | 62.5 nH |
-| half-circuit inductance, range B | 34.9 nH | 28.9 nH |
-| C, read at the output with the gate held | 276 fF | 300 fF |
-| C_g/C, range A | 0.155 | 0.169 |
-| differential-to-half ratio, range A and B | 2.003, 2.000 | 1.988, 1.993 |
+| out_p, out_n in ai_load | 24.4 fF | 25.8 fF |
+| out_p, out_n in negm_pair (9.2 and 9.3 fF of it to the tail) | 18.7 fF | 19.8 fF |
+| g_p, g_n in ai_load | 29.2 fF | 30.9 fF |
+| gate_p, gate_n in negm_pair | 19.1 fF | 19.5 fF |
+| tail | 31.3 fF | |
 
-Device sizes are in the table SIZES at the top of layout/core.py, one entry for each matched pair,
-with the same names as in xschem/place.py. Change an entry there together with the schematic, then
-run `make netlist layout` and the check above. A split device needs an even finger count, and the
-drawing stops with a message where two leads would meet. The resistors are drawn as serial segments
-of 50 um or less, so their extracted netlist holds one pair of end resistances per segment, about 1%
-more than the schematic's resistance. `make pictures` writes doc/ai_load.png and doc/negm_pair.png.
+These sums of the extracted capacitances are from the netlists that `signoff run
+signoff/core.toml` wrote in build/signoff/core/netlists, with this branch's device lists. The wire
+loads estimated before the core was drawn were 8 fF on each output, 3 fF on each gate and 10 fF on
+the tail.
+
+| quantity at tt, ai_ac, followers at 0.69 mA | schematic | extracted |
+|---|---|---|
+| half-circuit inductance, range A | 101.3 nH | 66.3 nH |
+| half-circuit inductance, range B | 37.0 nH | 30.1 nH |
+| C, read at the output with the gate held | 276 fF | 300 fF |
+| C_g/C, range A | 0.154 | 0.169 |
+| differential-to-half ratio, range A and B | 2.003, 2.000 | 1.987, 1.992 |
+| ai_factor_of_two | 0.13 % | 0.63 % |
+
+On the extracted netlist ai_factor_of_two is 0.47 to 0.87 % over the five corners (signoff/core.toml,
+worst at slow_hot), against at most 5 %. ai_ac probes the follower's gate as xload.g_p, and the
+extracted netlist keeps that name.
+
+signoff/tunko.toml gives both leaves their layout, so every whole-circuit bench simulates the
+extracted core, and spice/core.spice no longer adds wire loads. At tt on the extracted core
+function, tune_a and tune_b give no figure, since the oscillation comes in bursts and never settles
+within the record, as it does on the schematic. The bursts run lower than on the schematic by 14 %
+in range A and 16 % in range B (function at tt, 0.509 against 0.586 GHz and 0.886 against
+1.053 GHz), where the plan leaves 5 %. Over vtune the bursts span 0.312 to 0.612 GHz in range A and
+0.446 to 1.029 GHz in range B (tune_a and tune_b at tt, extracted). These frequencies are read from
+the bursts of the records, not figures of the benches. The tune benches take the follower current
+as out_p's bleed sink plus half the tail, since the extracted core's devices are renumbered.
+
+`make pictures` writes doc/ai_load.png and doc/negm_pair.png. The picture of negm_pair shows the
+loop branch's device list. The resistors are drawn as serial segments of 50 um or less, so their
+extracted netlist holds one pair of end resistances per segment, about 1% more than the schematic's
+resistance.
 
 layout/test/iso_nmos.py draws the one-device cell that tried the isolated p-well first, with its
 schematic in layout/test/iso_nmos.spice. Magic extracts its NMOS with the bulk on the source and no
@@ -153,9 +202,10 @@ vss).
 table in signoff/tunko.limits.toml, and only a last line of SIGNOFF PASS is signed off. Its present
 verdict is SIGNOFF OPEN, because the rows and parts in signoff/pending are not met or not built.
 
-On a fresh machine with the kit, ngspice, xschem and signoff installed, two commands do everything:
+On a fresh machine with the kit, ngspice, xschem, KLayout's Python module and signoff installed,
+two commands do everything:
 
-    make sim      # netlists the schematics and runs the function bench at tt
+    make sim      # netlists the schematics, draws the core and runs the function bench at tt
     make test     # installs the Python packages and runs the tests
 
 `make sim BENCH=tune_b CORNER=slow_hot` runs another bench at another corner, and `make signoff`
