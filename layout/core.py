@@ -99,9 +99,6 @@ class Schematic:
             raise SystemExit(f"{path} holds no devices of {cell}")
         self.drawn = set()
 
-    def __contains__(self, name):
-        return name in self.devices
-
     def take(self, name):
         if name not in self.devices:
             raise SystemExit(f"{self.cell}: the schematic has no {name}")
