@@ -13,7 +13,7 @@ let point = 0
 foreach level 0.2 0.4 0.6 0.8 1.0
   alterparam vtune_level=$level
   reset
-  tran 20p 600n 0 20p
+  tran 20p 300n 0 20p
   let core = v(xdut.out_p)-v(xdut.out_n)
   let idd = -i(vsupply)
   let ifollower = @n.xdut.xcore.xload.xm2p.nsg13_lv_nmos[ids]
