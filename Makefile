@@ -42,17 +42,18 @@ test: deps
 signoff: netlist
 	signoff run signoff/tunko.toml
 
-# once before the corners close; results go to doc/crossings.rst
+# once before the corners close, make -j4 crossings; results go to doc/crossings.rst
 CROSSINGS := slow_cold_high fast_hot_low fast_wcs slow_bcs
-CROSSING_BENCHES := function startup
+CROSSING_BENCHES := ai_ac function startup
+CROSSING_LOGS := $(foreach c,$(CROSSINGS),$(CROSSING_BENCHES:%=build/crossings/%.$(c).log))
 
 crossings: netlist
-	@mkdir -p build/crossings
-	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
-	  log=build/crossings/$$bench.$$corner.log; \
-	  signoff sim benches/crossings.toml $$bench --corner $$corner > $$log 2>&1 || echo "$$bench $$corner failed, see $$log"; \
-	  grep -E "^$$bench $$corner:|^row " $$log; \
-	done; done
+	@$(MAKE) --no-print-directory $(CROSSING_LOGS)
+	@for log in $(CROSSING_LOGS); do grep -H -E "^row |failed" $$log || echo "$$log: no rows"; done
+
+build/crossings/%.log:
+	@mkdir -p $(@D)
+	signoff sim benches/crossings.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) > $@ 2>&1 || echo "$* failed" >> $@
 
 clean:
 	rm -rf build
