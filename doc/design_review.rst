@@ -104,3 +104,118 @@ run that covers it. Where that bench is not built yet, the case stands in signof
        project's rows ratio_a and ratio_b at every corner. The buffer's own bench showed the case at
        slow_hot: the flip-flop skips toggles at 1.5 GHz while clk is clean.
      - tune_a and tune_b
+
+
+Review of the first cut
+-----------------------
+
+The first cut was run whole at the five corners and over the 32 duty samples, and the plan was
+corrected where the cause lay in it (F rows). A reading of the corrected plan added the G rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - The start waits on slow nodes. The detector's hold and its reference charge to the gates'
+       power-down level, fall at the release rate and starve the error amplifier while vctl ramps
+       from zero. At tt the first start settles at 363 ns, and at slow_cold, slow_hot and fast_hot
+       no record settles.
+     - serious
+     - No node waits on a release rate. The detector's low input is held at the reference and vctl
+       at a start level until a release after en, and the gate bias is kept while en is low.
+     - startup at every corner, first start and restart, with the project's rows startup_overshoot
+       and startup_gate_bias
+   * - F2
+     - The steering source leaves saturation as vctl rises, so the follower current moves 0.22 to
+       1.05 mA over the corners and the range ends follow it.
+     - serious
+     - A ground-referenced NMOS transconductor turns vctl into the tail current, clipped at I0/64
+       per unit, and the bleed is I0 less the tail, formed by subtraction at a mirror.
+     - tune_a and tune_b at every corner, with the project's rows follower_spread_a and
+       follower_spread_b
+   * - F3
+     - The detector moves about 6 mV per 100 mVpp, so a few millivolts of loop offset spread the
+       amplitude of the 32 duty samples over 201 to 482 mVpp, and 7 samples never start.
+     - serious
+     - The loop is budgeted in detector millivolts, with the detector and reference followers,
+       sinks, amplifier pair and mirror sized for an offset sigma of 0.8 mV or less.
+     - duty over 32 samples, with duty_amplitude_min and duty_amplitude_max
+   * - F4
+     - Withdrawn. A record that had not settled was thought to give a figure. A cycle-by-cycle read
+       showed a decaying overshoot inside the settle's 2 % tolerance, so the figure stands, and the
+       late start itself is F1.
+     - none
+     - No change.
+     - the settle tests in tests/test_measure.py
+   * - F5
+     - In a plain p-substrate the followers' bulk is vss, so a layout either fails LVS against a
+       schematic with bulk on source or brings back gmb and the body effect.
+     - serious
+     - Each follower sits in its own isolated p-well, an nBuLay under an nwell ring on vdd, first
+       drawn and extracted as a one-device test cell.
+     - lvs of signoff/core.toml, and the range rows on the extracted core
+   * - F6
+     - The whole of .ci/run took 28 minutes on 8 cores, most of it records of 600 to 835 ns that
+       waited for the slow start.
+     - minor
+     - Records of about 300 ns once the start is inside its budget. .ci/run prints the sign-off's
+       wall time.
+     - the CI run's own time
+   * - F7
+     - The five leaf schematics are written by a script as grids of devices with a label on every
+       pin, so no signal path can be read.
+     - minor
+     - The leaves are to be redrawn as wired circuits, edited as the sources (next issue).
+     - not covered yet, listed in signoff/pending
+   * - F8
+     - Range B's tuning gain varies 7.97 times at tt against the stretch row's 3.
+     - minor
+     - With the follower current held, the tuning is spread between the segments' triode devices.
+     - tuning_gain_a and tuning_gain_b (stretch rows)
+   * - F9
+     - Range A reaches 480 mVpp at fast_hot against 409 mVpp at tt, as the detector's weak-
+       inversion gain falls with temperature.
+     - minor
+     - The corner share of the amplitude window is held to 30 mVpp by F3's budget.
+     - amplitude_a_max at every corner
+   * - G1
+     - A start gain of 2 drives the swing toward 1.5 to 2.5 times its target at slow_cold, faster
+       than the detector's hold can follow.
+     - serious
+     - vctl starts at a level that gives an excess gain near 1.3 to 1.8, and the loop takes over at
+       the release.
+     - startup at every corner, startup_overshoot
+   * - G2
+     - The gate bias settles through RG and the divider with a time constant near 21 ns, so 20 ns
+       after en the gates are 0.10 to 0.16 V high and the reference reads them as a false swing.
+     - serious
+     - The bias divider is kept on while en is low and its source resistance is lowered, and the
+       hold and reference stay equal until the release.
+     - startup, startup_gate_bias
+   * - G3
+     - No follower detector gives more than 6 to 10 mV per 100 mVpp, so the first plan's offset
+       budget was four times too loose.
+     - serious
+     - The budget uses 6 mV per 100 mVpp, a mismatch share of 40 mVpp and an offset sigma of 0.8 mV
+       or less.
+     - duty over 32 samples
+   * - G4
+     - A PMOS steering pair leaves vctl a range of 0.18 to 0.38 V at slow_cold, where the
+       amplifier's mirror loses its gain.
+     - serious
+     - The ground-referenced NMOS transconductor of F2, which gives vctl a window of about 0.3 V at
+       every corner.
+     - tail_mirror's own bench, follower_spread_a and follower_spread_b at slow_cold
+   * - G5
+     - The top of range B falls by a factor of 0.715 from tt to slow_hot, so the plan's tt end of
+       1.38 GHz leaves no room.
+     - serious
+     - Tt ends of 0.31 and 0.74 GHz in range A and 0.63 and 1.47 GHz in range B. The divider must
+       then divide at about 1.75 GHz at fast_cold.
+     - the range rows at every corner, ratio_b, logic_period
