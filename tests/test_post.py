@@ -123,7 +123,7 @@ def tune_tables(folder, frequencies, followers=(0.8e-3,) * 5):
             "v(clk)": square(t, f, 0.3),
             "v(clk_div2)": square(t, f / 2, 0.7),
             "idd": np.full(t.size, 1.5e-3 + point * 1e-4),
-            "ifollower": np.full(t.size, follower),
+            "ifollower": follower * (1 + 0.2 * np.sin(2 * np.pi * f * t)),
         })
 
 
@@ -221,3 +221,15 @@ def test_tune_follower_spread(run_folder, capsys):
     values = figures(capsys.readouterr().out)
     assert values["ifollower_2_ma"] == pytest.approx(0.70, rel=1e-3)
     assert values["ifollower_spread_pct"] == pytest.approx(100 * 0.10 / 0.65, rel=1e-3)
+
+
+def test_tune_refuses_a_follower_current_that_never_moves(run_folder, capsys):
+    tune_tables(run_folder, [0.60e9, 0.80e9, 0.95e9, 1.05e9, 1.10e9])
+    table = run_folder / "tune_3.txt"
+    data = np.genfromtxt(table, names=True)
+    columns = {name: data[name] for name in data.dtype.names}
+    write(table, {"time": columns["time"], "core": columns["core"], "v(clk)": columns["vclk"],
+                  "v(clk_div2)": columns["vclk_div2"], "idd": columns["idd"],
+                  "ifollower": np.full(columns["time"].size, 0.7e-3)})
+    assert post.main(["post", "tune_b"]) == 1
+    assert "tune_3" in capsys.readouterr().err

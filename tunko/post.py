@@ -78,6 +78,8 @@ def tune():
         report(f"f_{point}_ghz", f_core / 1e9)
         report(f"amp_{point}_mvpp", 1e3 * amp[-1])
         report(f"idd_{point}_ma", 1e3 * idd[-1])
+        if np.ptp(data["ifollower"][keep]) == 0:
+            raise MeasureError(f"tune_{point}: the follower current is one value over the record, not a saved vector")
         follower.append(np.mean(data["ifollower"][keep]))
         report(f"ifollower_{point}_ma", 1e3 * follower[-1])
     report("f_low_ghz", measure.worst(freq, "min") / 1e9)
