@@ -18,10 +18,10 @@ SIZES = {
     "ai_load": {
         "M2": ("24u", "0.13u", 12),     # followers, split in two for common centroid
         "Cx": ("13u", "13u"),           # gate boost
-        "RA": ("0.5u", "96u"),          # range-A segment, drawn as 4 units
+        "RA": ("0.5u", "128u"),         # range-A segment, drawn as 4 units
         "RB": ("0.5u", "20u"),          # range-B segment, drawn as 2 units
         "MS": ("6u", "0.13u", 3),       # range switch
-        "MTA": ("3.3u", "0.13u", 1),    # triode across RA
+        "MTA": ("3u", "0.13u", 1),      # triode across RA
         "MTB": ("9u", "0.13u", 3),      # triode across RB
         "RTA": ("0.5u", "190u"),        # triode gate resistors
         "RTB": ("0.5u", "190u"),

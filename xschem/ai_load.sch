@@ -32,12 +32,12 @@ C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=Cxn model=cap_cmim w=13u l=13u m=1 sp
 T {250 fF gate boost keeps C_g/C low} 940 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 900 -30 0 1 {name=l11 lab=g_n}
 C {lab_pin.sym} 900 30 0 1 {name=l12 lab=out_n}
-C {sg13g2_pr/rppd.sym} 0 220 0 0 {name=RAp w=0.5u l=96u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {range-A segment, 50 kOhm, bottom of range A} 40 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 220 0 0 {name=RAp w=0.5u l=128u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {range-A segment, 67 kOhm, bottom of range A} 40 160 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 190 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 0 250 0 1 {name=l14 lab=mid_p}
-C {sg13g2_pr/rppd.sym} 300 220 0 0 {name=RAn w=0.5u l=96u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {range-A segment, 50 kOhm, bottom of range A} 340 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 220 0 0 {name=RAn w=0.5u l=128u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {range-A segment, 67 kOhm, bottom of range A} 340 160 0 0 0.2 0.2 {}
 C {lab_pin.sym} 300 190 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 300 250 0 1 {name=l16 lab=mid_n}
 C {sg13g2_pr/rppd.sym} 600 220 0 0 {name=RBp w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -60,13 +60,13 @@ C {lab_pin.sym} 320 470 0 1 {name=l25 lab=mid_n}
 C {lab_pin.sym} 280 440 0 0 {name=l26 lab=rangeb}
 C {lab_pin.sym} 320 410 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 320 440 0 1 {name=l28 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 440 0 0 {name=MTAp l=0.13u w=3.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 440 0 0 {name=MTAp l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {triode, top of range A at slow_hot} 640 380 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 470 0 1 {name=l29 lab=mid_p}
 C {lab_pin.sym} 580 440 0 0 {name=l30 lab=ta_p}
 C {lab_pin.sym} 620 410 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 620 440 0 1 {name=l32 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 440 0 0 {name=MTAn l=0.13u w=3.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 440 0 0 {name=MTAn l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {triode, top of range A at slow_hot} 940 380 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 470 0 1 {name=l33 lab=mid_n}
 C {lab_pin.sym} 880 440 0 0 {name=l34 lab=ta_n}
@@ -145,7 +145,7 @@ C {lab_pin.sym} 880 1320 0 0 {name=l74 lab=vtune}
 C {lab_pin.sym} 920 1350 0 1 {name=l75 lab=sv}
 C {lab_pin.sym} 920 1320 0 1 {name=l76 lab=vss}
 C {sg13g2_pr/rppd.sym} 0 1540 0 0 {name=RS w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {10 kOhm sets 55 uA at vtune 1.0 V} 40 1480 0 0 0.2 0.2 {}
+T {10 kOhm, 35 uA at vtune 1.0 V at tt} 40 1480 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 1510 0 1 {name=l77 lab=sv}
 C {lab_pin.sym} 0 1570 0 1 {name=l78 lab=se}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 1540 0 0 {name=ME l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
