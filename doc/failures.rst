@@ -75,3 +75,40 @@ Divider at slow_hot and 1.5 GHz
 -------------------------------
 In the buffer's own bench at slow_hot, the kit's flip-flop skips toggles at 1.5 GHz while clk is
 clean, with a clk duty cycle of 56.7 %. At 1.0 and 1.4 GHz it divides correctly. Not fixed yet.
+
+Follower current read at one instant
+------------------------------------
+tune_a and tune_b saved the follower's drain current before their vtune loop, and the loop's
+reset drops the save list. The [ids] vector then read as one value, the current at the last time
+step, so ifollower_spread_pct compared five instants of the oscillation rather than five means
+(0.54 to 0.90 mA in three points of tune_a at tt, schematic, before this resizing). The save now follows each reset,
+and the post script refuses a follower current that does not move over the record.
+
+Triode devices half on at vtune 0.2 V at the fast corners
+---------------------------------------------------------
+With the 4 um by 0.5 um converter MV, about 3 uA flowed at vtune 0.2 V at fast_hot, so MTB
+already conducted 0.2 mS and the bottom of range B sat at 0.77 GHz in the small-signal resonance
+of the whole circuit at its start threshold (schematic). MV is now 2 um by 1 um. The same run
+gives 0.67 GHz.
+
+Top of range B held down by the tank's loss at the fast corners
+---------------------------------------------------------------
+Whatever the sizing of RB, MTB and the converter, the top of range B at fast_hot is about 1.5 times
+its value at slow_hot in the small-signal resonance of the whole circuit at its start threshold
+(schematic), and the tail current needed to start rises steeply with frequency. Sized toward the
+plan's tt end (MTB 12 um, RS 1.2 kOhm, RB 8.4 kOhm), the resonance reached 1.32 GHz at tt and 0.97
+GHz at slow_hot, while fast_hot and fast_cold needed more tail current than the steering's I0/2 per
+side, so range B would not start at vtune 1.0 V there. Smaller gate-boost capacitors Cx, a smaller
+or larger replica MD and wider triode devices move along nearly the same line. The committed sizes
+start the tops of fast_hot and fast_cold at 0.61 and 0.55 mA of tail per side, and the top of range
+B is 0.84 GHz at slow_hot and 350 mVpp with vctl held. Not fixed. It needs a pair that sustains
+about 1.6 GHz at the fast corners, or a tuning drive whose strength spreads less over process and
+supply.
+
+Amplitude loop in bursts in the tuning benches
+----------------------------------------------
+In tune_a and tune_b at tt with the new steering (schematic), the oscillation runs in bursts of
+about 75 ns separated by 50 to 150 ns without swing, at 0.7 to 1.5 Vpp, so no vtune point settles
+and the benches give no figure. The cause lies in the start and amplitude loop, under repair in
+amp_loop and negm_pair. The range figures of ai_load's sizing therefore come from the whole circuit
+with vctl held by a source a little above the start threshold, in place of amp_loop.
