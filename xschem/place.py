@@ -49,8 +49,8 @@ AI_LOAD = (
     [("vdd", "iopin"), ("vss", "iopin"), ("out_p", "iopin"), ("out_n", "iopin"),
      ("vtune", "ipin"), ("range", "ipin"), ("en", "ipin")],
     [
-        mos("M2p", "n", "vdd", "g_p", "out_p", "out_p", "24u", "0.13u", 12, "follower at 0.8 mA, bulk on source"),
-        mos("M2n", "n", "vdd", "g_n", "out_n", "out_n", "24u", "0.13u", 12, "follower at 0.8 mA, bulk on source"),
+        mos("M2p", "n", "vdd", "g_p", "out_p", "out_p", "24u", "0.13u", 12, "follower at I0/2, 0.69 mA at tt, bulk on source"),
+        mos("M2n", "n", "vdd", "g_n", "out_n", "out_n", "24u", "0.13u", 12, "follower at I0/2, 0.69 mA at tt, bulk on source"),
         cmim("Cxp", "g_p", "out_p", "13u", "13u", "250 fF gate boost keeps C_g/C low"),
         cmim("Cxn", "g_n", "out_n", "13u", "13u", "250 fF gate boost keeps C_g/C low"),
         rppd("RAp", "vdd", "mid_p", "vss", "0.5u", "128u", "range-A segment, 67 kOhm, bottom of range A"),

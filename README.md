@@ -64,10 +64,10 @@ and range B from 0.577 to 1.260 GHz at tt.
 
 The ai_ac bench compares one active inductor with the closed form L = Rtune/w_T per half circuit
 (2Rtune/w_T across the outputs) and with the full form that includes the gate-node capacitance.
-At vtune 0.6 V, with each follower at 0.8 mA, it reads a differential-to-half ratio of 2.00 in
-both ranges. The closed form reads 57 % high in range B and 129 % high in range A, because the
-gate-source capacitor and C_g are far from negligible here, and the full form is within 11 % and
-20 %. These are figures of the ai_ac run at tt, schematic. The sign-off does not run ai_ac,
+At vtune 0.6 V, with each follower at 0.69 mA (I0/2 of the steering at tt), it reads a
+differential-to-half ratio of 2.00 in both ranges. The closed form reads 71 % high in range B and
+135 % high in range A, because the gate-source capacitor and C_g are far from negligible here, and
+the full form is within 13 % and 21 %. These are figures of the ai_ac run at tt, schematic. The sign-off does not run ai_ac,
 since no row uses it yet, and `make sim BENCH=ai_ac` runs it.
 
 ## Ports
