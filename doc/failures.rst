@@ -92,6 +92,11 @@ extracted core, against 0.586 and 1.053 GHz on the schematic with estimated wire
 19 fF in negm_pair, 9 fF of it to the tail) against the 8 fF estimated, each pair gate 19 fF
 against 3 fF, the tail 31 fF against 10 fF, and each follower gate g_p or g_n 30 fF. In tune_b
 at tt the bursts reach 1.029 GHz at vtune 1.0 V, against the 1.47 GHz that the plan asks at tt.
+The schematic with no wire loads runs at 0.599 and 1.073 GHz, and with lumped loads of the
+extracted size on the ports (43 fF on each output, 19 fF on each gate, 31 fF on the tail) at 0.542
+and 0.958 GHz (function at tt, schematic, these loads in an uncommitted copy of
+spice/wires/core.spice). So the wiring of the port nets costs 10 to 11 %, and the rest, 6 to 8 %,
+comes from inside the cells, g_p and g_n among it, and from the drawn devices' own areas.
 Not fixed yet. The ranges must be centred on the extracted core.
 
 Follower current probe on the extracted core
