@@ -6,7 +6,7 @@ vtune vtune 0 0.6
 vrange range 0 {range_level*vdd}
 xload vdd 0 out_p out_n vtune range en ai_load
 
-* follower bias at I0/2 of tail_mirror at tt, as the steering holds it
+* follower bias at I0/2, about 0.69 mA at tt with the steered I0 of 1.38 mA
 ibias_p out_p 0 0.69m
 ibias_n out_n 0 0.69m
 

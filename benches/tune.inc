@@ -8,11 +8,12 @@ rrange range_drive range 1k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xdut.out_p) v(xdut.out_n) v(clk) v(clk_div2) i(vsupply) @n.xdut.xmirror.xmcbp.nsg13_lv_nmos[ids] @n.xdut.xmirror.xmt.nsg13_lv_nmos[ids]
 let point = 0
 foreach level 0.2 0.4 0.6 0.8 1.0
   alterparam vtune_level=$level
   reset
+  * reset drops the save list, and an unsaved [ids] reads as one end value
+  save v(xdut.out_p) v(xdut.out_n) v(clk) v(clk_div2) i(vsupply) @n.xdut.xmirror.xmcbp.nsg13_lv_nmos[ids] @n.xdut.xmirror.xmt.nsg13_lv_nmos[ids]
   tran 20p 600n 0 20p
   let core = v(xdut.out_p)-v(xdut.out_n)
   let idd = -i(vsupply)

@@ -104,7 +104,8 @@ Follower current probe on the extracted core
 tune_a and tune_b read the follower current from M2p's own drain current, and the extracted
 core's devices are renumbered, so every vtune point of both benches stopped with an error. They
 now read it as out_p's bleed sink plus half the tail, both in tail_mirror. On the schematic the
-two agree within 0.1 % (0.6606 and 0.6600 mA, tune_b at tt, vtune 0.6 V).
+two agree within 0.4 % over the record (0.6712 and 0.6688 mA, tune_b at tt, vtune 0.6 V) and
+within 1.4 % over any 100 ns of it.
 
 Unequal gate loads in negm_pair
 -------------------------------
@@ -113,3 +114,12 @@ substrate tie's track over the whole pair while gate_p's neighbour, vdd, stopped
 The substrate strip of negm_pair is now tied at its left end only, and the bias tracks irep and
 vb lie beyond out_n, so that neither output runs beside a bias net along the pair. The gates now
 carry 19.1 and 19.5 fF and the outputs 18.7 and 19.8 fF.
+
+Tall Rtune units unbalance the sides of ai_load
+-----------------------------------------------
+With RA raised to 128u, each of its four interleaved units grew to 32 um and became the tallest
+device of the row. The n-side leads rise over the tallest device to the upper channel, so g_n
+carried 33.7 fF against 29.2 fF on g_p, out_n 27.2 fF against 24.4 fF, and ai_factor_of_two rose
+from 0.87 % to 3.1 % (signoff/core.toml, extracted, worst corner). The drawing now doubles each
+place of the Rtune pattern while a range-A unit would be taller than 25 um. In eight 16 um units
+the sides match within 2 fF and the row reads up to 0.87 %.

@@ -548,9 +548,15 @@ def ai_load(layout):
     rtune = {name: take(name) for name in ("RAp", "RAn", "RBp", "RBn")}
     pair(rtune["RAp"], rtune["RAn"])
     pair(rtune["RBp"], rtune["RBn"])
+    # each place doubled while a range-A unit would be taller than 25 um, the longest segment of
+    # the other resistors, since the n-side leads climb over the tallest device
+    repeat = 1
+    while um(rtune["RAp"].size[1]) / (4 * repeat) > 25.0:
+        repeat *= 2
+    pattern = ["RBp", "RAp", "RAn", "RAp", "RAn", "RBn", "RBn", "RAn", "RAp", "RAn", "RAp", "RBp"]
     leaf.interleaved(
-        ["RBp", "RAp", "RAn", "RAp", "RAn", "RBn", "RBn", "RAn", "RAp", "RAn", "RAp", "RBp"],
-        {"RAp": (rtune["RAp"], 0, 0), "RBp": (rtune["RBp"], 1, 0),
+        [chain for chain in pattern for _ in range(repeat)],
+        {"RAp": (rtune["RAp"], 0, 0), "RBp": (rtune["RBp"], 1, 1),
          "RAn": (rtune["RAn"], 3, 2), "RBn": (rtune["RBn"], 4, 3, "top")})
     centre = (start + leaf.cursor) / 2
     leaf.gap(1.0)

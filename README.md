@@ -120,12 +120,14 @@ change to the script.
 |---|---|---|---|---|---|
 | ai_load | this branch | 205.3 x 80.4 um | clean | matched | 380.5 fF |
 | negm_pair | this branch (CB, no RK) | 97.2 x 51.2 um | clean | matched | 128.4 fF |
+| ai_load | the ranges branch (RA 128u, MTA 3u, MV 2u x 1u) | 228.9 x 80.4 um | clean | matched | 432.1 fF |
 | negm_pair | the loop branch (RK, no CB, Cc 11u, RG 23u, RA 22u, RB 9.7u) | 94.4 x 43.2 um | clean | matched | 106.6 fF |
 
 The first two rows come from `make netlist layout` and `signoff run signoff/core.toml`, which ends
 in SIGNOFF PASS with drc, lvs, pex, the planted missing-substrate-tie fault and ai_factor_of_two.
-The third comes from the same commands on this branch with the loop branch's xschem/place.py and
-schematics, which also end in SIGNOFF PASS. As a check that other sizes still draw, ai_load was drawn with RA 77.77u, RB 23.3u,
+The last two come from the same commands on this branch with xschem/place.py joined from the loop
+and ranges branches, whose schematics it then writes unchanged. That run also ends in SIGNOFF PASS,
+with ai_factor_of_two at 0.20 to 0.87 % over the corners. As a check that other sizes still draw, ai_load was drawn with RA 77.77u, RB 23.3u,
 RS 51u, RTA 205u and MTA 3.3u in two fingers, and negm_pair with RB 51.3u and RK 33u. Both passed
 drc, lvs and pex, and the extracted segment lengths of each resistor add up to the netlist's length
 within 0.02 %. LVS does not compare resistor bodies, so that sum was read from the extracted
@@ -144,7 +146,11 @@ other, and each half sits with a dummy on either side in its own isolated p-well
 NWell ring tied to vdd, a p+ tie on the source). The replica M2r in negm_pair has its bulk on its
 source too, so it has such a well of its own. The pair M1p and M1n is drawn A B B A between two
 dummies. The range-A units of Rtune are interleaved and the range-B units sit at the ends and the
-centre of one block. A substrate strip runs under each row, within LU.b's 20 um of every n+ area
+centre of one block. Where a range-A unit would be taller than 25 um, the longest segment of the
+other resistors, each place of that pattern is doubled, since the n-side leads climb over the
+tallest device to their channel. With RA at 128u in four 32 um units, ai_factor_of_two read up to
+3.1 % and g_n carried 4.5 fF more than g_p; in eight 16 um units it reads up to 0.87 % and the
+sides match within 2 fF (signoff/core.toml, the joined schematics). A substrate strip runs under each row, within LU.b's 20 um of every n+ area
 outside a well. The tracks of out_p and out_n, and of the gate nets, have one span. In negm_pair the
 substrate strip is tied to its track at the left end only and the bias tracks lie beyond out_n, so
 that no output or gate runs beside a supply or bias track along the pair. The extracted loads then
