@@ -121,7 +121,7 @@ change to the script.
 | ai_load | this branch | 205.3 x 80.4 um | clean | matched | 380.5 fF |
 | negm_pair | this branch (CB, no RK) | 97.2 x 51.2 um | clean | matched | 128.4 fF |
 | ai_load | the ranges branch (RA 128u, MTA 3u, MV 2u x 1u) | 228.9 x 80.4 um | clean | matched | 432.1 fF |
-| negm_pair | the loop branch (RK, no CB, Cc 11u, RG 23u, RA 22u, RB 9.7u) | 94.4 x 43.2 um | clean | matched | 106.6 fF |
+| negm_pair | the loop branch (RK, no CB, Cc 11u, RG 11.6u, RA 22u, RB 9.7u) | 94.4 x 43.2 um | clean | matched | 103.7 fF |
 
 The first two rows come from `make netlist layout` and `signoff run signoff/core.toml`, which ends
 in SIGNOFF PASS with drc, lvs, pex, the planted missing-substrate-tie fault and ai_factor_of_two.
@@ -192,10 +192,10 @@ in range A and 16 % in range B (function at tt, 0.509 against 0.586 GHz and 0.88
 the bursts of the records, not figures of the benches. The tune benches take the follower current
 as out_p's bleed sink plus half the tail, since the extracted core's devices are renumbered.
 
-`make pictures` writes doc/ai_load.png and doc/negm_pair.png. The picture of negm_pair shows the
-loop branch's device list. The resistors are drawn as serial segments of 50 um or less, so their
-extracted netlist holds one pair of end resistances per segment, about 1% more than the schematic's
-resistance.
+`make pictures` writes doc/ai_load.png and doc/negm_pair.png. The two pictures show the cells of the
+last two table rows, drawn from the joined schematics. The resistors are drawn as serial segments
+of 50 um or less, so their extracted netlist holds one pair of end resistances per segment, about
+1% more than the schematic's resistance.
 
 layout/test/iso_nmos.py draws the one-device cell that tried the isolated p-well first, with its
 schematic in layout/test/iso_nmos.spice. Magic extracts its NMOS with the bulk on the source and no
