@@ -97,7 +97,10 @@ extracted size on the ports (43 fF on each output, 19 fF on each gate, 31 fF on 
 and 0.958 GHz (function at tt, schematic, these loads in an uncommitted copy of
 spice/wires/core.spice). So the wiring of the port nets costs 10 to 11 %, and the rest, 6 to 8 %,
 comes from inside the cells, g_p and g_n among it, and from the drawn devices' own areas.
-Not fixed yet. The ranges must be centred on the extracted core.
+With the joined schematics of the loop and ranges branches the oscillation settles, and function at
+tt gives 0.562 GHz in range A and 0.847 GHz in range B on the extracted core, against 0.645 and
+1.029 GHz on the schematic with no wire loads, 13 and 18 % lower. Not fixed yet. The ranges must
+be centred on the extracted core.
 
 Follower current probe on the extracted core
 --------------------------------------------

@@ -189,7 +189,17 @@ within the record, as it does on the schematic. The bursts run lower than on the
 in range A and 16 % in range B (function at tt, 0.509 against 0.586 GHz and 0.886 against
 1.053 GHz), where the plan leaves 5 %. Over vtune the bursts span 0.312 to 0.612 GHz in range A and
 0.446 to 1.029 GHz in range B (tune_a and tune_b at tt, extracted). These frequencies are read from
-the bursts of the records, not figures of the benches. The tune benches take the follower current
+the bursts of the records, not figures of the benches. With the joined schematics of the last two
+table rows the oscillation settles, and function at tt gives these figures.
+
+| function at tt, joined schematics | schematic, no wire loads | extracted core |
+|---|---|---|
+| range A at vtune 0.6 V | 0.645 GHz, 399 mVpp | 0.562 GHz, 416 mVpp |
+| range B at vtune 0.6 V | 1.029 GHz, 387 mVpp | 0.847 GHz, 403 mVpp |
+| settle time, range A and B | 548, 448 ns | 546, 502 ns |
+| ratio error | 0.0043 % | 0.0034 % |
+
+The extracted core runs 13 % lower in range A and 18 % lower in range B. The tune benches take the follower current
 as out_p's bleed sink plus half the tail, since the extracted core's devices are renumbered.
 
 `make pictures` writes doc/ai_load.png and doc/negm_pair.png. The two pictures show the cells of the
