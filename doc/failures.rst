@@ -99,7 +99,9 @@ spice/wires/core.spice). So the wiring of the port nets costs 10 to 11 %, and th
 comes from inside the cells, g_p and g_n among it, and from the drawn devices' own areas.
 With the joined schematics of the loop and ranges branches the oscillation settles, and function at
 tt gives 0.562 GHz in range A and 0.847 GHz in range B on the extracted core, against 0.645 and
-1.029 GHz on the schematic with no wire loads, 13 and 18 % lower. Not fixed yet. The ranges must
+1.029 GHz on the schematic with no wire loads, 13 and 18 % lower. In tune_b at tt the records of
+the extracted core end at 0.994 GHz at vtune 1.0 V, below range B's 1.00 GHz at tt already.
+Not fixed yet. The ranges must
 be centred on the extracted core.
 
 Follower current probe on the extracted core

@@ -199,7 +199,10 @@ table rows the oscillation settles, and function at tt gives these figures.
 | settle time, range A and B | 548, 448 ns | 546, 502 ns |
 | ratio error | 0.0043 % | 0.0034 % |
 
-The extracted core runs 13 % lower in range A and 18 % lower in range B. The tune benches take the follower current
+The extracted core runs 13 % lower in range A and 18 % lower in range B. In tune_b at tt with the
+joined schematics no vtune point settles within 600 ns on the extracted core, and the last 400 ns
+of the records run at 0.452 GHz at vtune 0.2 V to 0.994 GHz at vtune 1.0 V, below the 1.00 GHz
+that range_b_high asks even at tt (read from the records, not a figure of the bench). The tune benches take the follower current
 as out_p's bleed sink plus half the tail, since the extracted core's devices are renumbered.
 
 `make pictures` writes doc/ai_load.png and doc/negm_pair.png. The two pictures show the cells of the
