@@ -92,6 +92,15 @@ extracted core, against 0.586 and 1.053 GHz on the schematic with estimated wire
 19 fF in negm_pair, 9 fF of it to the tail) against the 8 fF estimated, each pair gate 19 fF
 against 3 fF, the tail 31 fF against 10 fF, and each follower gate g_p or g_n 30 fF. In tune_b
 at tt the bursts reach 1.029 GHz at vtune 1.0 V, against the 1.47 GHz that the plan asks at tt.
+The schematic with no wire loads runs at 0.599 and 1.073 GHz, and with lumped loads of the
+extracted size on the ports (43 fF on each output, 19 fF on each gate, 31 fF on the tail) at 0.542
+and 0.958 GHz (function at tt, schematic, these loads in an uncommitted copy of
+spice/wires/core.spice). So the wiring of the port nets costs 10 to 11 %, and the rest, 6 to 8 %,
+comes from inside the cells, g_p and g_n among it, and from the drawn devices' own areas.
+With the joined schematics of the loop and ranges branches the oscillation settles, and function at
+tt gives 0.562 GHz in range A and 0.847 GHz in range B on the extracted core, against 0.645 and
+1.029 GHz on the schematic with no wire loads, 13 and 18 % lower. In tune_b at tt the records of
+the extracted core end at 0.994 GHz at vtune 1.0 V, below range B's 1.00 GHz at tt already.
 Not fixed yet. The ranges must be centred on the extracted core.
 
 Follower current probe on the extracted core
@@ -99,7 +108,8 @@ Follower current probe on the extracted core
 tune_a and tune_b read the follower current from M2p's own drain current, and the extracted
 core's devices are renumbered, so every vtune point of both benches stopped with an error. They
 now read it as out_p's bleed sink plus half the tail, both in tail_mirror. On the schematic the
-two agree within 0.1 % (0.6606 and 0.6600 mA, tune_b at tt, vtune 0.6 V).
+two agree within 0.4 % over the record (0.6712 and 0.6688 mA, tune_b at tt, vtune 0.6 V) and
+within 1.4 % over any 100 ns of it.
 
 Unequal gate loads in negm_pair
 -------------------------------
@@ -145,3 +155,12 @@ about 75 ns separated by 50 to 150 ns without swing, at 0.7 to 1.5 Vpp, so no vt
 and the benches give no figure. The cause lies in the start and amplitude loop, under repair in
 amp_loop and negm_pair. The range figures of ai_load's sizing therefore come from the whole circuit
 with vctl held by a source a little above the start threshold, in place of amp_loop.
+
+Tall Rtune units unbalance the sides of ai_load
+-----------------------------------------------
+With RA raised to 128u, each of its four interleaved units grew to 32 um and became the tallest
+device of the row. The n-side leads rise over the tallest device to the upper channel, so g_n
+carried 33.7 fF against 29.2 fF on g_p, out_n 27.2 fF against 24.4 fF, and ai_factor_of_two rose
+from 0.87 % to 3.1 % (signoff/core.toml, extracted, worst corner). The drawing now doubles each
+place of the Rtune pattern while a range-A unit would be taller than 25 um. In eight 16 um units
+the sides match within 2 fF and the row reads up to 0.87 %.

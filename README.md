@@ -121,12 +121,14 @@ change to the script.
 |---|---|---|---|---|---|
 | ai_load | this branch | 205.3 x 80.4 um | clean | matched | 380.5 fF |
 | negm_pair | this branch (CB, no RK) | 97.2 x 51.2 um | clean | matched | 128.4 fF |
-| negm_pair | the loop branch (RK, no CB, Cc 11u, RG 23u, RA 22u, RB 9.7u) | 94.4 x 43.2 um | clean | matched | 106.6 fF |
+| ai_load | the ranges branch (RA 128u, MTA 3u, MV 2u x 1u) | 228.9 x 80.4 um | clean | matched | 432.1 fF |
+| negm_pair | the loop branch (RK, no CB, Cc 11u, RG 11.6u, RA 22u, RB 9.7u) | 94.4 x 43.2 um | clean | matched | 103.7 fF |
 
 The first two rows come from `make netlist layout` and `signoff run signoff/core.toml`, which ends
 in SIGNOFF PASS with drc, lvs, pex, the planted missing-substrate-tie fault and ai_factor_of_two.
-The third comes from the same commands on this branch with the loop branch's xschem/place.py and
-schematics, which also end in SIGNOFF PASS. As a check that other sizes still draw, ai_load was drawn with RA 77.77u, RB 23.3u,
+The last two come from the same commands on this branch with xschem/place.py joined from the loop
+and ranges branches, whose schematics it then writes unchanged. That run also ends in SIGNOFF PASS,
+with ai_factor_of_two at 0.20 to 0.87 % over the corners. As a check that other sizes still draw, ai_load was drawn with RA 77.77u, RB 23.3u,
 RS 51u, RTA 205u and MTA 3.3u in two fingers, and negm_pair with RB 51.3u and RK 33u. Both passed
 drc, lvs and pex, and the extracted segment lengths of each resistor add up to the netlist's length
 within 0.02 %. LVS does not compare resistor bodies, so that sum was read from the extracted
@@ -145,7 +147,11 @@ other, and each half sits with a dummy on either side in its own isolated p-well
 NWell ring tied to vdd, a p+ tie on the source). The replica M2r in negm_pair has its bulk on its
 source too, so it has such a well of its own. The pair M1p and M1n is drawn A B B A between two
 dummies. The range-A units of Rtune are interleaved and the range-B units sit at the ends and the
-centre of one block. A substrate strip runs under each row, within LU.b's 20 um of every n+ area
+centre of one block. Where a range-A unit would be taller than 25 um, the longest segment of the
+other resistors, each place of that pattern is doubled, since the n-side leads climb over the
+tallest device to their channel. With RA at 128u in four 32 um units, ai_factor_of_two read up to
+3.1 % and g_n carried 4.5 fF more than g_p; in eight 16 um units it reads up to 0.87 % and the
+sides match within 2 fF (signoff/core.toml, the joined schematics). A substrate strip runs under each row, within LU.b's 20 um of every n+ area
 outside a well. The tracks of out_p and out_n, and of the gate nets, have one span. In negm_pair the
 substrate strip is tied to its track at the left end only and the bias tracks lie beyond out_n, so
 that no output or gate runs beside a supply or bias track along the pair. The extracted loads then
@@ -184,13 +190,26 @@ within the record, as it does on the schematic. The bursts run lower than on the
 in range A and 16 % in range B (function at tt, 0.509 against 0.586 GHz and 0.886 against
 1.053 GHz), where the plan leaves 5 %. Over vtune the bursts span 0.312 to 0.612 GHz in range A and
 0.446 to 1.029 GHz in range B (tune_a and tune_b at tt, extracted). These frequencies are read from
-the bursts of the records, not figures of the benches. The tune benches take the follower current
+the bursts of the records, not figures of the benches. With the joined schematics of the last two
+table rows the oscillation settles, and function at tt gives these figures.
+
+| function at tt, joined schematics | schematic, no wire loads | extracted core |
+|---|---|---|
+| range A at vtune 0.6 V | 0.645 GHz, 399 mVpp | 0.562 GHz, 416 mVpp |
+| range B at vtune 0.6 V | 1.029 GHz, 387 mVpp | 0.847 GHz, 403 mVpp |
+| settle time, range A and B | 548, 448 ns | 546, 502 ns |
+| ratio error | 0.0043 % | 0.0034 % |
+
+The extracted core runs 13 % lower in range A and 18 % lower in range B. In tune_b at tt with the
+joined schematics no vtune point settles within 600 ns on the extracted core, and the last 400 ns
+of the records run at 0.452 GHz at vtune 0.2 V to 0.994 GHz at vtune 1.0 V, below the 1.00 GHz
+that range_b_high asks even at tt (read from the records, not a figure of the bench). The tune benches take the follower current
 as out_p's bleed sink plus half the tail, since the extracted core's devices are renumbered.
 
-`make pictures` writes doc/ai_load.png and doc/negm_pair.png. The picture of negm_pair shows the
-loop branch's device list. The resistors are drawn as serial segments of 50 um or less, so their
-extracted netlist holds one pair of end resistances per segment, about 1% more than the schematic's
-resistance.
+`make pictures` writes doc/ai_load.png and doc/negm_pair.png. The two pictures show the cells of the
+last two table rows, drawn from the joined schematics. The resistors are drawn as serial segments
+of 50 um or less, so their extracted netlist holds one pair of end resistances per segment, about
+1% more than the schematic's resistance.
 
 layout/test/iso_nmos.py draws the one-device cell that tried the isolated p-well first, with its
 schematic in layout/test/iso_nmos.spice. Magic extracts its NMOS with the bulk on the source and no
