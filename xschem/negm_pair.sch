@@ -25,20 +25,20 @@ C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=out_n}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=gate_n}
 C {lab_pin.sym} 320 30 0 1 {name=l7 lab=tail}
 C {lab_pin.sym} 320 0 0 1 {name=l8 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=Ccp model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
-T {150 fF sets k near 0.55} 640 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=Ccp model=cap_cmim w=11u l=11u m=1 spiceprefix=X}
+T {180 fF keeps k near 0.55 with the detector gate} 640 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 -30 0 1 {name=l9 lab=out_n}
 C {lab_pin.sym} 600 30 0 1 {name=l10 lab=gate_p}
-C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=Ccn model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
-T {150 fF sets k near 0.55} 940 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=Ccn model=cap_cmim w=11u l=11u m=1 spiceprefix=X}
+T {180 fF keeps k near 0.55 with the detector gate} 940 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 900 -30 0 1 {name=l11 lab=out_p}
 C {lab_pin.sym} 900 30 0 1 {name=l12 lab=gate_n}
-C {sg13g2_pr/rppd.sym} 0 220 0 0 {name=RGp w=0.5u l=96u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {50 kOhm, 15 ns bias settling after en} 40 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 220 0 0 {name=RGp w=0.5u l=23u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {12 kOhm, gate bias settles with 4 ns} 40 160 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 190 0 1 {name=l13 lab=gate_p}
 C {lab_pin.sym} 0 250 0 1 {name=l14 lab=vb}
-C {sg13g2_pr/rppd.sym} 300 220 0 0 {name=RGn w=0.5u l=96u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {50 kOhm, 15 ns bias settling after en} 340 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 220 0 0 {name=RGn w=0.5u l=23u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {12 kOhm, gate bias settles with 4 ns} 340 160 0 0 0.2 0.2 {}
 C {lab_pin.sym} 300 190 0 1 {name=l15 lab=gate_n}
 C {lab_pin.sym} 300 250 0 1 {name=l16 lab=vb}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 220 0 0 {name=M2r l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -47,15 +47,15 @@ C {lab_pin.sym} 620 190 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 580 220 0 0 {name=l18 lab=vdd}
 C {lab_pin.sym} 620 250 0 1 {name=l19 lab=irep}
 C {lab_pin.sym} 620 220 0 1 {name=l20 lab=irep}
-C {sg13g2_pr/rppd.sym} 900 220 0 0 {name=RA w=0.5u l=67u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {divider puts vb 0.3 Vgs above the replica} 940 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 220 0 0 {name=RA w=0.5u l=22u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {divider puts vb 0.3 Vgs above the replica, 3.5 kOhm source} 940 160 0 0 0.2 0.2 {}
 C {lab_pin.sym} 900 190 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 900 250 0 1 {name=l22 lab=vb}
-C {sg13g2_pr/rppd.sym} 0 440 0 0 {name=RB w=0.5u l=29u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {divider puts vb 0.3 Vgs above the replica} 40 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 440 0 0 {name=RB w=0.5u l=9.7u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {divider puts vb 0.3 Vgs above the replica, 3.5 kOhm source} 40 380 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 410 0 1 {name=l23 lab=vb}
 C {lab_pin.sym} 0 470 0 1 {name=l24 lab=irep}
-C {sg13g2_pr/cap_cmim.sym} 300 440 0 0 {name=CB model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
-T {bias decoupling} 340 380 0 0 0.2 0.2 {}
-C {lab_pin.sym} 300 410 0 1 {name=l25 lab=vb}
+C {sg13g2_pr/rppd.sym} 300 440 0 0 {name=RK w=0.5u l=60u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {keeps the replica on while en is low} 340 380 0 0 0.2 0.2 {}
+C {lab_pin.sym} 300 410 0 1 {name=l25 lab=irep}
 C {lab_pin.sym} 300 470 0 1 {name=l26 lab=vss}
