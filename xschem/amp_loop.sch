@@ -58,197 +58,187 @@ C {lab_pin.sym} 920 190 0 1 {name=l27 lab=hold}
 C {lab_pin.sym} 880 220 0 0 {name=l28 lab=late}
 C {lab_pin.sym} 920 250 0 1 {name=l29 lab=vss}
 C {lab_pin.sym} 920 220 0 1 {name=l30 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 440 0 0 {name=MGP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {inverse of hold} 40 380 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 470 0 1 {name=l31 lab=run}
-C {lab_pin.sym} -20 440 0 0 {name=l32 lab=hold}
-C {lab_pin.sym} 20 410 0 1 {name=l33 lab=vdd}
-C {lab_pin.sym} 20 440 0 1 {name=l34 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 440 0 0 {name=MGN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {inverse of hold} 340 380 0 0 0.2 0.2 {}
-C {lab_pin.sym} 320 410 0 1 {name=l35 lab=run}
-C {lab_pin.sym} 280 440 0 0 {name=l36 lab=hold}
-C {lab_pin.sym} 320 470 0 1 {name=l37 lab=vss}
-C {lab_pin.sym} 320 440 0 1 {name=l38 lab=vss}
-C {sg13g2_pr/rppd.sym} 600 440 0 0 {name=RF w=0.5u l=216u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {112 kOhm feeds MG1 about 4 uA, always on} 640 380 0 0 0.2 0.2 {}
-C {lab_pin.sym} 600 410 0 1 {name=l39 lab=vdd}
-C {lab_pin.sym} 600 470 0 1 {name=l40 lab=gb}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 440 0 0 {name=MG1 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {its Vgs sets the target current} 940 380 0 0 0.2 0.2 {}
-C {lab_pin.sym} 920 410 0 1 {name=l41 lab=gb}
-C {lab_pin.sym} 880 440 0 0 {name=l42 lab=ga}
-C {lab_pin.sym} 920 470 0 1 {name=l43 lab=vss}
-C {lab_pin.sym} 920 440 0 1 {name=l44 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 660 0 0 {name=MG2 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {drives Vgs across RS} 40 600 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 630 0 1 {name=l45 lab=gc}
-C {lab_pin.sym} -20 660 0 0 {name=l46 lab=gb}
-C {lab_pin.sym} 20 690 0 1 {name=l47 lab=ga}
-C {lab_pin.sym} 20 660 0 1 {name=l48 lab=vss}
-C {sg13g2_pr/rppd.sym} 300 660 0 0 {name=RS w=0.5u l=432u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {225 kOhm, 1.5 uA, ratio to RT sets the target} 340 600 0 0 0.2 0.2 {}
-C {lab_pin.sym} 300 630 0 1 {name=l49 lab=ga}
-C {lab_pin.sym} 300 690 0 1 {name=l50 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 660 0 0 {name=MG3 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {mirror diode} 640 600 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 690 0 1 {name=l51 lab=gc}
-C {lab_pin.sym} 580 660 0 0 {name=l52 lab=gc}
-C {lab_pin.sym} 620 630 0 1 {name=l53 lab=vdd}
-C {lab_pin.sym} 620 660 0 1 {name=l54 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 660 0 0 {name=MG4 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {release current into the sink diode} 940 600 0 0 0.2 0.2 {}
-C {lab_pin.sym} 920 690 0 1 {name=l55 lab=sd}
-C {lab_pin.sym} 880 660 0 0 {name=l56 lab=gc}
-C {lab_pin.sym} 920 630 0 1 {name=l57 lab=vdd}
-C {lab_pin.sym} 920 660 0 1 {name=l58 lab=vdd}
-C {sg13g2_pr/rppd.sym} 0 880 0 0 {name=RTA w=0.5u l=9.6u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {5 kOhm tail, about 20 uA with 0.1 V of headroom} 40 820 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 850 0 1 {name=l59 lab=vdd}
-C {lab_pin.sym} 0 910 0 1 {name=l60 lab=tail}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 880 0 0 {name=MSI l=25u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {sink diode, a unit like the sinks} 340 820 0 0 0.2 0.2 {}
-C {lab_pin.sym} 320 850 0 1 {name=l61 lab=sd}
-C {lab_pin.sym} 280 880 0 0 {name=l62 lab=sd}
-C {lab_pin.sym} 320 910 0 1 {name=l63 lab=vss}
+C {sg13g2_pr/rppd.sym} 0 440 0 0 {name=RF w=0.5u l=216u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {112 kOhm feeds MG1 about 4 uA, always on} 40 380 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 410 0 1 {name=l31 lab=vdd}
+C {lab_pin.sym} 0 470 0 1 {name=l32 lab=gb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 440 0 0 {name=MG1 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {its Vgs sets the target current} 340 380 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 410 0 1 {name=l33 lab=gb}
+C {lab_pin.sym} 280 440 0 0 {name=l34 lab=ga}
+C {lab_pin.sym} 320 470 0 1 {name=l35 lab=vss}
+C {lab_pin.sym} 320 440 0 1 {name=l36 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 440 0 0 {name=MG2 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {drives Vgs across RS} 640 380 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 410 0 1 {name=l37 lab=gc}
+C {lab_pin.sym} 580 440 0 0 {name=l38 lab=gb}
+C {lab_pin.sym} 620 470 0 1 {name=l39 lab=ga}
+C {lab_pin.sym} 620 440 0 1 {name=l40 lab=vss}
+C {sg13g2_pr/rppd.sym} 900 440 0 0 {name=RS w=0.5u l=432u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {225 kOhm, 1.5 uA, ratio to RT sets the target} 940 380 0 0 0.2 0.2 {}
+C {lab_pin.sym} 900 410 0 1 {name=l41 lab=ga}
+C {lab_pin.sym} 900 470 0 1 {name=l42 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 660 0 0 {name=MG3 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {mirror diode} 40 600 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 690 0 1 {name=l43 lab=gc}
+C {lab_pin.sym} -20 660 0 0 {name=l44 lab=gc}
+C {lab_pin.sym} 20 630 0 1 {name=l45 lab=vdd}
+C {lab_pin.sym} 20 660 0 1 {name=l46 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 660 0 0 {name=MG4 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {release current into the sink diode} 340 600 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 690 0 1 {name=l47 lab=sd}
+C {lab_pin.sym} 280 660 0 0 {name=l48 lab=gc}
+C {lab_pin.sym} 320 630 0 1 {name=l49 lab=vdd}
+C {lab_pin.sym} 320 660 0 1 {name=l50 lab=vdd}
+C {sg13g2_pr/rppd.sym} 600 660 0 0 {name=RTA w=0.5u l=9.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {5 kOhm tail, about 20 uA with 0.1 V of headroom} 640 600 0 0 0.2 0.2 {}
+C {lab_pin.sym} 600 630 0 1 {name=l51 lab=vdd}
+C {lab_pin.sym} 600 690 0 1 {name=l52 lab=tail}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 660 0 0 {name=MSI l=25u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sink diode, a unit like the sinks} 940 600 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 630 0 1 {name=l53 lab=sd}
+C {lab_pin.sym} 880 660 0 0 {name=l54 lab=sd}
+C {lab_pin.sym} 920 690 0 1 {name=l55 lab=vss}
+C {lab_pin.sym} 920 660 0 1 {name=l56 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 880 0 0 {name=MDp l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {detector, 16 um2, weak inversion} 40 820 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 850 0 1 {name=l57 lab=vdd}
+C {lab_pin.sym} -20 880 0 0 {name=l58 lab=gate_p}
+C {lab_pin.sym} 20 910 0 1 {name=l59 lab=peak}
+C {lab_pin.sym} 20 880 0 1 {name=l60 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 880 0 0 {name=MDn l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {detector, 16 um2, weak inversion} 340 820 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 850 0 1 {name=l61 lab=vdd}
+C {lab_pin.sym} 280 880 0 0 {name=l62 lab=gate_n}
+C {lab_pin.sym} 320 910 0 1 {name=l63 lab=peak}
 C {lab_pin.sym} 320 880 0 1 {name=l64 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 880 0 0 {name=MDp l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {detector, 16 um2, weak inversion} 640 820 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 850 0 1 {name=l65 lab=vdd}
-C {lab_pin.sym} 580 880 0 0 {name=l66 lab=gate_p}
-C {lab_pin.sym} 620 910 0 1 {name=l67 lab=peak}
-C {lab_pin.sym} 620 880 0 1 {name=l68 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 880 0 0 {name=MDn l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {detector, 16 um2, weak inversion} 940 820 0 0 0.2 0.2 {}
-C {lab_pin.sym} 920 850 0 1 {name=l69 lab=vdd}
-C {lab_pin.sym} 880 880 0 0 {name=l70 lab=gate_n}
-C {lab_pin.sym} 920 910 0 1 {name=l71 lab=peak}
-C {lab_pin.sym} 920 880 0 1 {name=l72 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 1100 0 0 {name=C1 model=cap_cmim w=13u l=13u m=1 spiceprefix=X}
-T {hold 0.25 pF, tracks in about 6 ns} 40 1040 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 1070 0 1 {name=l73 lab=peak}
-C {lab_pin.sym} 0 1130 0 1 {name=l74 lab=vss}
-C {sg13g2_pr/rppd.sym} 300 1100 0 0 {name=RT w=0.5u l=17.8u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {9.3 kOhm, target 14 mV at 350 mVpp} 340 1040 0 0 0.2 0.2 {}
-C {lab_pin.sym} 300 1070 0 1 {name=l75 lab=peak}
-C {lab_pin.sym} 300 1130 0 1 {name=l76 lab=low}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1100 0 0 {name=MSd l=25u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {release 1.5 uA, 100 um2} 640 1040 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 1070 0 1 {name=l77 lab=low}
-C {lab_pin.sym} 580 1100 0 0 {name=l78 lab=sd}
-C {lab_pin.sym} 620 1130 0 1 {name=l79 lab=vss}
-C {lab_pin.sym} 620 1100 0 1 {name=l80 lab=vss}
-C {sg13g2_pr/rppd.sym} 900 1100 0 0 {name=RMp w=0.5u l=64u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {gate average, 33 kOhm} 940 1040 0 0 0.2 0.2 {}
-C {lab_pin.sym} 900 1070 0 1 {name=l81 lab=gate_p}
-C {lab_pin.sym} 900 1130 0 1 {name=l82 lab=middle}
-C {sg13g2_pr/rppd.sym} 0 1320 0 0 {name=RMn w=0.5u l=64u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {gate average, 33 kOhm} 40 1260 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 1290 0 1 {name=l83 lab=gate_n}
-C {lab_pin.sym} 0 1350 0 1 {name=l84 lab=middle}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1320 0 0 {name=MR1 l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 880 0 0 {name=C1 model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
+T {hold 0.4 pF} 640 820 0 0 0.2 0.2 {}
+C {lab_pin.sym} 600 850 0 1 {name=l65 lab=peak}
+C {lab_pin.sym} 600 910 0 1 {name=l66 lab=vss}
+C {sg13g2_pr/rppd.sym} 900 880 0 0 {name=RT w=0.5u l=17.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {9.3 kOhm, target 14 mV at 350 mVpp} 940 820 0 0 0.2 0.2 {}
+C {lab_pin.sym} 900 850 0 1 {name=l67 lab=peak}
+C {lab_pin.sym} 900 910 0 1 {name=l68 lab=low}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1100 0 0 {name=MSd l=25u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {release 1.5 uA, 100 um2} 40 1040 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1070 0 1 {name=l69 lab=low}
+C {lab_pin.sym} -20 1100 0 0 {name=l70 lab=sd}
+C {lab_pin.sym} 20 1130 0 1 {name=l71 lab=vss}
+C {lab_pin.sym} 20 1100 0 1 {name=l72 lab=vss}
+C {sg13g2_pr/rppd.sym} 300 1100 0 0 {name=RMp w=0.5u l=64u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {gate average, 33 kOhm} 340 1040 0 0 0.2 0.2 {}
+C {lab_pin.sym} 300 1070 0 1 {name=l73 lab=gate_p}
+C {lab_pin.sym} 300 1130 0 1 {name=l74 lab=middle}
+C {sg13g2_pr/rppd.sym} 600 1100 0 0 {name=RMn w=0.5u l=64u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {gate average, 33 kOhm} 640 1040 0 0 0.2 0.2 {}
+C {lab_pin.sym} 600 1070 0 1 {name=l75 lab=gate_n}
+C {lab_pin.sym} 600 1130 0 1 {name=l76 lab=middle}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1100 0 0 {name=MR1 l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {reference, unit of the detector} 940 1040 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 1070 0 1 {name=l77 lab=vdd}
+C {lab_pin.sym} 880 1100 0 0 {name=l78 lab=middle}
+C {lab_pin.sym} 920 1130 0 1 {name=l79 lab=reference}
+C {lab_pin.sym} 920 1100 0 1 {name=l80 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1320 0 0 {name=MR2 l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {reference, unit of the detector} 40 1260 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1290 0 1 {name=l81 lab=vdd}
+C {lab_pin.sym} -20 1320 0 0 {name=l82 lab=middle}
+C {lab_pin.sym} 20 1350 0 1 {name=l83 lab=reference}
+C {lab_pin.sym} 20 1320 0 1 {name=l84 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1320 0 0 {name=MR3 l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {reference, unit of the detector} 340 1260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 1290 0 1 {name=l85 lab=vdd}
 C {lab_pin.sym} 280 1320 0 0 {name=l86 lab=middle}
 C {lab_pin.sym} 320 1350 0 1 {name=l87 lab=reference}
 C {lab_pin.sym} 320 1320 0 1 {name=l88 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1320 0 0 {name=MR2 l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1320 0 0 {name=MR4 l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {reference, unit of the detector} 640 1260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 1290 0 1 {name=l89 lab=vdd}
 C {lab_pin.sym} 580 1320 0 0 {name=l90 lab=middle}
 C {lab_pin.sym} 620 1350 0 1 {name=l91 lab=reference}
 C {lab_pin.sym} 620 1320 0 1 {name=l92 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1320 0 0 {name=MR3 l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {reference, unit of the detector} 940 1260 0 0 0.2 0.2 {}
-C {lab_pin.sym} 920 1290 0 1 {name=l93 lab=vdd}
-C {lab_pin.sym} 880 1320 0 0 {name=l94 lab=middle}
-C {lab_pin.sym} 920 1350 0 1 {name=l95 lab=reference}
-C {lab_pin.sym} 920 1320 0 1 {name=l96 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1540 0 0 {name=MR4 l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {reference, unit of the detector} 40 1480 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 1510 0 1 {name=l97 lab=vdd}
-C {lab_pin.sym} -20 1540 0 0 {name=l98 lab=middle}
-C {lab_pin.sym} 20 1570 0 1 {name=l99 lab=reference}
-C {lab_pin.sym} 20 1540 0 1 {name=l100 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 300 1540 0 0 {name=C4 model=cap_cmim w=18.3u l=18.3u m=1 spiceprefix=X}
-T {twice the hold for twice the release} 340 1480 0 0 0.2 0.2 {}
-C {lab_pin.sym} 300 1510 0 1 {name=l101 lab=reference}
-C {lab_pin.sym} 300 1570 0 1 {name=l102 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1540 0 0 {name=MSr1 l=25u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {release, unit of MSd} 640 1480 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 1510 0 1 {name=l103 lab=reference}
-C {lab_pin.sym} 580 1540 0 0 {name=l104 lab=sd}
-C {lab_pin.sym} 620 1570 0 1 {name=l105 lab=vss}
-C {lab_pin.sym} 620 1540 0 1 {name=l106 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1540 0 0 {name=MSr2 l=25u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {release, unit of MSd} 940 1480 0 0 0.2 0.2 {}
-C {lab_pin.sym} 920 1510 0 1 {name=l107 lab=reference}
-C {lab_pin.sym} 880 1540 0 0 {name=l108 lab=sd}
-C {lab_pin.sym} 920 1570 0 1 {name=l109 lab=vss}
-C {lab_pin.sym} 920 1540 0 1 {name=l110 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1760 0 0 {name=MAp l=4u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {input pair, 160 um2} 40 1700 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 1790 0 1 {name=l111 lab=mirror}
-C {lab_pin.sym} -20 1760 0 0 {name=l112 lab=reference}
-C {lab_pin.sym} 20 1730 0 1 {name=l113 lab=tail}
-C {lab_pin.sym} 20 1760 0 1 {name=l114 lab=tail}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 1760 0 0 {name=MAn l=4u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {input pair, 160 um2} 340 1700 0 0 0.2 0.2 {}
-C {lab_pin.sym} 320 1790 0 1 {name=l115 lab=vctl}
-C {lab_pin.sym} 280 1760 0 0 {name=l116 lab=low}
-C {lab_pin.sym} 320 1730 0 1 {name=l117 lab=tail}
-C {lab_pin.sym} 320 1760 0 1 {name=l118 lab=tail}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1760 0 0 {name=MMd l=20u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {mirror, 400 um2, same Vgs as the first cut} 640 1700 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 1730 0 1 {name=l119 lab=mirror}
-C {lab_pin.sym} 580 1760 0 0 {name=l120 lab=mirror}
-C {lab_pin.sym} 620 1790 0 1 {name=l121 lab=vss}
-C {lab_pin.sym} 620 1760 0 1 {name=l122 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1760 0 0 {name=MMo l=20u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {mirror, 400 um2, same Vgs as the first cut} 940 1700 0 0 0.2 0.2 {}
-C {lab_pin.sym} 920 1730 0 1 {name=l123 lab=vctl}
-C {lab_pin.sym} 880 1760 0 0 {name=l124 lab=mirror}
-C {lab_pin.sym} 920 1790 0 1 {name=l125 lab=vss}
-C {lab_pin.sym} 920 1760 0 1 {name=l126 lab=vss}
-C {sg13g2_pr/rppd.sym} 0 1980 0 0 {name=R4 w=0.5u l=19.4u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {10 kOhm zero} 40 1920 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 1950 0 1 {name=l127 lab=vctl}
-C {lab_pin.sym} 0 2010 0 1 {name=l128 lab=comp}
-C {sg13g2_pr/cap_cmim.sym} 300 1980 0 0 {name=C3 model=cap_cmim w=31.7u l=31.7u m=1 spiceprefix=X}
-T {1.5 pF dominant pole} 340 1920 0 0 0.2 0.2 {}
-C {lab_pin.sym} 300 1950 0 1 {name=l129 lab=comp}
-C {lab_pin.sym} 300 2010 0 1 {name=l130 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1980 0 0 {name=MEQ l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {holds the inputs equal until the release} 640 1920 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 1950 0 1 {name=l131 lab=low}
+C {sg13g2_pr/cap_cmim.sym} 900 1320 0 0 {name=C4 model=cap_cmim w=31.7u l=31.7u m=1 spiceprefix=X}
+T {1.5 pF, with the pair gate twice the hold of the detector} 940 1260 0 0 0.2 0.2 {}
+C {lab_pin.sym} 900 1290 0 1 {name=l93 lab=reference}
+C {lab_pin.sym} 900 1350 0 1 {name=l94 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1540 0 0 {name=MSr1 l=25u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {release, unit of MSd} 40 1480 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1510 0 1 {name=l95 lab=reference}
+C {lab_pin.sym} -20 1540 0 0 {name=l96 lab=sd}
+C {lab_pin.sym} 20 1570 0 1 {name=l97 lab=vss}
+C {lab_pin.sym} 20 1540 0 1 {name=l98 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1540 0 0 {name=MSr2 l=25u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {release, unit of MSd} 340 1480 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 1510 0 1 {name=l99 lab=reference}
+C {lab_pin.sym} 280 1540 0 0 {name=l100 lab=sd}
+C {lab_pin.sym} 320 1570 0 1 {name=l101 lab=vss}
+C {lab_pin.sym} 320 1540 0 1 {name=l102 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1540 0 0 {name=MAp l=4u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {input pair, 160 um2} 640 1480 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 1570 0 1 {name=l103 lab=mirror}
+C {lab_pin.sym} 580 1540 0 0 {name=l104 lab=reference}
+C {lab_pin.sym} 620 1510 0 1 {name=l105 lab=tail}
+C {lab_pin.sym} 620 1540 0 1 {name=l106 lab=tail}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1540 0 0 {name=MAn l=4u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {input pair, 160 um2} 940 1480 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 1570 0 1 {name=l107 lab=vctl}
+C {lab_pin.sym} 880 1540 0 0 {name=l108 lab=low}
+C {lab_pin.sym} 920 1510 0 1 {name=l109 lab=tail}
+C {lab_pin.sym} 920 1540 0 1 {name=l110 lab=tail}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1760 0 0 {name=MMd l=10u w=30u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {mirror, 300 um2, balance near 0.5 V is the start level} 40 1700 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1730 0 1 {name=l111 lab=mirror}
+C {lab_pin.sym} -20 1760 0 0 {name=l112 lab=mirror}
+C {lab_pin.sym} 20 1790 0 1 {name=l113 lab=vss}
+C {lab_pin.sym} 20 1760 0 1 {name=l114 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1760 0 0 {name=MMo l=10u w=30u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {mirror, 300 um2, balance near the vctl range} 340 1700 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 1730 0 1 {name=l115 lab=vctl}
+C {lab_pin.sym} 280 1760 0 0 {name=l116 lab=mirror}
+C {lab_pin.sym} 320 1790 0 1 {name=l117 lab=vss}
+C {lab_pin.sym} 320 1760 0 1 {name=l118 lab=vss}
+C {sg13g2_pr/rppd.sym} 600 1760 0 0 {name=R4 w=0.5u l=19.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {10 kOhm zero} 640 1700 0 0 0.2 0.2 {}
+C {lab_pin.sym} 600 1730 0 1 {name=l119 lab=vctl}
+C {lab_pin.sym} 600 1790 0 1 {name=l120 lab=comp}
+C {sg13g2_pr/cap_cmim.sym} 900 1760 0 0 {name=C3 model=cap_cmim w=31.7u l=31.7u m=1 spiceprefix=X}
+T {1.5 pF dominant pole} 940 1700 0 0 0.2 0.2 {}
+C {lab_pin.sym} 900 1730 0 1 {name=l121 lab=comp}
+C {lab_pin.sym} 900 1790 0 1 {name=l122 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1980 0 0 {name=MEQ l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {holds the inputs equal until the release} 40 1920 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1950 0 1 {name=l123 lab=low}
+C {lab_pin.sym} -20 1980 0 0 {name=l124 lab=hold}
+C {lab_pin.sym} 20 2010 0 1 {name=l125 lab=reference}
+C {lab_pin.sym} 20 1980 0 1 {name=l126 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1980 0 0 {name=MHL l=4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {takes the hold down with the gates after en} 340 1920 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 1950 0 1 {name=l127 lab=low}
+C {lab_pin.sym} 280 1980 0 0 {name=l128 lab=hold}
+C {lab_pin.sym} 320 2010 0 1 {name=l129 lab=pull}
+C {lab_pin.sym} 320 1980 0 1 {name=l130 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1980 0 0 {name=MHR l=4u w=0.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {as MHL, twice for the reference} 640 1920 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 1950 0 1 {name=l131 lab=reference}
 C {lab_pin.sym} 580 1980 0 0 {name=l132 lab=hold}
-C {lab_pin.sym} 620 2010 0 1 {name=l133 lab=reference}
+C {lab_pin.sym} 620 2010 0 1 {name=l133 lab=pull}
 C {lab_pin.sym} 620 1980 0 1 {name=l134 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1980 0 0 {name=MSS l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {start level on until the release} 940 1920 0 0 0.2 0.2 {}
-C {lab_pin.sym} 920 2010 0 1 {name=l135 lab=feed}
-C {lab_pin.sym} 880 1980 0 0 {name=l136 lab=run}
-C {lab_pin.sym} 920 1950 0 1 {name=l137 lab=vdd}
-C {lab_pin.sym} 920 1980 0 1 {name=l138 lab=vdd}
-C {sg13g2_pr/rppd.sym} 0 2200 0 0 {name=RST w=0.5u l=190u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {100 kOhm} 40 2140 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 2170 0 1 {name=l139 lab=feed}
-C {lab_pin.sym} 0 2230 0 1 {name=l140 lab=start}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 2200 0 0 {name=MST l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {start level diode} 340 2140 0 0 0.2 0.2 {}
-C {lab_pin.sym} 320 2170 0 1 {name=l141 lab=start}
-C {lab_pin.sym} 280 2200 0 0 {name=l142 lab=start}
-C {lab_pin.sym} 320 2230 0 1 {name=l143 lab=vss}
-C {lab_pin.sym} 320 2200 0 1 {name=l144 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 2200 0 0 {name=MSV l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {vctl at the start level until the release} 640 2140 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 2170 0 1 {name=l145 lab=vctl}
-C {lab_pin.sym} 580 2200 0 0 {name=l146 lab=hold}
-C {lab_pin.sym} 620 2230 0 1 {name=l147 lab=start}
-C {lab_pin.sym} 620 2200 0 1 {name=l148 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 2200 0 0 {name=MSC l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {loop filter reset on every start} 940 2140 0 0 0.2 0.2 {}
-C {lab_pin.sym} 920 2170 0 1 {name=l149 lab=comp}
-C {lab_pin.sym} 880 2200 0 0 {name=l150 lab=hold}
-C {lab_pin.sym} 920 2230 0 1 {name=l151 lab=start}
-C {lab_pin.sym} 920 2200 0 1 {name=l152 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1980 0 0 {name=MHE l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pull-downs off while en is low} 940 1920 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 1950 0 1 {name=l135 lab=pull}
+C {lab_pin.sym} 880 1980 0 0 {name=l136 lab=en}
+C {lab_pin.sym} 920 2010 0 1 {name=l137 lab=vss}
+C {lab_pin.sym} 920 1980 0 1 {name=l138 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2200 0 0 {name=MSV l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {vctl at the amplifier's balance until the release} 40 2140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 2170 0 1 {name=l139 lab=vctl}
+C {lab_pin.sym} -20 2200 0 0 {name=l140 lab=hold}
+C {lab_pin.sym} 20 2230 0 1 {name=l141 lab=mirror}
+C {lab_pin.sym} 20 2200 0 1 {name=l142 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 2200 0 0 {name=MSC l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {loop filter at the same level on every start} 340 2140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 2170 0 1 {name=l143 lab=comp}
+C {lab_pin.sym} 280 2200 0 0 {name=l144 lab=hold}
+C {lab_pin.sym} 320 2230 0 1 {name=l145 lab=mirror}
+C {lab_pin.sym} 320 2200 0 1 {name=l146 lab=vss}
