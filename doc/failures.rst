@@ -75,3 +75,51 @@ Divider at slow_hot and 1.5 GHz
 -------------------------------
 In the buffer's own bench at slow_hot, the kit's flip-flop skips toggles at 1.5 GHz while clk is
 clean, with a clk duty cycle of 56.7 %. At 1.0 and 1.4 GHz it divides correctly. Not fixed yet.
+
+Start try that was never simulated
+----------------------------------
+The first start try for amp_loop (a timer, a kept replica, 16 um² detector followers, a 100 kOhm
+zero resistor) came in bursts of up to 2 Vpp that died again, and no startup record settled at tt
+(startup, tt, schematic). Three faults stacked. The zero resistor gave the error amplifier a
+proportional gain of about 27 from detector volts to vctl, far above what the loop can carry. The
+replica carries only RK's current while en is low, so the gates idled at 0.925 V against 0.767 V
+running, and the outputs' step at en kicked them down to 0.48 V through Cc, which took 12 ns per e
+with RG at 33 kOhm. And the pull-downs and the equalizing switch loaded the hold nodes unevenly, so
+the amplifier drove vctl during the hold. RG is now 12 kOhm, the hold pulls detector and reference
+down together through matched sinks, and the zero resistor is a few kOhm.
+
+Amplitude against vctl
+----------------------
+With vctl forced and swept slowly at tt in range B (startup deck, schematic, ramp runs in both
+directions), the oscillation starts near vctl 0.40 V at vtune 0.2 V and near 0.57 to 0.60 V at
+vtune 1.0 V, and the swing then rises by 13 to 15 mVpp per mV of vctl, and by up to 55 mVpp per mV
+just above the start. The 350 mVpp target therefore sits only 20 to 30 mV of vctl above the start
+at each vtune, while the starts themselves lie 0.17 V apart. A start level that gives vtune 1.0 V
+any growth drives vtune 0.2 V to 1.6 to 1.9 Vpp, and a loop fast enough to ramp vctl by 0.17 V
+within the start budget has no phase margin at the steepest point. Not fixed, see the pending rows
+of the startup figures.
+
+Error amplifier far from its balance point
+------------------------------------------
+With an 80u/5u mirror the amplifier's balance sat at 0.22 V while vctl ran near 0.55 V, and the
+mirror's output conductance left a 14 mV input error at which vctl stalled (startup deck, tt,
+schematic). The mirror is 30u/10u.
+
+Input pair capacitance on the hold nodes
+----------------------------------------
+A 640 um² input pair put about 4.5 pF on low and reference, and switching the amplifier's tail on
+at the release kicked both up by 0.4 V. The pair stays at 160 um², its gate capacitance is counted
+in the hold ratio of detector and reference, and its tail is never switched.
+
+Starved amplifier tail
+----------------------
+A 2 uA tail taken from ibias, which only flows while en is high, charged the input pair's well and
+gate capacitance for several hundred ns, and the amplifier gave no current at all in that time. The
+tail now comes from the always-on release reference.
+
+Fast clamp through the steering
+-------------------------------
+A comparator on small gate followers that pulled the loop filter down above 1.2 times the target
+cut the swing too late and too far. The tail current follows vctl about 10 ns late through the
+steering's 1 pF poles, so the filter overshot and the oscillation died at vtune 0.2 V (startup
+deck, tt, schematic). The clamp was removed.

@@ -31,13 +31,13 @@ C {lab_pin.sym} 580 0 0 0 {name=l10 lab=ibias}
 C {lab_pin.sym} 620 -30 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 620 0 0 1 {name=l12 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MB3 l=2u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {1 uA times the release} 940 -60 0 0 0.2 0.2 {}
+T {1 uA into the timer} 940 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 30 0 1 {name=l13 lab=late}
 C {lab_pin.sym} 880 0 0 0 {name=l14 lab=ibias}
 C {lab_pin.sym} 920 -30 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 920 0 0 1 {name=l16 lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 0 220 0 0 {name=CD model=cap_cmim w=5.8u l=5.8u m=1 spiceprefix=X}
-T {50 fF, release about 25 ns after en} 40 160 0 0 0.2 0.2 {}
+T {50 fF, release about 35 ns after en} 40 160 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 190 0 1 {name=l17 lab=late}
 C {lab_pin.sym} 0 250 0 1 {name=l18 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 220 0 0 {name=MDZ l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -63,7 +63,7 @@ T {112 kOhm feeds MG1 about 4 uA, always on} 40 380 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 410 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 0 470 0 1 {name=l32 lab=gb}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 440 0 0 {name=MG1 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {its Vgs sets the target current} 340 380 0 0 0.2 0.2 {}
+T {its Vgs sets the release current} 340 380 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 410 0 1 {name=l33 lab=gb}
 C {lab_pin.sym} 280 440 0 0 {name=l34 lab=ga}
 C {lab_pin.sym} 320 470 0 1 {name=l35 lab=vss}
@@ -74,8 +74,8 @@ C {lab_pin.sym} 620 410 0 1 {name=l37 lab=gc}
 C {lab_pin.sym} 580 440 0 0 {name=l38 lab=gb}
 C {lab_pin.sym} 620 470 0 1 {name=l39 lab=ga}
 C {lab_pin.sym} 620 440 0 1 {name=l40 lab=vss}
-C {sg13g2_pr/rppd.sym} 900 440 0 0 {name=RS w=0.5u l=432u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {225 kOhm, 1.5 uA, ratio to RT sets the target} 940 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 440 0 0 {name=RS w=0.5u l=144u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {75 kOhm, 4.5 uA, ratio to RT sets the target} 940 380 0 0 0.2 0.2 {}
 C {lab_pin.sym} 900 410 0 1 {name=l41 lab=ga}
 C {lab_pin.sym} 900 470 0 1 {name=l42 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 660 0 0 {name=MG3 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -90,155 +90,177 @@ C {lab_pin.sym} 320 690 0 1 {name=l47 lab=sd}
 C {lab_pin.sym} 280 660 0 0 {name=l48 lab=gc}
 C {lab_pin.sym} 320 630 0 1 {name=l49 lab=vdd}
 C {lab_pin.sym} 320 660 0 1 {name=l50 lab=vdd}
-C {sg13g2_pr/rppd.sym} 600 660 0 0 {name=RTA w=0.5u l=9.6u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {5 kOhm tail, about 20 uA with 0.1 V of headroom} 640 600 0 0 0.2 0.2 {}
-C {lab_pin.sym} 600 630 0 1 {name=l51 lab=vdd}
-C {lab_pin.sym} 600 690 0 1 {name=l52 lab=tail}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 660 0 0 {name=MSI l=25u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {sink diode, a unit like the sinks} 940 600 0 0 0.2 0.2 {}
-C {lab_pin.sym} 920 630 0 1 {name=l53 lab=sd}
-C {lab_pin.sym} 880 660 0 0 {name=l54 lab=sd}
-C {lab_pin.sym} 920 690 0 1 {name=l55 lab=vss}
-C {lab_pin.sym} 920 660 0 1 {name=l56 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 880 0 0 {name=MDp l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 660 0 0 {name=MSI l=25u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sink diode, a unit like the sinks} 640 600 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 630 0 1 {name=l51 lab=sd}
+C {lab_pin.sym} 580 660 0 0 {name=l52 lab=sd}
+C {lab_pin.sym} 620 690 0 1 {name=l53 lab=vss}
+C {lab_pin.sym} 620 660 0 1 {name=l54 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 660 0 0 {name=MDp l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {detector, 16 um2, weak inversion} 940 600 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 630 0 1 {name=l55 lab=vdd}
+C {lab_pin.sym} 880 660 0 0 {name=l56 lab=gate_p}
+C {lab_pin.sym} 920 690 0 1 {name=l57 lab=peak}
+C {lab_pin.sym} 920 660 0 1 {name=l58 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 880 0 0 {name=MDn l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {detector, 16 um2, weak inversion} 40 820 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 850 0 1 {name=l57 lab=vdd}
-C {lab_pin.sym} -20 880 0 0 {name=l58 lab=gate_p}
-C {lab_pin.sym} 20 910 0 1 {name=l59 lab=peak}
-C {lab_pin.sym} 20 880 0 1 {name=l60 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 880 0 0 {name=MDn l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {detector, 16 um2, weak inversion} 340 820 0 0 0.2 0.2 {}
-C {lab_pin.sym} 320 850 0 1 {name=l61 lab=vdd}
-C {lab_pin.sym} 280 880 0 0 {name=l62 lab=gate_n}
-C {lab_pin.sym} 320 910 0 1 {name=l63 lab=peak}
-C {lab_pin.sym} 320 880 0 1 {name=l64 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 600 880 0 0 {name=C1 model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
-T {hold 0.4 pF} 640 820 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 850 0 1 {name=l59 lab=vdd}
+C {lab_pin.sym} -20 880 0 0 {name=l60 lab=gate_n}
+C {lab_pin.sym} 20 910 0 1 {name=l61 lab=peak}
+C {lab_pin.sym} 20 880 0 1 {name=l62 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 300 880 0 0 {name=C1 model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
+T {hold 0.4 pF} 340 820 0 0 0.2 0.2 {}
+C {lab_pin.sym} 300 850 0 1 {name=l63 lab=peak}
+C {lab_pin.sym} 300 910 0 1 {name=l64 lab=vss}
+C {sg13g2_pr/rppd.sym} 600 880 0 0 {name=RT w=0.5u l=5.9u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {3.1 kOhm, target 14 mV} 640 820 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 850 0 1 {name=l65 lab=peak}
-C {lab_pin.sym} 600 910 0 1 {name=l66 lab=vss}
-C {sg13g2_pr/rppd.sym} 900 880 0 0 {name=RT w=0.5u l=17.8u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {9.3 kOhm, target 14 mV at 350 mVpp} 940 820 0 0 0.2 0.2 {}
-C {lab_pin.sym} 900 850 0 1 {name=l67 lab=peak}
-C {lab_pin.sym} 900 910 0 1 {name=l68 lab=low}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1100 0 0 {name=MSd l=25u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {release 1.5 uA, 100 um2} 40 1040 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 1070 0 1 {name=l69 lab=low}
-C {lab_pin.sym} -20 1100 0 0 {name=l70 lab=sd}
-C {lab_pin.sym} 20 1130 0 1 {name=l71 lab=vss}
-C {lab_pin.sym} 20 1100 0 1 {name=l72 lab=vss}
-C {sg13g2_pr/rppd.sym} 300 1100 0 0 {name=RMp w=0.5u l=64u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 910 0 1 {name=l66 lab=low}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 880 0 0 {name=MSd l=25u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {release 4.5 uA, 100 um2, 4 mV/ns with the pair gate} 940 820 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 850 0 1 {name=l67 lab=low}
+C {lab_pin.sym} 880 880 0 0 {name=l68 lab=sd}
+C {lab_pin.sym} 920 910 0 1 {name=l69 lab=vss}
+C {lab_pin.sym} 920 880 0 1 {name=l70 lab=vss}
+C {sg13g2_pr/rppd.sym} 0 1100 0 0 {name=RMp w=0.5u l=64u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {gate average, 33 kOhm} 40 1040 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 1070 0 1 {name=l71 lab=gate_p}
+C {lab_pin.sym} 0 1130 0 1 {name=l72 lab=middle}
+C {sg13g2_pr/rppd.sym} 300 1100 0 0 {name=RMn w=0.5u l=64u model=rppd body=vss spiceprefix=X b=0 m=1}
 T {gate average, 33 kOhm} 340 1040 0 0 0.2 0.2 {}
-C {lab_pin.sym} 300 1070 0 1 {name=l73 lab=gate_p}
+C {lab_pin.sym} 300 1070 0 1 {name=l73 lab=gate_n}
 C {lab_pin.sym} 300 1130 0 1 {name=l74 lab=middle}
-C {sg13g2_pr/rppd.sym} 600 1100 0 0 {name=RMn w=0.5u l=64u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {gate average, 33 kOhm} 640 1040 0 0 0.2 0.2 {}
-C {lab_pin.sym} 600 1070 0 1 {name=l75 lab=gate_n}
-C {lab_pin.sym} 600 1130 0 1 {name=l76 lab=middle}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1100 0 0 {name=MR1 l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1100 0 0 {name=MR1 l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {reference, unit of the detector} 640 1040 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 1070 0 1 {name=l75 lab=vdd}
+C {lab_pin.sym} 580 1100 0 0 {name=l76 lab=middle}
+C {lab_pin.sym} 620 1130 0 1 {name=l77 lab=reference}
+C {lab_pin.sym} 620 1100 0 1 {name=l78 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1100 0 0 {name=MR2 l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {reference, unit of the detector} 940 1040 0 0 0.2 0.2 {}
-C {lab_pin.sym} 920 1070 0 1 {name=l77 lab=vdd}
-C {lab_pin.sym} 880 1100 0 0 {name=l78 lab=middle}
-C {lab_pin.sym} 920 1130 0 1 {name=l79 lab=reference}
-C {lab_pin.sym} 920 1100 0 1 {name=l80 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1320 0 0 {name=MR2 l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 1070 0 1 {name=l79 lab=vdd}
+C {lab_pin.sym} 880 1100 0 0 {name=l80 lab=middle}
+C {lab_pin.sym} 920 1130 0 1 {name=l81 lab=reference}
+C {lab_pin.sym} 920 1100 0 1 {name=l82 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1320 0 0 {name=MR3 l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {reference, unit of the detector} 40 1260 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 1290 0 1 {name=l81 lab=vdd}
-C {lab_pin.sym} -20 1320 0 0 {name=l82 lab=middle}
-C {lab_pin.sym} 20 1350 0 1 {name=l83 lab=reference}
-C {lab_pin.sym} 20 1320 0 1 {name=l84 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1320 0 0 {name=MR3 l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1290 0 1 {name=l83 lab=vdd}
+C {lab_pin.sym} -20 1320 0 0 {name=l84 lab=middle}
+C {lab_pin.sym} 20 1350 0 1 {name=l85 lab=reference}
+C {lab_pin.sym} 20 1320 0 1 {name=l86 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1320 0 0 {name=MR4 l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {reference, unit of the detector} 340 1260 0 0 0.2 0.2 {}
-C {lab_pin.sym} 320 1290 0 1 {name=l85 lab=vdd}
-C {lab_pin.sym} 280 1320 0 0 {name=l86 lab=middle}
-C {lab_pin.sym} 320 1350 0 1 {name=l87 lab=reference}
-C {lab_pin.sym} 320 1320 0 1 {name=l88 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1320 0 0 {name=MR4 l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {reference, unit of the detector} 640 1260 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 1290 0 1 {name=l89 lab=vdd}
-C {lab_pin.sym} 580 1320 0 0 {name=l90 lab=middle}
-C {lab_pin.sym} 620 1350 0 1 {name=l91 lab=reference}
-C {lab_pin.sym} 620 1320 0 1 {name=l92 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 900 1320 0 0 {name=C4 model=cap_cmim w=31.7u l=31.7u m=1 spiceprefix=X}
-T {1.5 pF, with the pair gate twice the hold of the detector} 940 1260 0 0 0.2 0.2 {}
-C {lab_pin.sym} 900 1290 0 1 {name=l93 lab=reference}
-C {lab_pin.sym} 900 1350 0 1 {name=l94 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1540 0 0 {name=MSr1 l=25u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 1290 0 1 {name=l87 lab=vdd}
+C {lab_pin.sym} 280 1320 0 0 {name=l88 lab=middle}
+C {lab_pin.sym} 320 1350 0 1 {name=l89 lab=reference}
+C {lab_pin.sym} 320 1320 0 1 {name=l90 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 600 1320 0 0 {name=C4 model=cap_cmim w=31.7u l=31.7u m=1 spiceprefix=X}
+T {1.5 pF, with the pair gate twice the hold of the detector} 640 1260 0 0 0.2 0.2 {}
+C {lab_pin.sym} 600 1290 0 1 {name=l91 lab=reference}
+C {lab_pin.sym} 600 1350 0 1 {name=l92 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1320 0 0 {name=MSr1 l=25u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {release, unit of MSd} 940 1260 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 1290 0 1 {name=l93 lab=reference}
+C {lab_pin.sym} 880 1320 0 0 {name=l94 lab=sd}
+C {lab_pin.sym} 920 1350 0 1 {name=l95 lab=vss}
+C {lab_pin.sym} 920 1320 0 1 {name=l96 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1540 0 0 {name=MSr2 l=25u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {release, unit of MSd} 40 1480 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 1510 0 1 {name=l95 lab=reference}
-C {lab_pin.sym} -20 1540 0 0 {name=l96 lab=sd}
-C {lab_pin.sym} 20 1570 0 1 {name=l97 lab=vss}
-C {lab_pin.sym} 20 1540 0 1 {name=l98 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1540 0 0 {name=MSr2 l=25u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {release, unit of MSd} 340 1480 0 0 0.2 0.2 {}
-C {lab_pin.sym} 320 1510 0 1 {name=l99 lab=reference}
-C {lab_pin.sym} 280 1540 0 0 {name=l100 lab=sd}
-C {lab_pin.sym} 320 1570 0 1 {name=l101 lab=vss}
-C {lab_pin.sym} 320 1540 0 1 {name=l102 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1540 0 0 {name=MAp l=4u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {input pair, 160 um2} 640 1480 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 1570 0 1 {name=l103 lab=mirror}
-C {lab_pin.sym} 580 1540 0 0 {name=l104 lab=reference}
-C {lab_pin.sym} 620 1510 0 1 {name=l105 lab=tail}
-C {lab_pin.sym} 620 1540 0 1 {name=l106 lab=tail}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1540 0 0 {name=MAn l=4u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {input pair, 160 um2} 940 1480 0 0 0.2 0.2 {}
-C {lab_pin.sym} 920 1570 0 1 {name=l107 lab=vctl}
-C {lab_pin.sym} 880 1540 0 0 {name=l108 lab=low}
-C {lab_pin.sym} 920 1510 0 1 {name=l109 lab=tail}
-C {lab_pin.sym} 920 1540 0 1 {name=l110 lab=tail}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1760 0 0 {name=MMd l=10u w=30u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {mirror, 300 um2, balance near 0.5 V is the start level} 40 1700 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 1730 0 1 {name=l111 lab=mirror}
-C {lab_pin.sym} -20 1760 0 0 {name=l112 lab=mirror}
-C {lab_pin.sym} 20 1790 0 1 {name=l113 lab=vss}
-C {lab_pin.sym} 20 1760 0 1 {name=l114 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1760 0 0 {name=MMo l=10u w=30u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {mirror, 300 um2, balance near the vctl range} 340 1700 0 0 0.2 0.2 {}
-C {lab_pin.sym} 320 1730 0 1 {name=l115 lab=vctl}
-C {lab_pin.sym} 280 1760 0 0 {name=l116 lab=mirror}
-C {lab_pin.sym} 320 1790 0 1 {name=l117 lab=vss}
-C {lab_pin.sym} 320 1760 0 1 {name=l118 lab=vss}
-C {sg13g2_pr/rppd.sym} 600 1760 0 0 {name=R4 w=0.5u l=19.4u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {10 kOhm zero} 640 1700 0 0 0.2 0.2 {}
-C {lab_pin.sym} 600 1730 0 1 {name=l119 lab=vctl}
-C {lab_pin.sym} 600 1790 0 1 {name=l120 lab=comp}
-C {sg13g2_pr/cap_cmim.sym} 900 1760 0 0 {name=C3 model=cap_cmim w=31.7u l=31.7u m=1 spiceprefix=X}
-T {1.5 pF dominant pole} 940 1700 0 0 0.2 0.2 {}
-C {lab_pin.sym} 900 1730 0 1 {name=l121 lab=comp}
-C {lab_pin.sym} 900 1790 0 1 {name=l122 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1980 0 0 {name=MEQ l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {holds the inputs equal until the release} 40 1920 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 1950 0 1 {name=l123 lab=low}
-C {lab_pin.sym} -20 1980 0 0 {name=l124 lab=hold}
-C {lab_pin.sym} 20 2010 0 1 {name=l125 lab=reference}
-C {lab_pin.sym} 20 1980 0 1 {name=l126 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1980 0 0 {name=MHL l=4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {takes the hold down with the gates after en} 340 1920 0 0 0.2 0.2 {}
-C {lab_pin.sym} 320 1950 0 1 {name=l127 lab=low}
-C {lab_pin.sym} 280 1980 0 0 {name=l128 lab=hold}
-C {lab_pin.sym} 320 2010 0 1 {name=l129 lab=pull}
-C {lab_pin.sym} 320 1980 0 1 {name=l130 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1980 0 0 {name=MHR l=4u w=0.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {as MHL, twice for the reference} 640 1920 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 1950 0 1 {name=l131 lab=reference}
-C {lab_pin.sym} 580 1980 0 0 {name=l132 lab=hold}
-C {lab_pin.sym} 620 2010 0 1 {name=l133 lab=pull}
-C {lab_pin.sym} 620 1980 0 1 {name=l134 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1980 0 0 {name=MHE l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {pull-downs off while en is low} 940 1920 0 0 0.2 0.2 {}
-C {lab_pin.sym} 920 1950 0 1 {name=l135 lab=pull}
-C {lab_pin.sym} 880 1980 0 0 {name=l136 lab=en}
-C {lab_pin.sym} 920 2010 0 1 {name=l137 lab=vss}
-C {lab_pin.sym} 920 1980 0 1 {name=l138 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2200 0 0 {name=MSV l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {vctl at the amplifier's balance until the release} 40 2140 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 2170 0 1 {name=l139 lab=vctl}
-C {lab_pin.sym} -20 2200 0 0 {name=l140 lab=hold}
-C {lab_pin.sym} 20 2230 0 1 {name=l141 lab=mirror}
-C {lab_pin.sym} 20 2200 0 1 {name=l142 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 2200 0 0 {name=MSC l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {loop filter at the same level on every start} 340 2140 0 0 0.2 0.2 {}
-C {lab_pin.sym} 320 2170 0 1 {name=l143 lab=comp}
-C {lab_pin.sym} 280 2200 0 0 {name=l144 lab=hold}
-C {lab_pin.sym} 320 2230 0 1 {name=l145 lab=mirror}
-C {lab_pin.sym} 320 2200 0 1 {name=l146 lab=vss}
+C {lab_pin.sym} 20 1510 0 1 {name=l97 lab=reference}
+C {lab_pin.sym} -20 1540 0 0 {name=l98 lab=sd}
+C {lab_pin.sym} 20 1570 0 1 {name=l99 lab=vss}
+C {lab_pin.sym} 20 1540 0 1 {name=l100 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1540 0 0 {name=MEQ l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {holds the inputs equal until the release} 340 1480 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 1510 0 1 {name=l101 lab=low}
+C {lab_pin.sym} 280 1540 0 0 {name=l102 lab=hold}
+C {lab_pin.sym} 320 1570 0 1 {name=l103 lab=reference}
+C {lab_pin.sym} 320 1540 0 1 {name=l104 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1540 0 0 {name=MHL l=4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {takes the hold down with the gates after en} 640 1480 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 1510 0 1 {name=l105 lab=low}
+C {lab_pin.sym} 580 1540 0 0 {name=l106 lab=hold}
+C {lab_pin.sym} 620 1570 0 1 {name=l107 lab=pull}
+C {lab_pin.sym} 620 1540 0 1 {name=l108 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1540 0 0 {name=MHR l=4u w=0.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {as MHL, twice for the reference} 940 1480 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 1510 0 1 {name=l109 lab=reference}
+C {lab_pin.sym} 880 1540 0 0 {name=l110 lab=hold}
+C {lab_pin.sym} 920 1570 0 1 {name=l111 lab=pull}
+C {lab_pin.sym} 920 1540 0 1 {name=l112 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1760 0 0 {name=MHE l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pull-downs off while en is low} 40 1700 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1730 0 1 {name=l113 lab=pull}
+C {lab_pin.sym} -20 1760 0 0 {name=l114 lab=en}
+C {lab_pin.sym} 20 1790 0 1 {name=l115 lab=vss}
+C {lab_pin.sym} 20 1760 0 1 {name=l116 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1760 0 0 {name=MTA l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {4.5 uA amplifier tail, always on like MG3} 340 1700 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 1790 0 1 {name=l117 lab=tail}
+C {lab_pin.sym} 280 1760 0 0 {name=l118 lab=gc}
+C {lab_pin.sym} 320 1730 0 1 {name=l119 lab=vdd}
+C {lab_pin.sym} 320 1760 0 1 {name=l120 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1760 0 0 {name=MAp l=4u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {input pair, 160 um2, weak inversion} 640 1700 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 1790 0 1 {name=l121 lab=mirror}
+C {lab_pin.sym} 580 1760 0 0 {name=l122 lab=reference}
+C {lab_pin.sym} 620 1730 0 1 {name=l123 lab=tail}
+C {lab_pin.sym} 620 1760 0 1 {name=l124 lab=tail}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1760 0 0 {name=MAn l=4u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {input pair, 160 um2, weak inversion} 940 1700 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 1790 0 1 {name=l125 lab=vctl}
+C {lab_pin.sym} 880 1760 0 0 {name=l126 lab=low}
+C {lab_pin.sym} 920 1730 0 1 {name=l127 lab=tail}
+C {lab_pin.sym} 920 1760 0 1 {name=l128 lab=tail}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1980 0 0 {name=MMd l=10u w=30u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {mirror, 300 um2} 40 1920 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1950 0 1 {name=l129 lab=mirror}
+C {lab_pin.sym} -20 1980 0 0 {name=l130 lab=mirror}
+C {lab_pin.sym} 20 2010 0 1 {name=l131 lab=vss}
+C {lab_pin.sym} 20 1980 0 1 {name=l132 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1980 0 0 {name=MMo l=10u w=30u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {mirror, 300 um2} 340 1920 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 1950 0 1 {name=l133 lab=vctl}
+C {lab_pin.sym} 280 1980 0 0 {name=l134 lab=mirror}
+C {lab_pin.sym} 320 2010 0 1 {name=l135 lab=vss}
+C {lab_pin.sym} 320 1980 0 1 {name=l136 lab=vss}
+C {sg13g2_pr/rppd.sym} 600 1980 0 0 {name=R4 w=0.5u l=13.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {7 kOhm, zero near the crossover} 640 1920 0 0 0.2 0.2 {}
+C {lab_pin.sym} 600 1950 0 1 {name=l137 lab=vctl}
+C {lab_pin.sym} 600 2010 0 1 {name=l138 lab=comp}
+C {sg13g2_pr/cap_cmim.sym} 900 1980 0 0 {name=C3 model=cap_cmim w=52u l=52u m=1 spiceprefix=X}
+T {4 pF} 940 1920 0 0 0.2 0.2 {}
+C {lab_pin.sym} 900 1950 0 1 {name=l139 lab=comp}
+C {lab_pin.sym} 900 2010 0 1 {name=l140 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2200 0 0 {name=MSS l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {start level on while en is low} 40 2140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 2230 0 1 {name=l141 lab=feed}
+C {lab_pin.sym} -20 2200 0 0 {name=l142 lab=en}
+C {lab_pin.sym} 20 2170 0 1 {name=l143 lab=vdd}
+C {lab_pin.sym} 20 2200 0 1 {name=l144 lab=vdd}
+C {sg13g2_pr/rppd.sym} 300 2200 0 0 {name=RST w=0.5u l=192u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {100 kOhm, about 6 uA} 340 2140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 300 2170 0 1 {name=l145 lab=feed}
+C {lab_pin.sym} 300 2230 0 1 {name=l146 lab=start}
+C {sg13g2_pr/rppd.sym} 600 2200 0 0 {name=RSU w=0.5u l=58u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {30 kOhm lifts the start to the top of the vctl range} 640 2140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 600 2170 0 1 {name=l147 lab=start}
+C {lab_pin.sym} 600 2230 0 1 {name=l148 lab=foot}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 2200 0 0 {name=MST l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {start level diode} 940 2140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 2170 0 1 {name=l149 lab=foot}
+C {lab_pin.sym} 880 2200 0 0 {name=l150 lab=foot}
+C {lab_pin.sym} 920 2230 0 1 {name=l151 lab=vss}
+C {lab_pin.sym} 920 2200 0 1 {name=l152 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2420 0 0 {name=MSV l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {vctl at the start level while en is low} 40 2360 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 2390 0 1 {name=l153 lab=vctl}
+C {lab_pin.sym} -20 2420 0 0 {name=l154 lab=off}
+C {lab_pin.sym} 20 2450 0 1 {name=l155 lab=start}
+C {lab_pin.sym} 20 2420 0 1 {name=l156 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 2420 0 0 {name=MSC l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {loop filter at the start level on every start} 340 2360 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 2390 0 1 {name=l157 lab=comp}
+C {lab_pin.sym} 280 2420 0 0 {name=l158 lab=off}
+C {lab_pin.sym} 320 2450 0 1 {name=l159 lab=start}
+C {lab_pin.sym} 320 2420 0 1 {name=l160 lab=vss}
