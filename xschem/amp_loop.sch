@@ -212,24 +212,24 @@ C {lab_pin.sym} 920 1790 0 1 {name=l125 lab=vctl}
 C {lab_pin.sym} 880 1760 0 0 {name=l126 lab=low}
 C {lab_pin.sym} 920 1730 0 1 {name=l127 lab=tail}
 C {lab_pin.sym} 920 1760 0 1 {name=l128 lab=tail}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1980 0 0 {name=MMd l=10u w=30u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {mirror, 300 um2} 40 1920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1980 0 0 {name=MMd l=20u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {mirror, 160 um2, its balance near 0.5 V lies in the vctl range} 40 1920 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 1950 0 1 {name=l129 lab=mirror}
 C {lab_pin.sym} -20 1980 0 0 {name=l130 lab=mirror}
 C {lab_pin.sym} 20 2010 0 1 {name=l131 lab=vss}
 C {lab_pin.sym} 20 1980 0 1 {name=l132 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1980 0 0 {name=MMo l=10u w=30u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {mirror, 300 um2} 340 1920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1980 0 0 {name=MMo l=20u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {mirror, 160 um2, its balance near 0.5 V lies in the vctl range} 340 1920 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 1950 0 1 {name=l133 lab=vctl}
 C {lab_pin.sym} 280 1980 0 0 {name=l134 lab=mirror}
 C {lab_pin.sym} 320 2010 0 1 {name=l135 lab=vss}
 C {lab_pin.sym} 320 1980 0 1 {name=l136 lab=vss}
-C {sg13g2_pr/rppd.sym} 600 1980 0 0 {name=R4 w=0.5u l=13.6u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {7 kOhm, zero near the crossover} 640 1920 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 1980 0 0 {name=R4 w=0.5u l=19.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {10 kOhm, zero near the crossover} 640 1920 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 1950 0 1 {name=l137 lab=vctl}
 C {lab_pin.sym} 600 2010 0 1 {name=l138 lab=comp}
-C {sg13g2_pr/cap_cmim.sym} 900 1980 0 0 {name=C3 model=cap_cmim w=52u l=52u m=1 spiceprefix=X}
-T {4 pF} 940 1920 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 1980 0 0 {name=C3 model=cap_cmim w=36.6u l=36.6u m=1 spiceprefix=X}
+T {2 pF} 940 1920 0 0 0.2 0.2 {}
 C {lab_pin.sym} 900 1950 0 1 {name=l139 lab=comp}
 C {lab_pin.sym} 900 2010 0 1 {name=l140 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2200 0 0 {name=MSS l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

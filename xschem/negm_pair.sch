@@ -33,12 +33,12 @@ C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=Ccn model=cap_cmim w=11u l=11u m=1 sp
 T {180 fF keeps k near 0.55 with the detector gate} 940 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 900 -30 0 1 {name=l11 lab=out_p}
 C {lab_pin.sym} 900 30 0 1 {name=l12 lab=gate_n}
-C {sg13g2_pr/rppd.sym} 0 220 0 0 {name=RGp w=0.5u l=23u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {12 kOhm, gate bias settles with 4 ns} 40 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 220 0 0 {name=RGp w=0.5u l=11.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {6 kOhm, the gates settle after the kick at en} 40 160 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 190 0 1 {name=l13 lab=gate_p}
 C {lab_pin.sym} 0 250 0 1 {name=l14 lab=vb}
-C {sg13g2_pr/rppd.sym} 300 220 0 0 {name=RGn w=0.5u l=23u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {12 kOhm, gate bias settles with 4 ns} 340 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 220 0 0 {name=RGn w=0.5u l=11.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {6 kOhm, the gates settle after the kick at en} 340 160 0 0 0.2 0.2 {}
 C {lab_pin.sym} 300 190 0 1 {name=l15 lab=gate_n}
 C {lab_pin.sym} 300 250 0 1 {name=l16 lab=vb}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 220 0 0 {name=M2r l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
