@@ -203,6 +203,28 @@ def test_envelope_trend_tells_limit_cycle_from_drift():
     assert drift < -4.0
 
 
+def test_envelope_trend_reads_a_slow_settle_as_drift():
+    t = uneven_time(200e-9, PERIOD / 40)
+    first = np.ceil(10e-9 * F_CORE) / F_CORE
+    last = (np.floor(190e-9 * F_CORE) - 1) / F_CORE
+    for tau, sign in ((30e-9, 1), (60e-9, -1), (100e-9, 1)):
+        settle = 0.3 * (1 + sign * 0.06 * np.exp(-t / tau))
+        ripple, drift = envelope_trend(t, settle * np.sin(2 * np.pi * F_CORE * t), 10e-9, 190e-9)
+        assert ripple < 0.3
+        change = sign * 0.06 * (np.exp(-last / tau) - np.exp(-first / tau))
+        levels = 1 + sign * 0.06 * np.exp(-np.arange(first, last, PERIOD) / tau)
+        assert drift == pytest.approx(100 * change / levels.mean(), rel=0.05)
+
+
+def test_envelope_trend_finds_a_limit_cycle_on_a_slow_settle():
+    t = uneven_time(200e-9, PERIOD / 40)
+    both = 0.3 * (1 + 0.06 * np.exp(-t / 60e-9) + 0.02 * np.sin(2 * np.pi * 20e6 * t))
+    ripple, drift = envelope_trend(t, both * np.sin(2 * np.pi * F_CORE * t), 10e-9, 190e-9)
+    # the swing is never read below its own 4 %, the settle may add to it
+    assert 4.0 <= ripple <= 7.0
+    assert drift < -2.0
+
+
 def test_envelope_trend_needs_cycles():
     t = uneven_time(3 * PERIOD, PERIOD / 40)
     with pytest.raises(MeasureError, match="needs 4 whole cycles"):

@@ -219,17 +219,32 @@ def start_profile(t, v, t_enable, hold=20):
 def envelope_trend(t, v, start, stop=None):
     """Ripple and drift of the per-cycle peak-to-peak, in percent of its mean.
 
-    A straight line is fitted to the envelope. The drift is the line's change
-    over the window, which is what a slow settle leaves, and the ripple is the
-    spread of what remains about the line, which is what a limit cycle leaves.
+    A straight line is fitted to the envelope, and so is a slow settle, a
+    constant plus an exponential whose time constant is searched from a sixth
+    of the window to fifty windows. The settle replaces the line only where it
+    leaves a quarter of the line's squared residual or less, which a repeating
+    swing never allows. The drift is the fit's change over the window, which is
+    what a slow settle leaves, and the ripple is the spread of what remains
+    about the fit, which is what a limit cycle leaves.
     """
     data = _window_cycles(t, v, start, stop, "envelope trend")
-    mean = data.pp.mean()
-    slope, offset = np.polyfit(data.start, data.pp, 1)
-    residual = data.pp - (slope * data.start + offset)
-    span = data.start[-1] - data.start[0]
+    x = data.start - data.start[0]
+    y = data.pp
+    mean = y.mean()
+    span = x[-1]
+
+    def fit(basis):
+        model = basis @ np.linalg.lstsq(basis, y, rcond=None)[0]
+        return np.sum((y - model) ** 2), model
+
+    line_error, model = fit(np.column_stack((np.ones_like(x), x)))
+    settle = min((fit(np.column_stack((np.ones_like(x), np.exp(-x / tau))))
+                  for tau in np.geomspace(span / 6, 50 * span, 120)), key=lambda pair: pair[0])
+    if settle[0] <= 0.25 * line_error:
+        model = settle[1]
+    residual = y - model
     return (float(100.0 * (residual.max() - residual.min()) / mean),
-            float(100.0 * slope * span / mean))
+            float(100.0 * (model[-1] - model[0]) / mean))
 
 
 def ratio_error_pct(f_core, f_clk, f_div2):
