@@ -85,8 +85,9 @@ proportional gain of about 27 from detector volts to vctl, far above what the lo
 replica carries only RK's current while en is low, so the gates idled at 0.925 V against 0.767 V
 running, and the outputs' step at en kicked them down to 0.48 V through Cc, which took 12 ns per e
 with RG at 33 kOhm. And the pull-downs and the equalizing switch loaded the hold nodes unevenly, so
-the amplifier drove vctl during the hold. RG is now 12 kOhm, the hold pulls detector and reference
-down together through matched sinks, and the zero resistor is a few kOhm.
+the amplifier drove vctl during the hold. RG is now 6 kOhm, the hold pulls detector and reference
+down together through matched sinks while a switch holds them equal, and the zero resistor is
+10 kOhm.
 
 Amplitude against vctl
 ----------------------
@@ -123,3 +124,23 @@ A comparator on small gate followers that pulled the loop filter down above 1.2 
 cut the swing too late and too far. The tail current follows vctl about 10 ns late through the
 steering's 1 pF poles, so the filter overshot and the oscillation died at vtune 0.2 V (startup
 deck, tt, schematic). The clamp was removed.
+
+Kick at en
+----------
+The followers carry no current while en is low, so the outputs idle high and step down by about
+1 V at en, and through Cc the gates fall from 0.925 V to 0.38 V within 3 ns. Any asymmetry turns
+part of that step into a differential kick, and the tank stands at 1.5 to 1.8 Vpp within 4 ns of
+en at every vtune point, before the tail current or any loop can act (startup, tt, schematic).
+The first start therefore overshoots by 200 to 400 % at tt whatever the start level, while a
+restart after 30 ns off, whose outputs have not risen all the way, overshoots less (5 % at
+vtune 1.0 V at slow_cold). Not fixed. The outputs' idle level is set outside amp_loop and
+negm_pair.
+
+Slow settle read as ripple
+--------------------------
+The amploop ripple was the spread of the envelope about a straight line, so an envelope still
+settling with a 30 to 100 ns time constant over the steady stretch read as 1.0 to 2.7 % of ripple
+on synthetic records, against the 2 % row. The envelope is now also fitted with a constant plus an
+exponential, which replaces the line where it leaves a quarter of its squared residual or less. A
+slow settle then reads as drift with under 0.1 % of ripple, and a limit cycle is never read below
+its own swing (tests/test_measure.py).

@@ -87,9 +87,9 @@ since no row uses it yet, and `make sim BENCH=ai_ac` runs it.
 | block | file | content |
 |---|---|---|
 | ai_load | xschem/ai_load.sch | followers with their bulk on their source, gate-source capacitors, Rtune in a range-A and a range-B rppd segment, a range switch on the vdd end, triode PMOS devices held at their channel midpoint, the vdd-referenced gate drive |
-| negm_pair | xschem/negm_pair.sch | pair M1p/M1n, coupling capacitors, gate bias resistors and a bias from a replica follower |
+| negm_pair | xschem/negm_pair.sch | pair M1p/M1n, coupling capacitors, 6 kOhm gate bias resistors and a bias from a replica follower that stays on while en is low |
 | tail_mirror | xschem/tail_mirror.sch | reference diode, a steering pair that splits a fixed current between the tail and the two bleed sinks, bias outputs switched by en |
-| amp_loop | xschem/amp_loop.sch | follower peak detector on the pair's gates, an identical reference on their average, a PMOS-input five-transistor amplifier driving vctl |
+| amp_loop | xschem/amp_loop.sch | follower peak detector on the pair's gates, a matched reference on their average, a PMOS-input five-transistor amplifier driving vctl, a start level held on vctl while en is low, a timer that holds detector and reference equal until the gate bias has settled |
 | buffer | xschem/buffer.sch | ac-coupled self-biased inverters, a differential pair, a restoring inverter and the clock driver |
 | core | spice/core.spice | ai_load and negm_pair with the core's wire loads |
 | tunko | spice/tunko.spice | the top level, with the kit's sg13g2_dfrbp_1 as the divider |
