@@ -144,3 +144,11 @@ on synthetic records, against the 2 % row. The envelope is now also fitted with 
 exponential, which replaces the line where it leaves a quarter of its squared residual or less. A
 slow settle then reads as drift with under 0.1 % of ripple, and a limit cycle is never read below
 its own swing (tests/test_measure.py).
+
+Range A in the duty samples
+---------------------------
+With the start level set for range B at vtune 1.0 V, range A at vtune 0.2 V starts at 1.3 to
+1.5 Vpp, and the loop, slow enough to stay stable at its steepest point, needs 450 to 600 ns to
+bring it back. In the 32 duty samples at tt (duty, schematic) range B settled in all 32, with 335 to
+394 mVpp against 201 to 482 mVpp for the first cut, and range A settled in only 16. The start level
+would have to follow the range and vtune. Not fixed.
