@@ -152,3 +152,11 @@ With the start level set for range B at vtune 1.0 V, range A at vtune 0.2 V star
 bring it back. In the 32 duty samples at tt (duty, schematic) range B settled in all 32, with 335 to
 394 mVpp against 201 to 482 mVpp for the first cut, and range A settled in only 16. The start level
 would have to follow the range and vtune. Not fixed.
+
+Bottom of range A with the faster gate bias
+-------------------------------------------
+With RG at 6 kOhm, Cc at 180 fF and the 16 um² detector followers on the gates, the bottom of
+range A rose from 0.386 to 0.4195 GHz at tt (tune_a, tt, schematic), above the 0.40 GHz row. The
+lower gate resistance moves the coupling network's corner up, and its phase lead near 0.4 GHz
+lifts the frequency, as in the earlier note on the gate bias resistors. Not fixed, since the 20 ns
+gate settling and this row pull RG in opposite directions.
