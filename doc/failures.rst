@@ -164,3 +164,88 @@ carried 33.7 fF against 29.2 fF on g_p, out_n 27.2 fF against 24.4 fF, and ai_fa
 from 0.87 % to 3.1 % (signoff/core.toml, extracted, worst corner). The drawing now doubles each
 place of the Rtune pattern while a range-A unit would be taller than 25 um. In eight 16 um units
 the sides match within 2 fF and the row reads up to 0.87 %.
+
+Start try that was never simulated
+----------------------------------
+The first start try for amp_loop (a timer, a kept replica, 16 um² detector followers, a 100 kOhm
+zero resistor) came in bursts of up to 2 Vpp that died again, and no startup record settled at tt
+(startup, tt, schematic). Three faults stacked. The zero resistor gave the error amplifier a
+proportional gain of about 27 from detector volts to vctl, far above what the loop can carry. The
+replica carries only RK's current while en is low, so the gates idled at 0.925 V against 0.767 V
+running, and the outputs' step at en kicked them down to 0.48 V through Cc, which took 12 ns per e
+with RG at 33 kOhm. And the pull-downs and the equalizing switch loaded the hold nodes unevenly, so
+the amplifier drove vctl during the hold. RG is now 6 kOhm, the hold pulls detector and reference
+down together through matched sinks while a switch holds them equal, and the zero resistor is
+10 kOhm.
+
+Amplitude against vctl
+----------------------
+With vctl forced and swept slowly at tt in range B (startup deck, schematic, ramp runs in both
+directions), the oscillation starts near vctl 0.40 V at vtune 0.2 V and near 0.57 to 0.60 V at
+vtune 1.0 V, and the swing then rises by 13 to 15 mVpp per mV of vctl, and by up to 55 mVpp per mV
+just above the start. The 350 mVpp target therefore sits only 20 to 30 mV of vctl above the start
+at each vtune, while the starts themselves lie 0.17 V apart. A start level that gives vtune 1.0 V
+any growth drives vtune 0.2 V to 1.6 to 1.9 Vpp, and a loop fast enough to ramp vctl by 0.17 V
+within the start budget has no phase margin at the steepest point. Not fixed, see the pending rows
+of the startup figures.
+
+Error amplifier far from its balance point
+------------------------------------------
+With an 80u/5u mirror the amplifier's balance sat at 0.22 V while vctl ran near 0.55 V, and the
+mirror's output conductance left a 14 mV input error at which vctl stalled (startup deck, tt,
+schematic). The mirror is 30u/10u.
+
+Input pair capacitance on the hold nodes
+----------------------------------------
+A 640 um² input pair put about 4.5 pF on low and reference, and switching the amplifier's tail on
+at the release kicked both up by 0.4 V. The pair stays at 160 um², its gate capacitance is counted
+in the hold ratio of detector and reference, and its tail is never switched.
+
+Starved amplifier tail
+----------------------
+A 2 uA tail taken from ibias, which only flows while en is high, charged the input pair's well and
+gate capacitance for several hundred ns, and the amplifier gave no current at all in that time. The
+tail now comes from the always-on release reference.
+
+Fast clamp through the steering
+-------------------------------
+A comparator on small gate followers that pulled the loop filter down above 1.2 times the target
+cut the swing too late and too far. The tail current follows vctl about 10 ns late through the
+steering's 1 pF poles, so the filter overshot and the oscillation died at vtune 0.2 V (startup
+deck, tt, schematic). The clamp was removed.
+
+Kick at en
+----------
+The followers carry no current while en is low, so the outputs idle high and step down by about
+1 V at en, and through Cc the gates fall from 0.925 V to 0.38 V within 3 ns. Any asymmetry turns
+part of that step into a differential kick, and the tank stands at 1.5 to 1.8 Vpp within 4 ns of
+en at every vtune point, before the tail current or any loop can act (startup, tt, schematic).
+The first start therefore overshoots by 200 to 400 % at tt whatever the start level, while a
+restart after 30 ns off, whose outputs have not risen all the way, overshoots less (5 % at
+vtune 1.0 V at slow_cold). Not fixed. The outputs' idle level is set outside amp_loop and
+negm_pair.
+
+Slow settle read as ripple
+--------------------------
+The amploop ripple was the spread of the envelope about a straight line, so an envelope still
+settling with a 30 to 100 ns time constant over the steady stretch read as 1.0 to 2.7 % of ripple
+on synthetic records, against the 2 % row. The envelope is now also fitted with a constant plus an
+exponential, which replaces the line where it leaves a quarter of its squared residual or less. A
+slow settle then reads as drift with under 0.1 % of ripple, and a limit cycle is never read below
+its own swing (tests/test_measure.py).
+
+Range A in the duty samples
+---------------------------
+With the start level set for range B at vtune 1.0 V, range A at vtune 0.2 V starts at 1.3 to
+1.5 Vpp, and the loop, slow enough to stay stable at its steepest point, needs 450 to 600 ns to
+bring it back. In the 32 duty samples at tt (duty, schematic) range B settled in all 32, with 335 to
+394 mVpp against 201 to 482 mVpp for the first cut, and range A settled in only 16. The start level
+would have to follow the range and vtune. Not fixed.
+
+Bottom of range A with the faster gate bias
+-------------------------------------------
+With RG at 6 kOhm, Cc at 180 fF and the 16 um² detector followers on the gates, the bottom of
+range A rose from 0.386 to 0.4195 GHz at tt (tune_a, tt, schematic), above the 0.40 GHz row. The
+lower gate resistance moves the coupling network's corner up, and its phase lead near 0.4 GHz
+lifts the frequency, as in the earlier note on the gate bias resistors. Not fixed, since the 20 ns
+gate settling and this row pull RG in opposite directions.
