@@ -24,7 +24,8 @@ schematics:
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 LAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-layout:
+# sizes and nets come from the netlists
+layout: build/netlist/ai_load.spice build/netlist/negm_pair.spice
 	$(LAYOUT_ENV) $(LAYOUT_PYTHON) layout/core.py
 
 pictures: layout
@@ -33,26 +34,28 @@ pictures: layout
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
-sim: deps netlist
+sim: deps netlist layout
 	signoff sim signoff/tunko.toml $(BENCH) --corner $(CORNER)
 
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist layout
 	signoff run signoff/tunko.toml
 
-# once before the corners close; results go to doc/crossings.rst
+# once before the corners close, make -j4 crossings; results go to doc/crossings.rst
 CROSSINGS := slow_cold_high fast_hot_low fast_wcs slow_bcs
-CROSSING_BENCHES := function startup
+CROSSING_BENCHES := ai_ac function startup
+CROSSING_LOGS := $(foreach c,$(CROSSINGS),$(CROSSING_BENCHES:%=build/crossings/%.$(c).log))
 
-crossings: netlist
-	@mkdir -p build/crossings
-	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
-	  log=build/crossings/$$bench.$$corner.log; \
-	  signoff sim benches/crossings.toml $$bench --corner $$corner > $$log 2>&1 || echo "$$bench $$corner failed, see $$log"; \
-	  grep -E "^$$bench $$corner:|^row " $$log; \
-	done; done
+crossings: netlist layout
+	@rm -f $(CROSSING_LOGS)
+	@$(MAKE) --no-print-directory $(CROSSING_LOGS)
+	@for log in $(CROSSING_LOGS); do grep -H -E "^row |failed" $$log || echo "$$log: no rows"; done
+
+build/crossings/%.log:
+	@mkdir -p $(@D)
+	signoff sim benches/crossings.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) > $@ 2>&1 || echo "$* failed" >> $@
 
 clean:
 	rm -rf build

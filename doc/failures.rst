@@ -123,3 +123,73 @@ A comparator on small gate followers that pulled the loop filter down above 1.2 
 cut the swing too late and too far. The tail current follows vctl about 10 ns late through the
 steering's 1 pF poles, so the filter overshot and the oscillation died at vtune 0.2 V (startup
 deck, tt, schematic). The clamp was removed.
+
+Oscillation in bursts at tt
+---------------------------
+At tt, function, tune_a and tune_b give no figure on the extracted core. The oscillation starts
+100 to 180 ns after en, grows to 0.6 to 1.4 Vpp, dies out within 40 to 80 ns, and restarts 150 to
+250 ns later, so no record settles within 600 ns. The schematic with the estimated wire loads
+does the same (function at tt, at the commit that joined the drawn core branch), so the drawing
+is not the cause. Not fixed yet. The function rows stand in signoff/pending.
+
+Extraction lowers the frequency by 14 to 16 %
+---------------------------------------------
+In function at tt the bursts run at 0.509 GHz in range A and 0.886 GHz in range B on the
+extracted core, against 0.586 and 1.053 GHz on the schematic with estimated wire loads, both at
+0.6 to 1.2 Vpp. The plan leaves 5 %. Each output carries about 43 fF of wiring (24 fF in ai_load,
+19 fF in negm_pair, 9 fF of it to the tail) against the 8 fF estimated, each pair gate 19 fF
+against 3 fF, the tail 31 fF against 10 fF, and each follower gate g_p or g_n 30 fF. In tune_b
+at tt the bursts reach 1.029 GHz at vtune 1.0 V, against the 1.47 GHz that the plan asks at tt.
+Not fixed yet. The ranges must be centred on the extracted core.
+
+Follower current probe on the extracted core
+--------------------------------------------
+tune_a and tune_b read the follower current from M2p's own drain current, and the extracted
+core's devices are renumbered, so every vtune point of both benches stopped with an error. They
+now read it as out_p's bleed sink plus half the tail, both in tail_mirror. On the schematic the
+two agree within 0.1 % (0.6606 and 0.6600 mA, tune_b at tt, vtune 0.6 V).
+
+Unequal gate loads in negm_pair
+-------------------------------
+The extracted gate_n carried 23.0 fF and gate_p 19.4 fF, since gate_n's track ran beside the
+substrate tie's track over the whole pair while gate_p's neighbour, vdd, stopped short of it.
+The substrate strip of negm_pair is now tied at its left end only, and the bias tracks irep and
+vb lie beyond out_n, so that neither output runs beside a bias net along the pair. The gates now
+carry 19.1 and 19.5 fF and the outputs 18.7 and 19.8 fF.
+
+Follower current read at one instant
+------------------------------------
+tune_a and tune_b saved the follower's drain current before their vtune loop, and the loop's
+reset drops the save list. The [ids] vector then read as one value, the current at the last time
+step, so ifollower_spread_pct compared five instants of the oscillation rather than five means
+(0.54 to 0.90 mA in three points of tune_a at tt, schematic, before this resizing). The save now follows each reset,
+and the post script refuses a follower current that does not move over the record.
+
+Triode devices half on at vtune 0.2 V at the fast corners
+---------------------------------------------------------
+With the 4 um by 0.5 um converter MV, about 3 uA flowed at vtune 0.2 V at fast_hot, so MTB
+already conducted 0.2 mS and the bottom of range B sat at 0.77 GHz in the small-signal resonance
+of the whole circuit at its start threshold (schematic). MV is now 2 um by 1 um. The same run
+gives 0.67 GHz.
+
+Top of range B held down by the tank's loss at the fast corners
+---------------------------------------------------------------
+Whatever the sizing of RB, MTB and the converter, the top of range B at fast_hot is about 1.5 times
+its value at slow_hot in the small-signal resonance of the whole circuit at its start threshold
+(schematic), and the tail current needed to start rises steeply with frequency. Sized toward the
+plan's tt end (MTB 12 um, RS 1.2 kOhm, RB 8.4 kOhm), the resonance reached 1.32 GHz at tt and 0.97
+GHz at slow_hot, while fast_hot and fast_cold needed more tail current than the steering's I0/2 per
+side, so range B would not start at vtune 1.0 V there. Smaller gate-boost capacitors Cx, a smaller
+or larger replica MD and wider triode devices move along nearly the same line. The committed sizes
+start the tops of fast_hot and fast_cold at 0.61 and 0.55 mA of tail per side, and the top of range
+B is 0.84 GHz at slow_hot and 350 mVpp with vctl held. Not fixed. It needs a pair that sustains
+about 1.6 GHz at the fast corners, or a tuning drive whose strength spreads less over process and
+supply.
+
+Amplitude loop in bursts in the tuning benches
+----------------------------------------------
+In tune_a and tune_b at tt with the new steering (schematic), the oscillation runs in bursts of
+about 75 ns separated by 50 to 150 ns without swing, at 0.7 to 1.5 Vpp, so no vtune point settles
+and the benches give no figure. The cause lies in the start and amplitude loop, under repair in
+amp_loop and negm_pair. The range figures of ai_load's sizing therefore come from the whole circuit
+with vctl held by a source a little above the start threshold, in place of amp_loop.

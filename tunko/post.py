@@ -78,6 +78,8 @@ def tune():
         report(f"f_{point}_ghz", f_core / 1e9)
         report(f"amp_{point}_mvpp", 1e3 * amp[-1])
         report(f"idd_{point}_ma", 1e3 * idd[-1])
+        if np.ptp(data["ifollower"][keep]) == 0:
+            raise MeasureError(f"tune_{point}: the follower current is one value over the record, not a saved vector")
         follower.append(np.mean(data["ifollower"][keep]))
         report(f"ifollower_{point}_ma", 1e3 * follower[-1])
     report("f_low_ghz", measure.worst(freq, "min") / 1e9)
@@ -144,7 +146,7 @@ def ai_ac():
     report("diff_to_half_error_pct", measure.worst(factor_errors, "max"))
 
 
-EN_ON, EN_OFF, EN_AGAIN = 5.05e-9, 255e-9, 285.05e-9
+EN_ON, EN_OFF, EN_AGAIN = 5.05e-9, 205e-9, 235.05e-9
 GATE_AT = 20e-9
 GATE_WINDOW = 2e-9
 FINAL_WINDOW = 20e-9
@@ -200,7 +202,7 @@ def duty():
     report("amp_max_mvpp", 1e3 * measure.worst(amps, "max"))
 
 
-STEP = 500e-9
+STEP = 250e-9
 
 
 def amploop():
