@@ -193,3 +193,68 @@ about 75 ns separated by 50 to 150 ns without swing, at 0.7 to 1.5 Vpp, so no vt
 and the benches give no figure. The cause lies in the start and amplitude loop, under repair in
 amp_loop and negm_pair. The range figures of ai_load's sizing therefore come from the whole circuit
 with vctl held by a source a little above the start threshold, in place of amp_loop.
+
+Amplitude against held vctl on the extracted core
+-------------------------------------------------
+With amp_loop replaced by a source stepping vctl every 40 ns (whole circuit, extracted core, range
+B, a copy of the startup deck in the build folder), a running swing dies below the levels in this
+table. At tt a second deck stepped vctl upward from rest.
+
+| corner | vtune 0.2 V | vtune 1.0 V |
+|---|---|---|
+| tt, falling vctl | 0.44 to 0.46 V | 0.56 to 0.62 V |
+| tt, rising vctl | 0.46 to 0.50 V | 0.56 to 0.59 V |
+| slow_cold, falling vctl | 0.44 to 0.46 V | 0.49 to 0.52 V |
+| fast_hot, falling vctl | 0.44 to 0.46 V | 0.66 to 0.70 V |
+
+Above these levels the swing rises steeply. At tt and vtune 0.2 V it holds about 100 mVpp at
+0.44 V, 500 mVpp at 0.46 V and 700 mVpp at 0.50 V, and at vtune 1.0 V it is 650 mVpp at 0.62 V.
+The 350 mVpp target therefore lies within about 10 mV of the level at which the swing collapses,
+and the levels for vtune 0.2 and 1.0 V lie 0.05 to 0.25 V apart over the corners, so no fixed
+start level can set the amplitude, and a start level that tracks vtune has to hit a 10 mV window at
+every corner. The 40 ns steps cannot tell a hard onset from slow growth near the threshold. Not
+fixed.
+
+Tail current overshoot at en
+----------------------------
+With vctl at 0.54 to 0.62 V the core reaches 1.0 to 1.7 Vpp within 15 ns of en, at either end of
+vtune (held vctl of 0.62 V and amp_loop's start levels, tt, extracted core). At en the tail and
+bleed switches close in the sinks' sources, the outputs fall from 1.12 V to about 0.45 V, the
+pair's gates follow them down to 0.38 V, and the tail node collapses to a few mV. tail_gate then
+rises to 0.44 to 0.48 V against its settled 0.41 V for 10 to 30 ns, and the supply current reaches
+2.8 mA against 1.8 mA settled. While en is low the tail node floats near 0.8 V and the sense
+amplifier holds the tail diode's drain there, and at en it turns MX off while it slews, so tail_sum
+winds up.
+
+The changes below were tried in the held-vctl deck. The replica kept on while en is low, a
+20 kOhm ramp on the switch gates, the sense amplifier's input tied to a fixed 0.21 V and 5 pF on
+tail_gate and bleed_gate each left tail_gate at 0.44 to 0.48 V and the swing at 0.9 to 1.6 Vpp.
+Switching the mirror's I0/64 feeds in place of the sinks delayed the same overshoot to 40 ns. With
+MX as a cascode on cascode_gate in place of the sense amplifier, tail_gate dipped to 0.31 V from
+the tail's channel charge and rose only to 0.43 V, and the swing at vtune 1.0 V peaked at 875 mVpp
+against 1190 mVpp. 5 pF more on tail_gate and bleed_gate then removed the dip, but the steering's
+loops rang, tail_gate reached 0.43 V at 20 to 30 ns, and the swing died at 45 ns. Not fixed, and
+none of these is kept, since none was run in the startup bench. The steering's state while en is
+low has to match its running state, and its loops need damping.
+
+Faster error amplifier
+----------------------
+A 13.5 uA amplifier tail with a 1 pF loop filter (loop deck, tt, extracted core) moved vctl at up
+to 3.6 mV/ns. At vtune 0.2 V it took the swing from 1.4 Vpp to nothing by 130 ns, since the
+detector's peak still read 24 mV above the reference at 280 mVpp, and at vtune 1.0 V the tank
+restarted at 60 ns and overshot to 820 mVpp. Not kept.
+
+Output swing clamp
+------------------
+A comparator on 2 um by 1 um followers on out_p and out_n, its hold referred to ground, sinking up
+to 9 uA from vctl above 1.2 times the target, fired on the outputs' fall at en, since the hold
+fell at only 10 mV/ns, and pulled vctl to 0.32 V. With the hold referred to the outputs' mean it
+caught the swing at 25 ns but stayed on after the swing had collapsed, and vctl then rose at only
+0.25 mV/ns with no swing to drive the amplifier (loop deck, tt, extracted core). Not kept.
+
+Start level from vtune
+----------------------
+A start level raised with vtune through an NMOS converter and a PMOS mirror into amp_loop's start
+network gave 0.465 V at vtune 0.2 V and 0.539 V at 1.0 V. Both starts died after the swing at en
+(loop deck, tt, extracted core), since a tank at rest needs 0.46 to 0.50 V and 0.56 to 0.59 V. Not
+kept.
