@@ -197,23 +197,23 @@ with vctl held by a source a little above the start threshold, in place of amp_l
 Amplitude against held vctl on the extracted core
 -------------------------------------------------
 With amp_loop replaced by a source stepping vctl every 40 ns (whole circuit, extracted core, range
-B, a copy of the startup deck in the build folder), a running swing dies below the levels in this
-table. At tt a second deck stepped vctl upward from rest.
+B, a copy of the startup deck in the build folder), a running swing dies below these levels.
 
 | corner | vtune 0.2 V | vtune 1.0 V |
 |---|---|---|
-| tt, falling vctl | 0.44 to 0.46 V | 0.56 to 0.62 V |
-| tt, rising vctl | 0.46 to 0.50 V | 0.56 to 0.59 V |
-| slow_cold, falling vctl | 0.44 to 0.46 V | 0.49 to 0.52 V |
-| fast_hot, falling vctl | 0.44 to 0.46 V | 0.66 to 0.70 V |
+| tt | 0.44 to 0.46 V | 0.56 to 0.62 V |
+| slow_cold | 0.44 to 0.46 V | 0.49 to 0.52 V |
+| fast_hot | 0.44 to 0.46 V | 0.66 to 0.70 V |
 
 Above these levels the swing rises steeply. At tt and vtune 0.2 V it holds about 100 mVpp at
-0.44 V, 500 mVpp at 0.46 V and 700 mVpp at 0.50 V, and at vtune 1.0 V it is 650 mVpp at 0.62 V.
-The 350 mVpp target therefore lies within about 10 mV of the level at which the swing collapses,
-and the levels for vtune 0.2 and 1.0 V lie 0.05 to 0.25 V apart over the corners, so no fixed
-start level can set the amplitude, and a start level that tracks vtune has to hit a 10 mV window at
-every corner. The 40 ns steps cannot tell a hard onset from slow growth near the threshold. Not
-fixed.
+0.44 V, 500 mVpp at 0.46 V and 700 mVpp at 0.50 V. At vtune 1.0 V the onset is hard. A running
+swing holds 640 mVpp at 0.62 V and falls from about 540 mVpp to nothing at 0.56 V, while a tank at
+rest did not start while amp_loop raised vctl from 0.60 to 0.63 V over 120 ns (loop deck, tt,
+extracted core). A step of vctl from 0.56 to 0.59 V kicked it into 700 to 840 mVpp. The 350 mVpp
+target therefore lies within about 10 mV of the collapse at vtune 0.2 V and on no stable branch at
+vtune 1.0 V, and the levels for the two ends of vtune lie 0.05 to 0.25 V apart over the corners. No
+fixed start level can set the amplitude, and no loop can hold 350 mVpp at vtune 1.0 V while the
+core's onset is hard there. Not fixed.
 
 Tail current overshoot at en
 ----------------------------
@@ -256,5 +256,4 @@ Start level from vtune
 ----------------------
 A start level raised with vtune through an NMOS converter and a PMOS mirror into amp_loop's start
 network gave 0.465 V at vtune 0.2 V and 0.539 V at 1.0 V. Both starts died after the swing at en
-(loop deck, tt, extracted core), since a tank at rest needs 0.46 to 0.50 V and 0.56 to 0.59 V. Not
-kept.
+(loop deck, tt, extracted core), since both levels lie at or below the collapse. Not kept.
