@@ -199,11 +199,13 @@ Amplitude against held vctl on the extracted core
 With amp_loop replaced by a source stepping vctl every 40 ns (whole circuit, extracted core, range
 B, a copy of the startup deck in the build folder), a running swing dies below these levels.
 
-| corner | vtune 0.2 V | vtune 1.0 V |
-|---|---|---|
-| tt | 0.44 to 0.46 V | 0.56 to 0.62 V |
-| slow_cold | 0.44 to 0.46 V | 0.49 to 0.52 V |
-| fast_hot | 0.44 to 0.46 V | 0.66 to 0.70 V |
+=========  ==============  ==============
+corner     vtune 0.2 V     vtune 1.0 V
+=========  ==============  ==============
+tt         0.44 to 0.46 V  0.56 to 0.62 V
+slow_cold  0.44 to 0.46 V  0.49 to 0.52 V
+fast_hot   0.44 to 0.46 V  0.66 to 0.70 V
+=========  ==============  ==============
 
 Above these levels the swing rises steeply. At tt and vtune 0.2 V it holds about 100 mVpp at
 0.44 V, 500 mVpp at 0.46 V and 700 mVpp at 0.50 V. At vtune 1.0 V the onset is hard. A running
