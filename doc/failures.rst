@@ -207,15 +207,17 @@ slow_cold  0.44 to 0.46 V  0.49 to 0.52 V
 fast_hot   0.44 to 0.46 V  0.66 to 0.70 V
 =========  ==============  ==============
 
-Above these levels the swing rises steeply. At tt and vtune 0.2 V it holds about 100 mVpp at
-0.44 V, 500 mVpp at 0.46 V and 700 mVpp at 0.50 V. At vtune 1.0 V the onset is hard. A running
-swing holds 640 mVpp at 0.62 V and falls from about 540 mVpp to nothing at 0.56 V, while a tank at
-rest did not start while amp_loop raised vctl from 0.60 to 0.63 V over 120 ns (loop deck, tt,
-extracted core). A step of vctl from 0.56 to 0.59 V kicked it into 700 to 840 mVpp. The 350 mVpp
-target therefore lies within about 10 mV of the collapse at vtune 0.2 V and on no stable branch at
-vtune 1.0 V, and the levels for the two ends of vtune lie 0.05 to 0.25 V apart over the corners. No
-fixed start level can set the amplitude, and no loop can hold 350 mVpp at vtune 1.0 V while the
-core's onset is hard there. Not fixed.
+Above these levels the swing rises steeply. At tt and vtune 0.2 V it holds about 100 mVpp at 0.44 V,
+500 mVpp at 0.46 V and 700 mVpp at 0.50 V. At vtune 1.0 V the onset is hard. A running swing holds
+640 mVpp at 0.62 V and falls from about 540 mVpp to nothing at 0.56 V, and with amp_loop in place a
+tank at rest did not start while the loop raised vctl from 0.60 to 0.63 V over 120 ns (loop deck,
+tt, extracted core). With vctl held and ramped from rest at 0.5 mV/ns, the swing appeared near 0.60
+V, passed 1.1 Vpp at 0.63 V and then held 0.8 to 1.0 Vpp up to 0.71 V, its frequency falling from
+1.01 to 0.85 GHz as it grew, and a step of vctl from 0.56 to 0.59 V kicked the tank into 700 to 840
+mVpp. The 350 mVpp target therefore lies within about 10 mV of the collapse at vtune 0.2 V and on no
+stable branch at vtune 1.0 V, and the levels for the two ends of vtune lie 0.05 to 0.25 V apart over
+the corners. No fixed start level can set the amplitude, and no loop can hold 350 mVpp at vtune 1.0
+V while the core's onset is hard there. Not fixed.
 
 Tail current overshoot at en
 ----------------------------
