@@ -76,6 +76,55 @@ Divider at slow_hot and 1.5 GHz
 In the buffer's own bench at slow_hot, the kit's flip-flop skips toggles at 1.5 GHz while clk is
 clean, with a clk duty cycle of 56.7 %. At 1.0 and 1.4 GHz it divides correctly. Not fixed yet.
 
+
+Start try that was never simulated
+----------------------------------
+The first start try for amp_loop (a timer, a kept replica, 16 um² detector followers, a 100 kOhm
+zero resistor) came in bursts of up to 2 Vpp that died again, and no startup record settled at tt
+(startup, tt, schematic). Three faults stacked. The zero resistor gave the error amplifier a
+proportional gain of about 27 from detector volts to vctl, far above what the loop can carry. The
+replica carries only RK's current while en is low, so the gates idled at 0.925 V against 0.767 V
+running, and the outputs' step at en kicked them down to 0.48 V through Cc, which took 12 ns per e
+with RG at 33 kOhm. And the pull-downs and the equalizing switch loaded the hold nodes unevenly, so
+the amplifier drove vctl during the hold. RG is now 12 kOhm, the hold pulls detector and reference
+down together through matched sinks, and the zero resistor is a few kOhm.
+
+Amplitude against vctl
+----------------------
+With vctl forced and swept slowly at tt in range B (startup deck, schematic, ramp runs in both
+directions), the oscillation starts near vctl 0.40 V at vtune 0.2 V and near 0.57 to 0.60 V at
+vtune 1.0 V, and the swing then rises by 13 to 15 mVpp per mV of vctl, and by up to 55 mVpp per mV
+just above the start. The 350 mVpp target therefore sits only 20 to 30 mV of vctl above the start
+at each vtune, while the starts themselves lie 0.17 V apart. A start level that gives vtune 1.0 V
+any growth drives vtune 0.2 V to 1.6 to 1.9 Vpp, and a loop fast enough to ramp vctl by 0.17 V
+within the start budget has no phase margin at the steepest point. Not fixed, see the pending rows
+of the startup figures.
+
+Error amplifier far from its balance point
+------------------------------------------
+With an 80u/5u mirror the amplifier's balance sat at 0.22 V while vctl ran near 0.55 V, and the
+mirror's output conductance left a 14 mV input error at which vctl stalled (startup deck, tt,
+schematic). The mirror is 30u/10u.
+
+Input pair capacitance on the hold nodes
+----------------------------------------
+A 640 um² input pair put about 4.5 pF on low and reference, and switching the amplifier's tail on
+at the release kicked both up by 0.4 V. The pair stays at 160 um², its gate capacitance is counted
+in the hold ratio of detector and reference, and its tail is never switched.
+
+Starved amplifier tail
+----------------------
+A 2 uA tail taken from ibias, which only flows while en is high, charged the input pair's well and
+gate capacitance for several hundred ns, and the amplifier gave no current at all in that time. The
+tail now comes from the always-on release reference.
+
+Fast clamp through the steering
+-------------------------------
+A comparator on small gate followers that pulled the loop filter down above 1.2 times the target
+cut the swing too late and too far. The tail current follows vctl about 10 ns late through the
+steering's 1 pF poles, so the filter overshot and the oscillation died at vtune 0.2 V (startup
+deck, tt, schematic). The clamp was removed.
+
 Oscillation in bursts at tt
 ---------------------------
 At tt, function, tune_a and tune_b give no figure on the extracted core. The oscillation starts
@@ -249,3 +298,71 @@ range A rose from 0.386 to 0.4195 GHz at tt (tune_a, tt, schematic), above the 0
 lower gate resistance moves the coupling network's corner up, and its phase lead near 0.4 GHz
 lifts the frequency, as in the earlier note on the gate bias resistors. Not fixed, since the 20 ns
 gate settling and this row pull RG in opposite directions.
+
+Amplitude against held vctl on the extracted core
+-------------------------------------------------
+With amp_loop replaced by a source stepping vctl every 40 ns (whole circuit, extracted core, range
+B, a copy of the startup deck in the build folder), a running swing dies below these levels.
+
+=========  ==============  ==============
+corner     vtune 0.2 V     vtune 1.0 V
+=========  ==============  ==============
+tt         0.44 to 0.46 V  0.56 to 0.62 V
+slow_cold  0.44 to 0.46 V  0.49 to 0.52 V
+fast_hot   0.44 to 0.46 V  0.66 to 0.70 V
+=========  ==============  ==============
+
+Above these levels the swing rises steeply. At tt and vtune 0.2 V it holds about 100 mVpp at 0.44 V,
+500 mVpp at 0.46 V and 700 mVpp at 0.50 V. At vtune 1.0 V the onset is hard. A running swing holds
+640 mVpp at 0.62 V and falls from about 540 mVpp to nothing at 0.56 V, and with amp_loop in place a
+tank at rest did not start while the loop raised vctl from 0.60 to 0.63 V over 120 ns (loop deck,
+tt, extracted core). With vctl held and ramped from rest at 0.5 mV/ns, the swing appeared near 0.60
+V, passed 1.1 Vpp at 0.63 V and then held 0.8 to 1.0 Vpp up to 0.71 V, its frequency falling from
+1.01 to 0.85 GHz as it grew, and a step of vctl from 0.56 to 0.59 V kicked the tank into 700 to 840
+mVpp. The 350 mVpp target therefore lies within about 10 mV of the collapse at vtune 0.2 V and on no
+stable branch at vtune 1.0 V, and the levels for the two ends of vtune lie 0.05 to 0.25 V apart over
+the corners. No fixed start level can set the amplitude, and no loop can hold 350 mVpp at vtune 1.0
+V while the core's onset is hard there. Not fixed.
+
+Tail current overshoot at en
+----------------------------
+With vctl at 0.54 to 0.62 V the core reaches 1.0 to 1.7 Vpp within 15 ns of en, at either end of
+vtune (held vctl of 0.62 V and amp_loop's start levels, tt, extracted core). At en the tail and
+bleed switches close in the sinks' sources, the outputs fall from 1.12 V to about 0.45 V, the
+pair's gates follow them down to 0.38 V, and the tail node collapses to a few mV. tail_gate then
+rises to 0.44 to 0.48 V against its settled 0.41 V for 10 to 30 ns, and the supply current reaches
+2.8 mA against 1.8 mA settled. While en is low the tail node floats near 0.8 V and the sense
+amplifier holds the tail diode's drain there, and at en it turns MX off while it slews, so tail_sum
+winds up.
+
+The changes below were tried in the held-vctl deck. The replica kept on while en is low, a
+20 kOhm ramp on the switch gates, the sense amplifier's input tied to a fixed 0.21 V and 5 pF on
+tail_gate and bleed_gate each left tail_gate at 0.44 to 0.48 V and the swing at 0.9 to 1.6 Vpp.
+Switching the mirror's I0/64 feeds in place of the sinks delayed the same overshoot to 40 ns. With
+MX as a cascode on cascode_gate in place of the sense amplifier, tail_gate dipped to 0.31 V from
+the tail's channel charge and rose only to 0.43 V, and the swing at vtune 1.0 V peaked at 875 mVpp
+against 1190 mVpp. 5 pF more on tail_gate and bleed_gate then removed the dip, but the steering's
+loops rang, tail_gate reached 0.43 V at 20 to 30 ns, and the swing died at 45 ns. Not fixed, and
+none of these is kept, since none was run in the startup bench. The steering's state while en is
+low has to match its running state, and its loops need damping.
+
+Faster error amplifier
+----------------------
+A 13.5 uA amplifier tail with a 1 pF loop filter (loop deck, tt, extracted core) moved vctl at up
+to 3.6 mV/ns. At vtune 0.2 V it took the swing from 1.4 Vpp to nothing by 130 ns, since the
+detector's peak still read 24 mV above the reference at 280 mVpp, and at vtune 1.0 V the tank
+restarted at 60 ns and overshot to 820 mVpp. Not kept.
+
+Output swing clamp
+------------------
+A comparator on 2 um by 1 um followers on out_p and out_n, its hold referred to ground, sinking up
+to 9 uA from vctl above 1.2 times the target, fired on the outputs' fall at en, since the hold
+fell at only 10 mV/ns, and pulled vctl to 0.32 V. With the hold referred to the outputs' mean it
+caught the swing at 25 ns but stayed on after the swing had collapsed, and vctl then rose at only
+0.25 mV/ns with no swing to drive the amplifier (loop deck, tt, extracted core). Not kept.
+
+Start level from vtune
+----------------------
+A start level raised with vtune through an NMOS converter and a PMOS mirror into amp_loop's start
+network gave 0.465 V at vtune 0.2 V and 0.539 V at 1.0 V. Both starts died after the swing at en
+(loop deck, tt, extracted core), since both levels lie at or below the collapse. Not kept.
