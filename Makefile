@@ -43,19 +43,14 @@ test: deps
 signoff: netlist layout
 	signoff run signoff/tunko.toml
 
-# once before the corners close, make -j4 crossings; results go to doc/crossings.rst
-CROSSINGS := slow_cold_high fast_hot_low fast_wcs slow_bcs
+# once before the corners close; results go to doc/crossings.rst
+CROSSINGS := slow_cold_high,fast_hot_low,fast_wcs,slow_bcs
 CROSSING_BENCHES := ai_ac function startup
-CROSSING_LOGS := $(foreach c,$(CROSSINGS),$(CROSSING_BENCHES:%=build/crossings/%.$(c).log))
 
 crossings: netlist layout
-	@rm -f $(CROSSING_LOGS)
-	@$(MAKE) --no-print-directory $(CROSSING_LOGS)
-	@for log in $(CROSSING_LOGS); do grep -H -E "^row |failed" $$log || echo "$$log: no rows"; done
-
-build/crossings/%.log:
-	@mkdir -p $(@D)
-	signoff sim benches/crossings.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) > $@ 2>&1 || echo "$* failed" >> $@
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 8 --out build/crossings \
+	  > build/crossings.log 2>&1 || echo "signoff sim exited non-zero, see build/crossings.log"
+	grep -E "^row " build/crossings.log
 
 clean:
 	rm -rf build
