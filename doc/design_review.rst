@@ -127,8 +127,11 @@ corrected where the cause lay in it (F rows). A reading of the corrected plan ad
        from zero. At tt the first start settles at 363 ns, and at slow_cold, slow_hot and fast_hot
        no record settles.
      - serious
-     - No node waits on a release rate. The detector's low input is held at the reference and vctl
-       at a start level until a release after en, and the gate bias is kept while en is low.
+     - No node waits on a release rate. A timer holds the detector and the reference equal, with
+       matched pull-downs, until about 30 ns after en, vctl and the loop filter wait at a 0.59 V
+       start level while en is low, and the replica of the gate bias stays on. Not met yet: the
+       outputs step down at en, the tank swings 1.5 to 1.8 Vpp within a few ns, and no record
+       settles (signoff/pending).
      - startup at every corner, first start and restart, with the project's rows startup_overshoot
        and startup_gate_bias
    * - F2
@@ -144,7 +147,9 @@ corrected where the cause lay in it (F rows). A reading of the corrected plan ad
        amplitude of the 32 duty samples over 201 to 482 mVpp, and 7 samples never start.
      - serious
      - The loop is budgeted in detector millivolts, with the detector and reference followers,
-       sinks, amplifier pair and mirror sized for an offset sigma of 0.8 mV or less.
+       sinks, amplifier pair and mirror sized for an offset sigma of 0.8 mV or less. Not met yet:
+       the sizes give an estimated 0.94 mV, 0.69 mV of it from the two 16 um² detector followers,
+       and the mirror is 10 times its first-cut area rather than 20 to 50 (signoff/pending).
      - duty over 32 samples, with duty_amplitude_min and duty_amplitude_max
    * - F4
      - Withdrawn. A record that had not settled was thought to give a figure. A cycle-by-cycle read
@@ -188,15 +193,17 @@ corrected where the cause lay in it (F rows). A reading of the corrected plan ad
      - A start gain of 2 drives the swing toward 1.5 to 2.5 times its target at slow_cold, faster
        than the detector's hold can follow.
      - serious
-     - vctl starts at a level that gives an excess gain near 1.3 to 1.8, and the loop takes over at
-       the release.
+     - vctl starts at a level meant to give an excess gain near 1.3 to 1.8, and the loop takes over
+       at the release. Not met yet: the swing rises by 13 to 55 mVpp per mV of vctl and the start
+       thresholds lie 0.17 V apart over vtune, so one level cannot serve (signoff/pending).
      - startup at every corner, startup_overshoot
    * - G2
      - The gate bias settles through RG and the divider with a time constant near 21 ns, so 20 ns
        after en the gates are 0.10 to 0.16 V high and the reference reads them as a false swing.
      - serious
-     - The bias divider is kept on while en is low and its source resistance is lowered, and the
-       hold and reference stay equal until the release.
+     - The replica of the bias stays on while en is low, RG is lowered to 6 kOhm, and the hold and
+       reference stay equal until the release. Not met yet: the outputs' step at en kicks the gates
+       0.4 to 0.5 V low through Cc (signoff/pending).
      - startup, startup_gate_bias
    * - G3
      - No follower detector gives more than 6 to 10 mV per 100 mVpp, so the first plan's offset

@@ -76,19 +76,6 @@ Divider at slow_hot and 1.5 GHz
 In the buffer's own bench at slow_hot, the kit's flip-flop skips toggles at 1.5 GHz while clk is
 clean, with a clk duty cycle of 56.7 %. At 1.0 and 1.4 GHz it divides correctly. Not fixed yet.
 
-
-Start try that was never simulated
-----------------------------------
-The first start try for amp_loop (a timer, a kept replica, 16 um² detector followers, a 100 kOhm
-zero resistor) came in bursts of up to 2 Vpp that died again, and no startup record settled at tt
-(startup, tt, schematic). Three faults stacked. The zero resistor gave the error amplifier a
-proportional gain of about 27 from detector volts to vctl, far above what the loop can carry. The
-replica carries only RK's current while en is low, so the gates idled at 0.925 V against 0.767 V
-running, and the outputs' step at en kicked them down to 0.48 V through Cc, which took 12 ns per e
-with RG at 33 kOhm. And the pull-downs and the equalizing switch loaded the hold nodes unevenly, so
-the amplifier drove vctl during the hold. RG is now 12 kOhm, the hold pulls detector and reference
-down together through matched sinks, and the zero resistor is a few kOhm.
-
 Amplitude against vctl
 ----------------------
 With vctl forced and swept slowly at tt in range B (startup deck, schematic, ramp runs in both
@@ -130,7 +117,7 @@ Oscillation in bursts at tt
 At tt, function, tune_a and tune_b give no figure on the extracted core. The oscillation starts
 100 to 180 ns after en, grows to 0.6 to 1.4 Vpp, dies out within 40 to 80 ns, and restarts 150 to
 250 ns later, so no record settles within 600 ns. The schematic with the estimated wire loads
-does the same (function at tt, at the commit that joined the drawn core branch), so the drawing
+does the same (function at tt, before the new amplitude loop), so the drawing
 is not the cause. Not fixed yet. The function rows stand in signoff/pending.
 
 Extraction lowers the frequency by 14 to 16 %
@@ -146,10 +133,10 @@ extracted size on the ports (43 fF on each output, 19 fF on each gate, 31 fF on 
 and 0.958 GHz (function at tt, schematic, these loads in an uncommitted copy of
 spice/wires/core.spice). So the wiring of the port nets costs 10 to 11 %, and the rest, 6 to 8 %,
 comes from inside the cells, g_p and g_n among it, and from the drawn devices' own areas.
-With the joined schematics of the loop and ranges branches the oscillation settles, and function at
-tt gives 0.562 GHz in range A and 0.847 GHz in range B on the extracted core, against 0.645 and
+With the new amplitude loop and the re-centred ai_load the oscillation settled within 600 ns, and function at
+tt gave 0.562 GHz in range A and 0.847 GHz in range B on the extracted core, against 0.645 and
 1.029 GHz on the schematic with no wire loads, 13 and 18 % lower. In tune_b at tt the records of
-the extracted core end at 0.994 GHz at vtune 1.0 V, below range B's 1.00 GHz at tt already.
+the extracted core ended at 0.994 GHz at vtune 1.0 V, below range B's 1.00 GHz at tt already.
 Not fixed yet. The ranges must be centred on the extracted core.
 
 Follower current probe on the extracted core
@@ -214,8 +201,8 @@ from 0.87 % to 3.1 % (signoff/core.toml, extracted, worst corner). The drawing n
 place of the Rtune pattern while a range-A unit would be taller than 25 um. In eight 16 um units
 the sides match within 2 fF and the row reads up to 0.87 %.
 
-Start try that was never simulated
-----------------------------------
+First start try in bursts
+-------------------------
 The first start try for amp_loop (a timer, a kept replica, 16 um² detector followers, a 100 kOhm
 zero resistor) came in bursts of up to 2 Vpp that died again, and no startup record settled at tt
 (startup, tt, schematic). Three faults stacked. The zero resistor gave the error amplifier a
@@ -226,42 +213,6 @@ with RG at 33 kOhm. And the pull-downs and the equalizing switch loaded the hold
 the amplifier drove vctl during the hold. RG is now 6 kOhm, the hold pulls detector and reference
 down together through matched sinks while a switch holds them equal, and the zero resistor is
 10 kOhm.
-
-Amplitude against vctl
-----------------------
-With vctl forced and swept slowly at tt in range B (startup deck, schematic, ramp runs in both
-directions), the oscillation starts near vctl 0.40 V at vtune 0.2 V and near 0.57 to 0.60 V at
-vtune 1.0 V, and the swing then rises by 13 to 15 mVpp per mV of vctl, and by up to 55 mVpp per mV
-just above the start. The 350 mVpp target therefore sits only 20 to 30 mV of vctl above the start
-at each vtune, while the starts themselves lie 0.17 V apart. A start level that gives vtune 1.0 V
-any growth drives vtune 0.2 V to 1.6 to 1.9 Vpp, and a loop fast enough to ramp vctl by 0.17 V
-within the start budget has no phase margin at the steepest point. Not fixed, see the pending rows
-of the startup figures.
-
-Error amplifier far from its balance point
-------------------------------------------
-With an 80u/5u mirror the amplifier's balance sat at 0.22 V while vctl ran near 0.55 V, and the
-mirror's output conductance left a 14 mV input error at which vctl stalled (startup deck, tt,
-schematic). The mirror is 30u/10u.
-
-Input pair capacitance on the hold nodes
-----------------------------------------
-A 640 um² input pair put about 4.5 pF on low and reference, and switching the amplifier's tail on
-at the release kicked both up by 0.4 V. The pair stays at 160 um², its gate capacitance is counted
-in the hold ratio of detector and reference, and its tail is never switched.
-
-Starved amplifier tail
-----------------------
-A 2 uA tail taken from ibias, which only flows while en is high, charged the input pair's well and
-gate capacitance for several hundred ns, and the amplifier gave no current at all in that time. The
-tail now comes from the always-on release reference.
-
-Fast clamp through the steering
--------------------------------
-A comparator on small gate followers that pulled the loop filter down above 1.2 times the target
-cut the swing too late and too far. The tail current follows vctl about 10 ns late through the
-steering's 1 pF poles, so the filter overshot and the oscillation died at vtune 0.2 V (startup
-deck, tt, schematic). The clamp was removed.
 
 Kick at en
 ----------
@@ -366,3 +317,12 @@ Start level from vtune
 A start level raised with vtune through an NMOS converter and a PMOS mirror into amp_loop's start
 network gave 0.465 V at vtune 0.2 V and 0.539 V at 1.0 V. Both starts died after the swing at en
 (loop deck, tt, extracted core), since both levels lie at or below the collapse. Not kept.
+
+Range B dead at the hot crossings at 1.08 V
+-------------------------------------------
+At the crossings fast_hot_low and slow_bcs (1.08 V, 85 C) range B dies after its first burst at
+vtune 0.6 and 1.0 V in function and startup, while range A and vtune 0.2 V keep running (`make
+crossings`, extracted core, doc/crossings.rst). The onset at the top of range B is hard on this
+core (Amplitude against held vctl on the extracted core), so the swing dies wherever vctl falls
+below its holding level. vctl was not read in these records. Not fixed, and the cause is taken to be
+that of the start rows in signoff/pending.

@@ -444,20 +444,16 @@ class Leaf(Sheet):
         drawn = []
         # supplies and outputs carry the follower current, the rest is kept narrow
         half = {net: 0.2 if net in ("vdd", "vss", "out_p", "out_n") else 0.1 for net in order}
-        for net, x, y in self.leads:
-            track = tracks[net]
-            self.box("Metal3", x - half[net], track, x + half[net], y)
-            self.box("Metal3", x - 0.2, track - 0.2, x + 0.2, track + 0.2)
-            self.box("Via3", x - 0.095, track - 0.095, x + 0.095, track + 0.095)
-            spans.setdefault(net, []).append(x)
-            drawn.append(("Metal3", net, x, track, y))
-        for net, x, y in self.cap_leads:
-            track = tracks[net]
-            self.box("Metal5", x - half[net], y, x + half[net], track)
-            self.box("Metal5", x - 0.2, track - 0.2, x + 0.2, track + 0.2)
-            self.box("Via4", x - 0.095, track - 0.095, x + 0.095, track + 0.095)
-            spans.setdefault(net, []).append(x)
-            drawn.append(("Metal5", net, x, y, track))
+        # device leads on Metal3 and capacitor plates on Metal5, each down or up to its track
+        for metal, via, leads in (("Metal3", "Via3", self.leads), ("Metal5", "Via4", self.cap_leads)):
+            for net, x, y in leads:
+                track = tracks[net]
+                low, high = sorted((track, y))
+                self.box(metal, x - half[net], low, x + half[net], high)
+                self.box(metal, x - 0.2, track - 0.2, x + 0.2, track + 0.2)
+                self.box(via, x - 0.095, track - 0.095, x + 0.095, track + 0.095)
+                spans.setdefault(net, []).append(x)
+                drawn.append((metal, net, x, low, high))
         # the tank and gate nets of a pair get tracks of one span, so that their loads match
         for net in list(spans):
             if net in ("out_p", "g_p", "gate_p") and net[:-2] + "_n" in spans:

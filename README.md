@@ -77,7 +77,23 @@ lead of one side crosses a track of the other. A substrate strip runs under each
 so the extracted netlist holds one pair of end resistances per segment, about 1 % more than the
 schematic's resistance.
 
-LAYOUT_TABLE
+| cell | size | area | drc | lvs | wiring (pex) |
+|---|---|---|---|---|---|
+| ai_load | 228.9 x 80.4 um | 18393 um² | clean | matched | 432.1 fF |
+| negm_pair | 94.4 x 43.2 um | 4079 um² | clean | matched | 103.7 fF |
+
+These come from the CI run of commit cf98260 (`make netlist layout`, then `signoff run
+signoff/core.toml`, which ends in SIGNOFF PASS with drc, lvs, pex, both planted faults and
+ai_factor_of_two). On the extracted ai_load the differential inductance is within 0.20 to 0.87 % of
+twice the half-circuit inductance over the five corners (worst at slow_cold), against at most 5 %.
+ai_ac probes the follower's gate as xload.g_p, and the extracted netlist keeps that name.
+
+The extracted loads are much larger than the wire loads estimated before the core was drawn: about
+43 fF on each output against 8 fF, 19 fF on each pair gate against 3 fF, 31 fF on the tail against
+10 fF, and about 30 fF on each follower gate. At tt the extracted core oscillates 13 % lower in
+range A and 18 % lower in range B than the schematic with no wire loads (function at tt, an earlier
+commit with the same core, read from settling records of 600 ns), against the 5 % that the plan
+leaves. Lumped loads of the extracted size on the schematic's ports account for 10 to 11 % of it.
 
 layout/test/iso_nmos.py draws the one-device cell that tried the isolated p-well first, with its
 schematic in layout/test/iso_nmos.spice. Magic extracts its NMOS with the bulk on the source and no
