@@ -15,7 +15,7 @@ save v(xdut.out_p) v(xdut.out_n) v(clk) v(clk_div2)
 foreach level 0 1
   alterparam range_level=$level
   reset
-  tran 20p 300n 0 20p
+  tran 20p 250n 0 20p
   let core = v(xdut.out_p)-v(xdut.out_n)
   wrdata function_{$level}.txt core v(clk) v(clk_div2)
 end

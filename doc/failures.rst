@@ -326,3 +326,11 @@ crossings`, extracted core, doc/crossings.rst). The onset at the top of range B 
 core (Amplitude against held vctl on the extracted core), so the swing dies wherever vctl falls
 below its holding level. vctl was not read in these records. Not fixed, and the cause is taken to be
 that of the start rows in signoff/pending.
+
+CI over its 30 minutes
+----------------------
+With records of 300 ns the sign-off of the whole circuit took 38 min 19 s on 8 cores in CI, since
+no record settles early and every run goes to its end: 270 CPU-minutes, of them 91 in the 32 duty
+samples, and amploop started last, so its five corners ran alone for the last 9 minutes. The records
+are now 250 ns (startup 415 ns, the amploop step at 200 ns), and signoff/tunko.toml lists the
+longest benches first. Not yet shown to be within 30 minutes.

@@ -24,7 +24,44 @@ the pair's current, and a differential-to-CMOS buffer drives a divide-by-two fli
 
 ## Results
 
-RESULTS_TEXT
+The whole sign-off of commit cf98260, run by CI on a clean clone (`signoff run
+signoff/tunko.toml`, the core extracted from its layout, the other blocks as schematics), gives no
+figure for any row. No record settles: at en the outputs step down and the tank swings to 1.2 to
+1.9 Vpp within a few nanoseconds, and the amplitude loop then lets the swing run in bursts or die.
+The swing rises by 13 to 55 mVpp per mV of vctl and the start thresholds lie 0.17 V of vctl apart
+over vtune, and at vtune 1.0 V the onset is hard, so neither one start level nor a loop stable at
+the steepest point holds the amplitude (doc/failures.rst). Every row therefore stands in
+signoff/pending, with the figures of earlier runs and each attempt. The drawn core itself passes
+its own sign-off (signoff/core.toml, SIGNOFF PASS).
+
+| row | limit | sign-off of cf98260 | best figure of an earlier run | run of that figure |
+|---|---|---|---|---|
+| function_typical, function_corners | at most 0.5 % | no figure | 0.0034 % at tt, 0.562 GHz in range A and 0.847 GHz in range B | function, tt, extracted core, 600 ns records |
+| range_a_low | at most 0.40 GHz | no figure | 0.275 GHz at tt, 0.381 GHz at fast_hot, vctl held by a source | whole circuit, schematic, held vctl |
+| range_a_high | at least 0.50 GHz | no figure | 0.730 GHz at tt, 0.53 GHz at slow_hot, vctl held | whole circuit, schematic, held vctl |
+| range_b_low | at most 0.80 GHz | no figure | 0.437 GHz at tt, 0.669 GHz at fast_hot, vctl held | whole circuit, schematic, held vctl |
+| range_b_high | at least 1.00 GHz | no figure | 1.163 GHz at tt, 0.83 GHz at slow_hot, vctl held (missed); 0.994 GHz at tt on the extracted core, unsettled | whole circuit, schematic, held vctl; tune_b, tt, extracted |
+| amplitude rows | 250 to 450 mVpp | no figure | 369 to 427 mVpp over vtune at tt in both ranges | tune_a and tune_b, tt, schematic |
+| startup | at most 150 ns | no figure | 214 ns at tt (vtune 1.0 V), the first start at vtune 0.2 V unsettled | startup, tt, schematic |
+| supply_current | at most 2.2 mA | no figure | 1.88 mA at tt | tune_b, tt, schematic |
+| duty_min, duty_max | 45 to 55 % in 32 samples | no figure | 48.65 to 50.69 % where settled, range A settled in 16 of 32 samples | duty, tt, 32 samples, schematic |
+| loop_overshoot | at most 25 % | no figure | 19.32 % at tt | amploop, tt, schematic |
+| loop_ripple | at most 2 % | no figure | 0.059 % with 2.2 to 2.7 % of drift at tt | amploop, tt, schematic |
+| model_a, model_b, phase_noise | | not built | | |
+| logic rows | | not built | | |
+| startup_overshoot, startup_gate_bias (project rows) | at most 30 %, 5 mV | no figure | 203 to 400 % and 0.7 to 10.7 mV at tt, read case by case | startup, tt, schematic |
+| ratio_a, ratio_b (project rows) | at most 0.5 % | no figure | clk_div2 at half the core at 1.391 GHz in a burst at fast_cold | tune_b, fast_cold, schematic |
+| follower_spread_a, follower_spread_b (project rows) | at most 10 % | no figure | 0.2 to 2.8 % over vtune in unsettled records | tune_a and tune_b, five corners, schematic |
+| duty_amplitude_min, duty_amplitude_max (project rows) | 250 to 450 mVpp in 32 samples | no figure | 335 to 437 mVpp where settled | duty, tt, 32 samples, schematic |
+| function_amplitude_min, function_amplitude_max (project rows) | 250 to 450 mVpp | no figure | 403 and 416 mVpp at tt | function, tt, extracted core, 600 ns records |
+| ai_factor_of_two (signoff/core.toml) | at most 5 % | 0.87 % at slow_cold, met at every corner | | ai_ac, extracted ai_load |
+
+The earlier figures come from runs on the way to this design, named in the last column and in
+signoff/pending, and do not all belong to the committed sizes. A figure that the benches did not
+print but that was read from an unsettled record says so. The ai_ac bench also prints the closed
+forms: at vtune 0.6 V with each follower at 0.69 mA, the closed form L = Rtune/w_T reads 71 % high
+in range B and 135 % high in range A, and the full form with the gate-node capacitance is within
+13 % and 21 % (ai_ac, tt, schematic).
 
 ## Ports
 
