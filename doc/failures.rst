@@ -331,6 +331,7 @@ CI over its 30 minutes
 ----------------------
 With records of 300 ns the sign-off of the whole circuit took 38 min 19 s on 8 cores in CI, since
 no record settles early and every run goes to its end: 270 CPU-minutes, of them 91 in the 32 duty
-samples, and amploop started last, so its five corners ran alone for the last 9 minutes. The records
-are now 250 ns (startup 415 ns, the amploop step at 200 ns), and signoff/tunko.toml lists the
-longest benches first. Not yet shown to be within 30 minutes.
+samples, and amploop started last, so its five corners ran alone for the last 9 minutes. With records
+of 250 ns (startup 415 ns, the amploop step at 200 ns) and the longest benches listed first in
+signoff/tunko.toml, the sign-off took 34 min 28 s and 257 CPU-minutes (CI of commit 32cb08a), only
+5 % less simulation, since the start transient costs most of each run. Not fixed.

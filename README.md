@@ -24,9 +24,9 @@ the pair's current, and a differential-to-CMOS buffer drives a divide-by-two fli
 
 ## Results
 
-The whole sign-off of commit cf98260, run by CI on a clean clone (`signoff run
-signoff/tunko.toml`, the core extracted from its layout, the other blocks as schematics), gives no
-figure for any row. No record settles: at en the outputs step down and the tank swings to 1.2 to
+The whole sign-offs of commits cf98260 (records of 300 ns) and 32cb08a (250 ns), each run by CI on
+a clean clone (`signoff run signoff/tunko.toml`, the core extracted from its layout, the other
+blocks as schematics), give no figure for any row. No record settles: at en the outputs step down and the tank swings to 1.2 to
 1.9 Vpp within a few nanoseconds, and the amplitude loop then lets the swing run in bursts or die.
 The swing rises by 13 to 55 mVpp per mV of vctl and the start thresholds lie 0.17 V of vctl apart
 over vtune, and at vtune 1.0 V the onset is hard, so neither one start level nor a loop stable at
@@ -34,7 +34,7 @@ the steepest point holds the amplitude (doc/failures.rst). Every row therefore s
 signoff/pending, with the figures of earlier runs and each attempt. The drawn core itself passes
 its own sign-off (signoff/core.toml, SIGNOFF PASS).
 
-| row | limit | sign-off of cf98260 | best figure of an earlier run | run of that figure |
+| row | limit | sign-off of 32cb08a | best figure of an earlier run | run of that figure |
 |---|---|---|---|---|
 | function_typical, function_corners | at most 0.5 % | no figure | 0.0034 % at tt, 0.562 GHz in range A and 0.847 GHz in range B | function, tt, extracted core, 600 ns records |
 | range_a_low | at most 0.40 GHz | no figure | 0.275 GHz at tt, 0.381 GHz at fast_hot, vctl held by a source | whole circuit, schematic, held vctl |
@@ -129,7 +129,7 @@ The extracted loads are much larger than the wire loads estimated before the cor
 43 fF on each output against 8 fF, 19 fF on each pair gate against 3 fF, 31 fF on the tail against
 10 fF, and about 30 fF on each follower gate. At tt the extracted core oscillates 13 % lower in
 range A and 18 % lower in range B than the schematic with no wire loads (function at tt, an earlier
-commit with the same core, read from settling records of 600 ns), against the 5 % that the plan
+commit, records of 600 ns that settled), against the 5 % that the plan
 leaves. Lumped loads of the extracted size on the schematic's ports account for 10 to 11 % of it.
 
 layout/test/iso_nmos.py draws the one-device cell that tried the isolated p-well first, with its
@@ -169,7 +169,8 @@ two commands do everything:
 `make sim BENCH=tune_b CORNER=slow_hot` runs another bench at another corner, `make signoff` runs
 the whole sign-off, and `make crossings` runs ai_ac, function and startup at the four crossings of
 the specification's ranges (doc/crossings.rst). .ci/run runs both configurations whole and prints
-the sign-off's wall time.
+the sign-off's wall time. For commit 32cb08a the whole of .ci/run took 34 min 39 s on 8 cores from a
+clean clone, over the 30 minutes that the specification aims at (signoff/pending, ci_time).
 
 | folder | content |
 |---|---|
