@@ -334,4 +334,6 @@ no record settles early and every run goes to its end: 270 CPU-minutes, of them 
 samples, and amploop started last, so its five corners ran alone for the last 9 minutes. With records
 of 250 ns (startup 415 ns, the amploop step at 200 ns) and the longest benches listed first in
 signoff/tunko.toml, the sign-off took 34 min 28 s and 257 CPU-minutes (CI of commit 32cb08a), only
-5 % less simulation, since the start transient costs most of each run. Not fixed.
+5 % less simulation, since the start transient costs most of each run. The startup record then
+went back to 455 ns, since a first-start window of 180 ns cannot hold a 150 ns start and its
+20-cycle hold at 0.45 GHz. Not fixed.

@@ -149,7 +149,7 @@ def test_tune_turning_curve_keeps_other_figures(run_folder, capsys):
 
 def startup_table(path, overshoot, gate_late_mv, f=0.9e9):
     """First start at en, off, restart: envelopes step from a small start to a peak, then settle."""
-    t = np.arange(0, 415e-9, STEP)
+    t = np.arange(0, 455e-9, STEP)
     envelope = np.zeros_like(t)
     gate = np.full(t.size, 0.55)
     for t_enable, t_stop in ((post.EN_ON, post.EN_OFF), (post.EN_AGAIN, t[-1] + STEP)):

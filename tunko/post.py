@@ -146,7 +146,7 @@ def ai_ac():
     report("diff_to_half_error_pct", measure.worst(factor_errors, "max"))
 
 
-EN_ON, EN_OFF, EN_AGAIN = 5.05e-9, 185e-9, 215.05e-9
+EN_ON, EN_OFF, EN_AGAIN = 5.05e-9, 205e-9, 235.05e-9
 GATE_AT = 20e-9
 GATE_WINDOW = 2e-9
 FINAL_WINDOW = 20e-9
