@@ -337,3 +337,54 @@ signoff/tunko.toml, the sign-off took 34 min 28 s and 257 CPU-minutes (CI of com
 5 % less simulation, since the start transient costs most of each run. The startup record then
 went back to 455 ns, since a first-start window of 180 ns cannot hold a 150 ns start and its
 20-cycle hold at 0.45 GHz. Not fixed.
+
+Kicks on the steering loops at en
+---------------------------------
+With the tail and bleed switches in the sinks' sources, each source floated up while en was low and
+was pulled to ground at en, and the sinks' gate capacitance kicked tail_gate from 0.351 to 0.269 V
+and bleed_gate from 0.389 to 0.289 V within 0.5 ns. The follower that drove MT's gate was also the
+tail diode's, so MT's 1 pF sat inside the diode loop as a second pole close to its 1 pF dominant
+one. tail_sum wound up to 0.73 V, and the tail current peaked at 1.9 times its final value and
+took 60 ns to come within 3 % (held-vctl study deck, tt, vtune 0.6 V, vctl 0.505 V, extracted
+core). Each diode loop now keeps its own follower, and a copy of that follower drives the sinks
+through a pass switch, with the sinks' sources on vss and a pull-down on their gates while en is
+low. A 5 mV vctl step then settles within 3 % in 11 ns against 30 ns (mirror alone, tail held at
+0.234 V, tt), and CT and CB are 0.25 pF.
+
+Copy followers switched at their supply
+---------------------------------------
+The copy followers were first switched off at their drain while en was low. At en their sources
+rose from 0 to about 0.37 V, and their gate capacitance lifted bleed_sum and tail_sum by 20 to 25
+mV, which the loops took 40 ns to remove (same deck). The copy followers now stay on, and a pass
+switch joins each to its sinks' gates. The charge that the sinks' gates draw at en is returned to
+the follower as its source comes back to its level, so the loop node keeps no net step.
+
+Tail collapse with tail and bleed started together
+--------------------------------------------------
+With tail and bleed started at the same time, the outputs fell from 1.02 V to 0.23 V, the pair's
+gates followed them to 0.31 V, and the tail node fell to a few mV while MT turned on. The sense
+amplifier took the tail diode's drain down with it to 0.12 V, so tail_sum wound up by 45 mV and
+the tail current peaked at 1.27 times its final value (same deck). The bleed now keeps 30 uA per
+side while en is low, which holds the followers and their gate capacitors near their running bias,
+and the tail's pass switch closes about 4 ns after the bleed's through an RC delay. The tail node
+then stays above 0.19 V, the outputs' common mode stays within 0.04 V of its running level from
+10 ns after en, and the peak is 1.01 times the final value at vtune 0.6 V.
+
+Reference kicked by the bias outputs' drain switches
+----------------------------------------------------
+The drain switches of the replica's 100 uA source (160 um² of gate) and of the standby sinks moved
+their devices between triode and saturation at en, and the channel charge moved the reference
+node. pmos_gate fell by 10 mV and came back over 30 ns, MPO's current lifted the transconductor's
+source, and the tail current sat 4 % below its final value at 30 ns (same deck). The switched
+loads now hang on their own diode, MRB, fed by a PMOS copy of the reference, and pmos_gate stays
+within 1 mV.
+
+Tail in triode at slow_cold
+---------------------------
+At slow_cold the tail node runs at 0.03 to 0.08 V, with the outputs' common mode at 0.39 V against
+0.48 V in the headroom budget, so MT and the tail diode work in triode (held-vctl study deck,
+slow_cold, extracted core, both before and after the changes above). The diode loop's gain falls
+with the drain voltage, and after en the tail current needs 45 to 80 ns to come within 3 % and
+rises 13 to 26 % above its final value while the swing overshoots. The same mirror settles a
+tail-voltage step within 1 % in 7 ns with the tail held at 0.2 V. Not fixed. The tail's level is
+set by the pair's gate bias and the followers' drop, outside tail_mirror.

@@ -87,7 +87,7 @@ C {lab_pin.sym} 880 440 0 0 {name=l44 lab=pmos_gate}
 C {lab_pin.sym} 920 410 0 1 {name=l45 lab=vdd}
 C {lab_pin.sym} 920 440 0 1 {name=l46 lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 0 660 0 0 {name=CB model=cap_cmim w=13u l=13u m=1 spiceprefix=X}
-T {0.25 pF dominant pole of the diode loop} 40 600 0 0 0.2 0.2 {}
+T {0.25 pF dominant pole, a vctl step settles in 11 ns} 40 600 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 630 0 1 {name=l47 lab=bleed_sum}
 C {lab_pin.sym} 0 690 0 1 {name=l48 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 660 0 0 {name=MSB l=0.5u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -127,7 +127,7 @@ C {lab_pin.sym} 580 880 0 0 {name=l70 lab=bleed_gate}
 C {lab_pin.sym} 620 910 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 620 880 0 1 {name=l72 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 900 880 0 0 {name=CT model=cap_cmim w=13u l=13u m=1 spiceprefix=X}
-T {0.25 pF dominant pole of the diode loop} 940 820 0 0 0.2 0.2 {}
+T {0.25 pF dominant pole, a vctl step settles in 11 ns} 940 820 0 0 0.2 0.2 {}
 C {lab_pin.sym} 900 850 0 1 {name=l73 lab=tail_sum}
 C {lab_pin.sym} 900 910 0 1 {name=l74 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1100 0 0 {name=MST l=0.5u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -217,7 +217,7 @@ C {lab_pin.sym} 580 1760 0 0 {name=l128 lab=iref}
 C {lab_pin.sym} 620 1790 0 1 {name=l129 lab=vss}
 C {lab_pin.sym} 620 1760 0 1 {name=l130 lab=vss}
 C {sg13g2_pr/rppd.sym} 900 1760 0 0 {name=RDL w=0.5u l=76u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {40 kOhm, the tail starts about 3 ns after the bleed} 940 1700 0 0 0.2 0.2 {}
+T {40 kOhm, the tail starts about 4 ns after the bleed} 940 1700 0 0 0.2 0.2 {}
 C {lab_pin.sym} 900 1730 0 1 {name=l131 lab=off}
 C {lab_pin.sym} 900 1790 0 1 {name=l132 lab=late_rc}
 C {sg13g2_pr/cap_cmim.sym} 0 1980 0 0 {name=CDL model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
@@ -345,7 +345,7 @@ C {lab_pin.sym} -20 3080 0 0 {name=l212 lab=bias_gate}
 C {lab_pin.sym} 20 3110 0 1 {name=l213 lab=vss}
 C {lab_pin.sym} 20 3080 0 1 {name=l214 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 3080 0 0 {name=ES3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {drain switch keeps iref quiet at en} 340 3020 0 0 0.2 0.2 {}
+T {drain switch, off while en is low} 340 3020 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 3050 0 1 {name=l215 lab=irep}
 C {lab_pin.sym} 280 3080 0 0 {name=l216 lab=en}
 C {lab_pin.sym} 320 3110 0 1 {name=l217 lab=replica_drain}
@@ -357,7 +357,7 @@ C {lab_pin.sym} 580 3080 0 0 {name=l220 lab=bias_gate}
 C {lab_pin.sym} 620 3110 0 1 {name=l221 lab=vss}
 C {lab_pin.sym} 620 3080 0 1 {name=l222 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 3080 0 0 {name=ES4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {drain switch keeps iref quiet at en} 940 3020 0 0 0.2 0.2 {}
+T {drain switch, off while en is low} 940 3020 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 3050 0 1 {name=l223 lab=ibias_loop}
 C {lab_pin.sym} 880 3080 0 0 {name=l224 lab=en}
 C {lab_pin.sym} 920 3110 0 1 {name=l225 lab=loop_drain}
@@ -369,7 +369,7 @@ C {lab_pin.sym} -20 3300 0 0 {name=l228 lab=bias_gate}
 C {lab_pin.sym} 20 3330 0 1 {name=l229 lab=vss}
 C {lab_pin.sym} 20 3300 0 1 {name=l230 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 3300 0 0 {name=ES5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {drain switch keeps iref quiet at en} 340 3240 0 0 0.2 0.2 {}
+T {drain switch, off while en is low} 340 3240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 3270 0 1 {name=l231 lab=ibias_buf}
 C {lab_pin.sym} 280 3300 0 0 {name=l232 lab=en}
 C {lab_pin.sym} 320 3330 0 1 {name=l233 lab=buffer_drain}
