@@ -327,6 +327,28 @@ core (Amplitude against held vctl on the extracted core), so the swing dies wher
 below its holding level. vctl was not read in these records. Not fixed, and the cause is taken to be
 that of the start rows in signoff/pending.
 
+Sustaining current over the corners
+-----------------------------------
+The extracted core alone, with an ideal tail current, ideal bleed sinks of (I0 - I_T)/2 and a small
+kick, was run for 250 ns at fixed tail currents in range B (study deck in the build folder, extracted
+core). The table gives the tail current at which a swing first holds.
+
+=========  ===========  ===========  ===========
+corner     vtune 0.2 V  vtune 0.6 V  vtune 1.0 V
+=========  ===========  ===========  ===========
+tt         0.38 mA      0.57 mA      0.74 mA
+slow_cold  below 0.40   not run      0.52 mA
+fast_hot   0.60 mA      0.90 mA      1.15 mA
+=========  ===========  ===========  ===========
+
+Above it the swing rises by 3 to 6 mVpp per uA and settles within 100 ns, so the 350 mVpp target
+lies 5 to 20 % above the sustaining current, and the tail current at the target spans about 0.37 to
+1.17 mA, a factor of 3.2, over vtune and corner. At fast_hot and vtune 1.0 V it is within 20 % of
+I0. A start level that gives every case an excess gain of 1.3 or more leaves the low cases at 3 to 5
+times the target swing, and a rise from below that reaches 1.2 mA within 100 ns passes the
+sustaining current long before the swing grows out of the noise. Not fixed. The start rows in
+signoff/pending carry this as their analysis.
+
 CI over its 30 minutes
 ----------------------
 With records of 300 ns the sign-off of the whole circuit took 38 min 19 s on 8 cores in CI, since
@@ -336,7 +358,11 @@ of 250 ns (startup 415 ns, the amploop step at 200 ns) and the longest benches l
 signoff/tunko.toml, the sign-off took 34 min 28 s and 257 CPU-minutes (CI of commit 32cb08a), only
 5 % less simulation, since the start transient costs most of each run. The startup record then
 went back to 455 ns, since a first-start window of 180 ns cannot hold a 150 ns start and its
-20-cycle hold at 0.45 GHz. Not fixed.
+20-cycle hold at 0.45 GHz. A coarser step was then tried on the extracted core alone with an ideal tail
+(200 ns at tt, range B, study deck in the build folder, up to six runs sharing the machine). A 40 or
+60 ps maximum step took 65 to 67 s against 38 s at 20 ps, and a 100 ps noise step with a 50 ps
+maximum step took 39 s, with the same swing within 0.1 %. The step is held by the noise source's
+breakpoints and the tank's own edges, so a coarser step saves nothing. Not fixed.
 
 Kicks on the steering loops at en
 ---------------------------------
