@@ -414,3 +414,35 @@ with the drain voltage, and after en the tail current needs 45 to 80 ns to come 
 rises 13 to 26 % above its final value while the swing overshoots. The same mirror settles a
 tail-voltage step within 1 % in 7 ns with the tail held at 0.2 V. Not fixed. The tail's level is
 set by the pair's gate bias and the followers' drop, outside tail_mirror.
+
+Tail headroom held by the pair's saturation at slow_cold
+--------------------------------------------------------
+The pair's gate bias cannot put the tail node at MT's Vdsat plus 50 mV at slow_cold while M1p and
+M1n stay in saturation at 450 mVpp. MT's Vdsat there is 0.11 to 0.12 V at 0.4 to 0.6 mA (dc, the
+model's saturation voltage), so the tail needs about 0.165 V. At the swing's worst point the drain
+of M1 is at 0.27 to 0.28 V while its gate peaks, and M1's Vdsat at that current is 0.13 to 0.14 V,
+which caps the tail at that instant at 0.13 to 0.15 V and its mean 7 to 15 mV lower (core alone
+with an ideal tail and ideal bleed sinks, range B, vtune 0.2 and 1.0 V, schematic core). The gate
+bias moves the tail and M1's margin against each other, about 1 mV of margin for each mV of tail.
+
+=====================================  ==============  ===================  ===================
+negm_pair (schematic core, 450 mVpp)   tail at         M1 margin at         M1 margin at
+                                       slow_cold       slow_cold            fast_hot
+=====================================  ==============  ===================  ===================
+as drawn, divider share 0.31           0.057 V         51 mV                -17 mV
+divider share 0.40                     0.110 V         -3 mV                -59 mV
+divider share 0.50                     0.164 V         -57 mV               -97 mV
+pair twice as wide, share 0.40         0.122 V         2 mV                 -51 mV
+M2r at a quarter width, share 0.50     0.086 V         22 mV                -20 mV
+=====================================  ==============  ===================  ===================
+
+The tail is given at vtune 1.0 V, where it is lowest, and the margin at the worse of vtune 0.2 and
+1.0 V. The wider pair also stopped oscillating at fast_hot and vtune 1.0 V with 1.5 mA. The denser
+replica follows the corners more closely, but it lifts the tail by only 29 mV and takes slow_hot to
+-13 mV and tt to 3 mV. The extracted core has 13 to 18 mV more margin than the schematic at each
+corner, with its least at fast_hot and vtune 0.2 V (1 mV), so the extracted core has no margin to
+give to slow_cold either. The budget's pair gate bias line allows 0.70 V at slow_cold with a Vth1
+of 0.51 V, and M1 leaves saturation near 0.67 V in the schematic core and 0.69 V in the extracted
+core. Not fixed, and negm_pair is unchanged. The outputs' common mode must reach about 0.43 to
+0.44 V at slow_cold (follower Vgs of 0.65 V or less, 0.60 V in the budget) before the divider's
+share can rise, and M2r must keep the followers' current density when they change.
