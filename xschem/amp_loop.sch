@@ -36,8 +36,8 @@ C {lab_pin.sym} 920 30 0 1 {name=l13 lab=late}
 C {lab_pin.sym} 880 0 0 0 {name=l14 lab=ibias}
 C {lab_pin.sym} 920 -30 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 920 0 0 1 {name=l16 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 0 220 0 0 {name=CD model=cap_cmim w=5.8u l=5.8u m=1 spiceprefix=X}
-T {50 fF, release about 35 ns after en} 40 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 220 0 0 {name=CD model=cap_cmim w=2.6u l=2.6u m=1 spiceprefix=X}
+T {10 fF, release about 12 ns after en, once the gates settle} 40 160 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 190 0 1 {name=l17 lab=late}
 C {lab_pin.sym} 0 250 0 1 {name=l18 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 220 0 0 {name=MDZ l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -112,155 +112,207 @@ C {sg13g2_pr/cap_cmim.sym} 300 880 0 0 {name=C1 model=cap_cmim w=16u l=16u m=1 s
 T {hold 0.4 pF} 340 820 0 0 0.2 0.2 {}
 C {lab_pin.sym} 300 850 0 1 {name=l63 lab=peak}
 C {lab_pin.sym} 300 910 0 1 {name=l64 lab=vss}
-C {sg13g2_pr/rppd.sym} 600 880 0 0 {name=RT w=0.5u l=5.9u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {3.1 kOhm, target 14 mV} 640 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 880 0 0 {name=RTa w=0.5u l=1.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {0.85 kOhm, search threshold half the target} 640 820 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 850 0 1 {name=l65 lab=peak}
-C {lab_pin.sym} 600 910 0 1 {name=l66 lab=low}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 880 0 0 {name=MSd l=25u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {release 4.5 uA, 100 um2, 4 mV/ns with the pair gate} 940 820 0 0 0.2 0.2 {}
-C {lab_pin.sym} 920 850 0 1 {name=l67 lab=low}
-C {lab_pin.sym} 880 880 0 0 {name=l68 lab=sd}
-C {lab_pin.sym} 920 910 0 1 {name=l69 lab=vss}
-C {lab_pin.sym} 920 880 0 1 {name=l70 lab=vss}
-C {sg13g2_pr/rppd.sym} 0 1100 0 0 {name=RMp w=0.5u l=64u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {gate average, 33 kOhm} 40 1040 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 1070 0 1 {name=l71 lab=gate_p}
-C {lab_pin.sym} 0 1130 0 1 {name=l72 lab=middle}
-C {sg13g2_pr/rppd.sym} 300 1100 0 0 {name=RMn w=0.5u l=64u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 910 0 1 {name=l66 lab=half}
+C {sg13g2_pr/rppd.sym} 900 880 0 0 {name=RTb w=0.5u l=1.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {0.85 kOhm, with RTa the 7.6 mV target} 940 820 0 0 0.2 0.2 {}
+C {lab_pin.sym} 900 850 0 1 {name=l67 lab=half}
+C {lab_pin.sym} 900 910 0 1 {name=l68 lab=low}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1100 0 0 {name=MSd l=25u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {release 4.5 uA, 100 um2, 4 mV/ns with the pair gate} 40 1040 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1070 0 1 {name=l69 lab=low}
+C {lab_pin.sym} -20 1100 0 0 {name=l70 lab=sd}
+C {lab_pin.sym} 20 1130 0 1 {name=l71 lab=vss}
+C {lab_pin.sym} 20 1100 0 1 {name=l72 lab=vss}
+C {sg13g2_pr/rppd.sym} 300 1100 0 0 {name=RMp w=0.5u l=64u model=rppd body=vss spiceprefix=X b=0 m=1}
 T {gate average, 33 kOhm} 340 1040 0 0 0.2 0.2 {}
-C {lab_pin.sym} 300 1070 0 1 {name=l73 lab=gate_n}
+C {lab_pin.sym} 300 1070 0 1 {name=l73 lab=gate_p}
 C {lab_pin.sym} 300 1130 0 1 {name=l74 lab=middle}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1100 0 0 {name=MR1 l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {reference, unit of the detector} 640 1040 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 1070 0 1 {name=l75 lab=vdd}
-C {lab_pin.sym} 580 1100 0 0 {name=l76 lab=middle}
-C {lab_pin.sym} 620 1130 0 1 {name=l77 lab=reference}
-C {lab_pin.sym} 620 1100 0 1 {name=l78 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1100 0 0 {name=MR2 l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 600 1100 0 0 {name=RMn w=0.5u l=64u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {gate average, 33 kOhm} 640 1040 0 0 0.2 0.2 {}
+C {lab_pin.sym} 600 1070 0 1 {name=l75 lab=gate_n}
+C {lab_pin.sym} 600 1130 0 1 {name=l76 lab=middle}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1100 0 0 {name=MR1 l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {reference, unit of the detector} 940 1040 0 0 0.2 0.2 {}
-C {lab_pin.sym} 920 1070 0 1 {name=l79 lab=vdd}
-C {lab_pin.sym} 880 1100 0 0 {name=l80 lab=middle}
-C {lab_pin.sym} 920 1130 0 1 {name=l81 lab=reference}
-C {lab_pin.sym} 920 1100 0 1 {name=l82 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1320 0 0 {name=MR3 l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 1070 0 1 {name=l77 lab=vdd}
+C {lab_pin.sym} 880 1100 0 0 {name=l78 lab=middle}
+C {lab_pin.sym} 920 1130 0 1 {name=l79 lab=reference}
+C {lab_pin.sym} 920 1100 0 1 {name=l80 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1320 0 0 {name=MR2 l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {reference, unit of the detector} 40 1260 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 1290 0 1 {name=l83 lab=vdd}
-C {lab_pin.sym} -20 1320 0 0 {name=l84 lab=middle}
-C {lab_pin.sym} 20 1350 0 1 {name=l85 lab=reference}
-C {lab_pin.sym} 20 1320 0 1 {name=l86 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1320 0 0 {name=MR4 l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1290 0 1 {name=l81 lab=vdd}
+C {lab_pin.sym} -20 1320 0 0 {name=l82 lab=middle}
+C {lab_pin.sym} 20 1350 0 1 {name=l83 lab=reference}
+C {lab_pin.sym} 20 1320 0 1 {name=l84 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1320 0 0 {name=MR3 l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {reference, unit of the detector} 340 1260 0 0 0.2 0.2 {}
-C {lab_pin.sym} 320 1290 0 1 {name=l87 lab=vdd}
-C {lab_pin.sym} 280 1320 0 0 {name=l88 lab=middle}
-C {lab_pin.sym} 320 1350 0 1 {name=l89 lab=reference}
-C {lab_pin.sym} 320 1320 0 1 {name=l90 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 600 1320 0 0 {name=C4 model=cap_cmim w=31.7u l=31.7u m=1 spiceprefix=X}
-T {1.5 pF, with the pair gate twice the hold of the detector} 640 1260 0 0 0.2 0.2 {}
-C {lab_pin.sym} 600 1290 0 1 {name=l91 lab=reference}
-C {lab_pin.sym} 600 1350 0 1 {name=l92 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1320 0 0 {name=MSr1 l=25u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {release, unit of MSd} 940 1260 0 0 0.2 0.2 {}
-C {lab_pin.sym} 920 1290 0 1 {name=l93 lab=reference}
-C {lab_pin.sym} 880 1320 0 0 {name=l94 lab=sd}
-C {lab_pin.sym} 920 1350 0 1 {name=l95 lab=vss}
-C {lab_pin.sym} 920 1320 0 1 {name=l96 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1540 0 0 {name=MSr2 l=25u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 1290 0 1 {name=l85 lab=vdd}
+C {lab_pin.sym} 280 1320 0 0 {name=l86 lab=middle}
+C {lab_pin.sym} 320 1350 0 1 {name=l87 lab=reference}
+C {lab_pin.sym} 320 1320 0 1 {name=l88 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1320 0 0 {name=MR4 l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {reference, unit of the detector} 640 1260 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 1290 0 1 {name=l89 lab=vdd}
+C {lab_pin.sym} 580 1320 0 0 {name=l90 lab=middle}
+C {lab_pin.sym} 620 1350 0 1 {name=l91 lab=reference}
+C {lab_pin.sym} 620 1320 0 1 {name=l92 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 900 1320 0 0 {name=C4 model=cap_cmim w=23u l=23u m=1 spiceprefix=X}
+T {0.8 pF, twice C1 for twice the current, so both track the gates alike} 940 1260 0 0 0.2 0.2 {}
+C {lab_pin.sym} 900 1290 0 1 {name=l93 lab=reference}
+C {lab_pin.sym} 900 1350 0 1 {name=l94 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1540 0 0 {name=MSr1 l=25u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {release, unit of MSd} 40 1480 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 1510 0 1 {name=l97 lab=reference}
-C {lab_pin.sym} -20 1540 0 0 {name=l98 lab=sd}
-C {lab_pin.sym} 20 1570 0 1 {name=l99 lab=vss}
-C {lab_pin.sym} 20 1540 0 1 {name=l100 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1540 0 0 {name=MEQ l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {holds the inputs equal until the release} 340 1480 0 0 0.2 0.2 {}
-C {lab_pin.sym} 320 1510 0 1 {name=l101 lab=low}
-C {lab_pin.sym} 280 1540 0 0 {name=l102 lab=hold}
-C {lab_pin.sym} 320 1570 0 1 {name=l103 lab=reference}
-C {lab_pin.sym} 320 1540 0 1 {name=l104 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1540 0 0 {name=MHL l=4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {takes the hold down with the gates after en} 640 1480 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 1510 0 1 {name=l105 lab=low}
-C {lab_pin.sym} 580 1540 0 0 {name=l106 lab=hold}
-C {lab_pin.sym} 620 1570 0 1 {name=l107 lab=pull}
-C {lab_pin.sym} 620 1540 0 1 {name=l108 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1540 0 0 {name=MHR l=4u w=0.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {as MHL, twice for the reference} 940 1480 0 0 0.2 0.2 {}
-C {lab_pin.sym} 920 1510 0 1 {name=l109 lab=reference}
-C {lab_pin.sym} 880 1540 0 0 {name=l110 lab=hold}
-C {lab_pin.sym} 920 1570 0 1 {name=l111 lab=pull}
-C {lab_pin.sym} 920 1540 0 1 {name=l112 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1760 0 0 {name=MHE l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {pull-downs off while en is low} 40 1700 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 1730 0 1 {name=l113 lab=pull}
-C {lab_pin.sym} -20 1760 0 0 {name=l114 lab=en}
-C {lab_pin.sym} 20 1790 0 1 {name=l115 lab=vss}
-C {lab_pin.sym} 20 1760 0 1 {name=l116 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 1760 0 0 {name=MTA l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {4.5 uA amplifier tail, always on like MG3} 340 1700 0 0 0.2 0.2 {}
-C {lab_pin.sym} 320 1790 0 1 {name=l117 lab=tail}
-C {lab_pin.sym} 280 1760 0 0 {name=l118 lab=gc}
-C {lab_pin.sym} 320 1730 0 1 {name=l119 lab=vdd}
-C {lab_pin.sym} 320 1760 0 1 {name=l120 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1760 0 0 {name=MAp l=4u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {input pair, 160 um2, weak inversion} 640 1700 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 1790 0 1 {name=l121 lab=mirror}
-C {lab_pin.sym} 580 1760 0 0 {name=l122 lab=reference}
-C {lab_pin.sym} 620 1730 0 1 {name=l123 lab=tail}
-C {lab_pin.sym} 620 1760 0 1 {name=l124 lab=tail}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1760 0 0 {name=MAn l=4u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1510 0 1 {name=l95 lab=reference}
+C {lab_pin.sym} -20 1540 0 0 {name=l96 lab=sd}
+C {lab_pin.sym} 20 1570 0 1 {name=l97 lab=vss}
+C {lab_pin.sym} 20 1540 0 1 {name=l98 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1540 0 0 {name=MSr2 l=25u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {release, unit of MSd} 340 1480 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 1510 0 1 {name=l99 lab=reference}
+C {lab_pin.sym} 280 1540 0 0 {name=l100 lab=sd}
+C {lab_pin.sym} 320 1570 0 1 {name=l101 lab=vss}
+C {lab_pin.sym} 320 1540 0 1 {name=l102 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1540 0 0 {name=MEQ l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {holds the inputs equal until the release} 640 1480 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 1510 0 1 {name=l103 lab=low}
+C {lab_pin.sym} 580 1540 0 0 {name=l104 lab=hold}
+C {lab_pin.sym} 620 1570 0 1 {name=l105 lab=reference}
+C {lab_pin.sym} 620 1540 0 1 {name=l106 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1540 0 0 {name=MHL l=4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {takes the hold down with the gates after en} 940 1480 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 1510 0 1 {name=l107 lab=low}
+C {lab_pin.sym} 880 1540 0 0 {name=l108 lab=hold}
+C {lab_pin.sym} 920 1570 0 1 {name=l109 lab=pull}
+C {lab_pin.sym} 920 1540 0 1 {name=l110 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1760 0 0 {name=MHR l=4u w=0.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {as MHL, twice for the reference} 40 1700 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1730 0 1 {name=l111 lab=reference}
+C {lab_pin.sym} -20 1760 0 0 {name=l112 lab=hold}
+C {lab_pin.sym} 20 1790 0 1 {name=l113 lab=pull}
+C {lab_pin.sym} 20 1760 0 1 {name=l114 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1760 0 0 {name=MHE l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pull-downs off while en is low} 340 1700 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 1730 0 1 {name=l115 lab=pull}
+C {lab_pin.sym} 280 1760 0 0 {name=l116 lab=en}
+C {lab_pin.sym} 320 1790 0 1 {name=l117 lab=vss}
+C {lab_pin.sym} 320 1760 0 1 {name=l118 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1760 0 0 {name=MTA l=4u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {9 uA amplifier tail, always on like MG3} 640 1700 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 1790 0 1 {name=l119 lab=tail}
+C {lab_pin.sym} 580 1760 0 0 {name=l120 lab=gc}
+C {lab_pin.sym} 620 1730 0 1 {name=l121 lab=vdd}
+C {lab_pin.sym} 620 1760 0 1 {name=l122 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1760 0 0 {name=MAp l=4u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {input pair, 160 um2, weak inversion} 940 1700 0 0 0.2 0.2 {}
-C {lab_pin.sym} 920 1790 0 1 {name=l125 lab=vctl}
-C {lab_pin.sym} 880 1760 0 0 {name=l126 lab=low}
-C {lab_pin.sym} 920 1730 0 1 {name=l127 lab=tail}
-C {lab_pin.sym} 920 1760 0 1 {name=l128 lab=tail}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1980 0 0 {name=MMd l=20u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {mirror, 160 um2, its balance near 0.5 V lies in the vctl range} 40 1920 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 1950 0 1 {name=l129 lab=mirror}
-C {lab_pin.sym} -20 1980 0 0 {name=l130 lab=mirror}
-C {lab_pin.sym} 20 2010 0 1 {name=l131 lab=vss}
-C {lab_pin.sym} 20 1980 0 1 {name=l132 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1980 0 0 {name=MMo l=20u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 1790 0 1 {name=l123 lab=mirror}
+C {lab_pin.sym} 880 1760 0 0 {name=l124 lab=reference}
+C {lab_pin.sym} 920 1730 0 1 {name=l125 lab=tail}
+C {lab_pin.sym} 920 1760 0 1 {name=l126 lab=tail}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1980 0 0 {name=MAn l=4u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {input pair, 160 um2, weak inversion} 40 1920 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 2010 0 1 {name=l127 lab=vctl}
+C {lab_pin.sym} -20 1980 0 0 {name=l128 lab=low}
+C {lab_pin.sym} 20 1950 0 1 {name=l129 lab=tail}
+C {lab_pin.sym} 20 1980 0 1 {name=l130 lab=tail}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1980 0 0 {name=MMd l=20u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {mirror, 160 um2, its balance near 0.5 V lies in the vctl range} 340 1920 0 0 0.2 0.2 {}
-C {lab_pin.sym} 320 1950 0 1 {name=l133 lab=vctl}
-C {lab_pin.sym} 280 1980 0 0 {name=l134 lab=mirror}
-C {lab_pin.sym} 320 2010 0 1 {name=l135 lab=vss}
-C {lab_pin.sym} 320 1980 0 1 {name=l136 lab=vss}
-C {sg13g2_pr/rppd.sym} 600 1980 0 0 {name=R4 w=0.5u l=19.4u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {10 kOhm, zero near the crossover} 640 1920 0 0 0.2 0.2 {}
-C {lab_pin.sym} 600 1950 0 1 {name=l137 lab=vctl}
-C {lab_pin.sym} 600 2010 0 1 {name=l138 lab=comp}
-C {sg13g2_pr/cap_cmim.sym} 900 1980 0 0 {name=C3 model=cap_cmim w=36.6u l=36.6u m=1 spiceprefix=X}
-T {2 pF} 940 1920 0 0 0.2 0.2 {}
-C {lab_pin.sym} 900 1950 0 1 {name=l139 lab=comp}
-C {lab_pin.sym} 900 2010 0 1 {name=l140 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2200 0 0 {name=MSS l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {start level on while en is low} 40 2140 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 2230 0 1 {name=l141 lab=feed}
-C {lab_pin.sym} -20 2200 0 0 {name=l142 lab=en}
-C {lab_pin.sym} 20 2170 0 1 {name=l143 lab=vdd}
-C {lab_pin.sym} 20 2200 0 1 {name=l144 lab=vdd}
-C {sg13g2_pr/rppd.sym} 300 2200 0 0 {name=RST w=0.5u l=192u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {100 kOhm, about 6 uA} 340 2140 0 0 0.2 0.2 {}
-C {lab_pin.sym} 300 2170 0 1 {name=l145 lab=feed}
-C {lab_pin.sym} 300 2230 0 1 {name=l146 lab=start}
-C {sg13g2_pr/rppd.sym} 600 2200 0 0 {name=RSU w=0.5u l=58u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {30 kOhm lifts the start to the top of the vctl range} 640 2140 0 0 0.2 0.2 {}
-C {lab_pin.sym} 600 2170 0 1 {name=l147 lab=start}
-C {lab_pin.sym} 600 2230 0 1 {name=l148 lab=foot}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 2200 0 0 {name=MST l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {start level diode} 940 2140 0 0 0.2 0.2 {}
-C {lab_pin.sym} 920 2170 0 1 {name=l149 lab=foot}
-C {lab_pin.sym} 880 2200 0 0 {name=l150 lab=foot}
-C {lab_pin.sym} 920 2230 0 1 {name=l151 lab=vss}
-C {lab_pin.sym} 920 2200 0 1 {name=l152 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2420 0 0 {name=MSV l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {vctl at the start level while en is low} 40 2360 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 2390 0 1 {name=l153 lab=vctl}
-C {lab_pin.sym} -20 2420 0 0 {name=l154 lab=off}
-C {lab_pin.sym} 20 2450 0 1 {name=l155 lab=start}
-C {lab_pin.sym} 20 2420 0 1 {name=l156 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 2420 0 0 {name=MSC l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {loop filter at the start level on every start} 340 2360 0 0 0.2 0.2 {}
-C {lab_pin.sym} 320 2390 0 1 {name=l157 lab=comp}
-C {lab_pin.sym} 280 2420 0 0 {name=l158 lab=off}
-C {lab_pin.sym} 320 2450 0 1 {name=l159 lab=start}
-C {lab_pin.sym} 320 2420 0 1 {name=l160 lab=vss}
+C {lab_pin.sym} 320 1950 0 1 {name=l131 lab=mirror}
+C {lab_pin.sym} 280 1980 0 0 {name=l132 lab=mirror}
+C {lab_pin.sym} 320 2010 0 1 {name=l133 lab=vss}
+C {lab_pin.sym} 320 1980 0 1 {name=l134 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1980 0 0 {name=MMo l=20u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {mirror, 160 um2, its balance near 0.5 V lies in the vctl range} 640 1920 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 1950 0 1 {name=l135 lab=vctl}
+C {lab_pin.sym} 580 1980 0 0 {name=l136 lab=mirror}
+C {lab_pin.sym} 620 2010 0 1 {name=l137 lab=vss}
+C {lab_pin.sym} 620 1980 0 1 {name=l138 lab=vss}
+C {sg13g2_pr/rppd.sym} 900 1980 0 0 {name=R4 w=0.5u l=9.7u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {5 kOhm, zero near 10 ns, steps vctl by the search current} 940 1920 0 0 0.2 0.2 {}
+C {lab_pin.sym} 900 1950 0 1 {name=l139 lab=vctl}
+C {lab_pin.sym} 900 2010 0 1 {name=l140 lab=comp}
+C {sg13g2_pr/cap_cmim.sym} 0 2200 0 0 {name=C3 model=cap_cmim w=36.6u l=36.6u m=1 spiceprefix=X}
+T {2 pF} 40 2140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 2170 0 1 {name=l141 lab=comp}
+C {lab_pin.sym} 0 2230 0 1 {name=l142 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 2200 0 0 {name=MCT l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {4.5 uA search comparator tail} 340 2140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 2230 0 1 {name=l143 lab=ctail}
+C {lab_pin.sym} 280 2200 0 0 {name=l144 lab=gc}
+C {lab_pin.sym} 320 2170 0 1 {name=l145 lab=vdd}
+C {lab_pin.sym} 320 2200 0 1 {name=l146 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 2200 0 0 {name=MC1 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {search pair, its offset only moves the threshold} 640 2140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 2230 0 1 {name=l147 lab=cdio}
+C {lab_pin.sym} 580 2200 0 0 {name=l148 lab=half}
+C {lab_pin.sym} 620 2170 0 1 {name=l149 lab=ctail}
+C {lab_pin.sym} 620 2200 0 1 {name=l150 lab=ctail}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 2200 0 0 {name=MC2 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {search pair, its offset only moves the threshold} 940 2140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 2230 0 1 {name=l151 lab=big}
+C {lab_pin.sym} 880 2200 0 0 {name=l152 lab=reference}
+C {lab_pin.sym} 920 2170 0 1 {name=l153 lab=ctail}
+C {lab_pin.sym} 920 2200 0 1 {name=l154 lab=ctail}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2420 0 0 {name=MC3 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {search mirror} 40 2360 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 2390 0 1 {name=l155 lab=cdio}
+C {lab_pin.sym} -20 2420 0 0 {name=l156 lab=cdio}
+C {lab_pin.sym} 20 2450 0 1 {name=l157 lab=vss}
+C {lab_pin.sym} 20 2420 0 1 {name=l158 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 2420 0 0 {name=MC4 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {search mirror, big is low while the swing is small} 340 2360 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 2390 0 1 {name=l159 lab=big}
+C {lab_pin.sym} 280 2420 0 0 {name=l160 lab=cdio}
+C {lab_pin.sym} 320 2450 0 1 {name=l161 lab=vss}
+C {lab_pin.sym} 320 2420 0 1 {name=l162 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 2420 0 0 {name=MSR l=4u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {9 uA search current, 4.5 mV/ns into C3} 640 2360 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 2450 0 1 {name=l163 lab=sfeed}
+C {lab_pin.sym} 580 2420 0 0 {name=l164 lab=gc}
+C {lab_pin.sym} 620 2390 0 1 {name=l165 lab=vdd}
+C {lab_pin.sym} 620 2420 0 1 {name=l166 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 2420 0 0 {name=MSE l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {search off while en is low} 940 2360 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 2450 0 1 {name=l167 lab=sfeed2}
+C {lab_pin.sym} 880 2420 0 0 {name=l168 lab=off}
+C {lab_pin.sym} 920 2390 0 1 {name=l169 lab=sfeed}
+C {lab_pin.sym} 920 2420 0 1 {name=l170 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2640 0 0 {name=MSW l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {soft search switch, short so it conducts from big near 0.8 V} 40 2580 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 2670 0 1 {name=l171 lab=vctl}
+C {lab_pin.sym} -20 2640 0 0 {name=l172 lab=big}
+C {lab_pin.sym} 20 2610 0 1 {name=l173 lab=sfeed2}
+C {lab_pin.sym} 20 2640 0 1 {name=l174 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 2640 0 0 {name=MSS l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {start level on while en is low} 340 2580 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 2670 0 1 {name=l175 lab=feed}
+C {lab_pin.sym} 280 2640 0 0 {name=l176 lab=en}
+C {lab_pin.sym} 320 2610 0 1 {name=l177 lab=vdd}
+C {lab_pin.sym} 320 2640 0 1 {name=l178 lab=vdd}
+C {sg13g2_pr/rppd.sym} 600 2640 0 0 {name=RST w=0.5u l=192u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {100 kOhm, about 6 uA} 640 2580 0 0 0.2 0.2 {}
+C {lab_pin.sym} 600 2610 0 1 {name=l179 lab=feed}
+C {lab_pin.sym} 600 2670 0 1 {name=l180 lab=start}
+C {sg13g2_pr/rppd.sym} 900 2640 0 0 {name=RSU w=0.5u l=10u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {5 kOhm, start near 0.48 V, below the lowest holding level} 940 2580 0 0 0.2 0.2 {}
+C {lab_pin.sym} 900 2610 0 1 {name=l181 lab=start}
+C {lab_pin.sym} 900 2670 0 1 {name=l182 lab=foot}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2860 0 0 {name=MST l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {start level diode} 40 2800 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 2830 0 1 {name=l183 lab=foot}
+C {lab_pin.sym} -20 2860 0 0 {name=l184 lab=foot}
+C {lab_pin.sym} 20 2890 0 1 {name=l185 lab=vss}
+C {lab_pin.sym} 20 2860 0 1 {name=l186 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 2860 0 0 {name=MSV l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {vctl at the start level while en is low} 340 2800 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 2830 0 1 {name=l187 lab=vctl}
+C {lab_pin.sym} 280 2860 0 0 {name=l188 lab=off}
+C {lab_pin.sym} 320 2890 0 1 {name=l189 lab=start}
+C {lab_pin.sym} 320 2860 0 1 {name=l190 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 2860 0 0 {name=MSC l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {loop filter at the start level on every start} 640 2800 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 2830 0 1 {name=l191 lab=comp}
+C {lab_pin.sym} 580 2860 0 0 {name=l192 lab=off}
+C {lab_pin.sym} 620 2890 0 1 {name=l193 lab=start}
+C {lab_pin.sym} 620 2860 0 1 {name=l194 lab=vss}
