@@ -327,6 +327,28 @@ core (Amplitude against held vctl on the extracted core), so the swing dies wher
 below its holding level. vctl was not read in these records. Not fixed, and the cause is taken to be
 that of the start rows in signoff/pending.
 
+Sustaining current over the corners
+-----------------------------------
+The extracted core alone, with an ideal tail current, ideal bleed sinks of (I0 - I_T)/2 and a small
+kick, was run for 250 ns at fixed tail currents in range B (study deck in the build folder, extracted
+core). The table gives the tail current at which a swing first holds.
+
+=========  ===========  ===========  ===========
+corner     vtune 0.2 V  vtune 0.6 V  vtune 1.0 V
+=========  ===========  ===========  ===========
+tt         0.38 mA      0.57 mA      0.74 mA
+slow_cold  below 0.40   not run      0.52 mA
+fast_hot   0.60 mA      0.90 mA      1.15 mA
+=========  ===========  ===========  ===========
+
+Above it the swing rises by 3 to 6 mVpp per uA and settles within 100 ns, so the 350 mVpp target
+lies 5 to 20 % above the sustaining current, and the tail current at the target spans about 0.37 to
+1.17 mA, a factor of 3.2, over vtune and corner. At fast_hot and vtune 1.0 V it is within 20 % of
+I0. A start level that gives every case an excess gain of 1.3 or more leaves the low cases at 3 to 5
+times the target swing, and a rise from below that reaches 1.2 mA within 100 ns passes the
+sustaining current long before the swing grows out of the noise. Not fixed. The start rows in
+signoff/pending carry this as their analysis.
+
 CI over its 30 minutes
 ----------------------
 With records of 300 ns the sign-off of the whole circuit took 38 min 19 s on 8 cores in CI, since
@@ -336,4 +358,59 @@ of 250 ns (startup 415 ns, the amploop step at 200 ns) and the longest benches l
 signoff/tunko.toml, the sign-off took 34 min 28 s and 257 CPU-minutes (CI of commit 32cb08a), only
 5 % less simulation, since the start transient costs most of each run. The startup record then
 went back to 455 ns, since a first-start window of 180 ns cannot hold a 150 ns start and its
-20-cycle hold at 0.45 GHz. Not fixed.
+20-cycle hold at 0.45 GHz. A coarser step was then tried on the extracted core alone with an ideal tail
+(200 ns at tt, range B, study deck in the build folder, up to six runs sharing the machine). A 40 or
+60 ps maximum step took 65 to 67 s against 38 s at 20 ps, and a 100 ps noise step with a 50 ps
+maximum step took 39 s, with the same swing within 0.1 %. The step is held by the noise source's
+breakpoints and the tank's own edges, so a coarser step saves nothing. Not fixed.
+
+Kicks on the steering loops at en
+---------------------------------
+With the tail and bleed switches in the sinks' sources, each source floated up while en was low and
+was pulled to ground at en, and the sinks' gate capacitance kicked tail_gate from 0.351 to 0.269 V
+and bleed_gate from 0.389 to 0.289 V within 0.5 ns. The follower that drove MT's gate was also the
+tail diode's, so MT's 1 pF sat inside the diode loop as a second pole close to its 1 pF dominant
+one. tail_sum wound up to 0.73 V, and the tail current peaked at 1.9 times its final value and
+took 60 ns to come within 3 % (held-vctl study deck, tt, vtune 0.6 V, vctl 0.505 V, extracted
+core). Each diode loop now keeps its own follower, and a copy of that follower drives the sinks
+through a pass switch, with the sinks' sources on vss and a pull-down on their gates while en is
+low. A 5 mV vctl step then settles within 3 % in 11 ns against 30 ns (mirror alone, tail held at
+0.234 V, tt), and CT and CB are 0.25 pF.
+
+Copy followers switched at their supply
+---------------------------------------
+The copy followers were first switched off at their drain while en was low. At en their sources
+rose from 0 to about 0.37 V, and their gate capacitance lifted bleed_sum and tail_sum by 20 to 25
+mV, which the loops took 40 ns to remove (same deck). The copy followers now stay on, and a pass
+switch joins each to its sinks' gates. The charge that the sinks' gates draw at en is returned to
+the follower as its source comes back to its level, so the loop node keeps no net step.
+
+Tail collapse with tail and bleed started together
+--------------------------------------------------
+With tail and bleed started at the same time, the outputs fell from 1.02 V to 0.23 V, the pair's
+gates followed them to 0.31 V, and the tail node fell to a few mV while MT turned on. The sense
+amplifier took the tail diode's drain down with it to 0.12 V, so tail_sum wound up by 45 mV and
+the tail current peaked at 1.27 times its final value (same deck). The bleed now keeps 30 uA per
+side while en is low, which holds the followers and their gate capacitors near their running bias,
+and the tail's pass switch closes about 4 ns after the bleed's through an RC delay. The tail node
+then stays above 0.19 V, the outputs' common mode stays within 0.04 V of its running level from
+10 ns after en, and the peak is 1.01 times the final value at vtune 0.6 V.
+
+Reference kicked by the bias outputs' drain switches
+----------------------------------------------------
+The drain switches of the replica's 100 uA source (160 um² of gate) and of the standby sinks moved
+their devices between triode and saturation at en, and the channel charge moved the reference
+node. pmos_gate fell by 10 mV and came back over 30 ns, MPO's current lifted the transconductor's
+source, and the tail current sat 4 % below its final value at 30 ns (same deck). The switched
+loads now hang on their own diode, MRB, fed by a PMOS copy of the reference, and pmos_gate stays
+within 1 mV.
+
+Tail in triode at slow_cold
+---------------------------
+At slow_cold the tail node runs at 0.03 to 0.08 V, with the outputs' common mode at 0.39 V against
+0.48 V in the headroom budget, so MT and the tail diode work in triode (held-vctl study deck,
+slow_cold, extracted core, both before and after the changes above). The diode loop's gain falls
+with the drain voltage, and after en the tail current needs 45 to 80 ns to come within 3 % and
+rises 13 to 26 % above its final value while the swing overshoots. The same mirror settles a
+tail-voltage step within 1 % in 7 ns with the tail held at 0.2 V. Not fixed. The tail's level is
+set by the pair's gate bias and the followers' drop, outside tail_mirror.
