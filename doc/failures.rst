@@ -414,3 +414,55 @@ with the drain voltage, and after en the tail current needs 45 to 80 ns to come 
 rises 13 to 26 % above its final value while the swing overshoots. The same mirror settles a
 tail-voltage step within 1 % in 7 ns with the tail held at 0.2 V. Not fixed. The tail's level is
 set by the pair's gate bias and the followers' drop, outside tail_mirror.
+
+Detector followers load the gates
+---------------------------------
+In a study deck with the extracted core, an ideal tail current taken from tail_mirror's vctl map
+with a 3 ns lag, ideal bleed sinks of (I0 - I_T)/2 with I0 of 1.39 mA and amp_loop on the gates
+(ideal-tail loop deck, tt, range B), the sustaining tail current is well above that of the core
+alone. With vctl held at 0.47 V (0.49 mA) at vtune 0.2 V the core alone holds 471 mVpp and dies
+with amp_loop on its gates. With the detector followers' gates moved off the pair's gates it holds
+424 mVpp, and with only the gate-average resistors moved off it still dies. At vtune 1.0 V and
+0.60 V (0.97 mA) the core alone holds 710 mVpp, with only the averaging resistors 686 mVpp, and
+with the detector followers it dies. The hold capacitor keeps the followers' sources still, so
+their gate capacitance is not bootstrapped and lowers k. The sustaining current in this deck is
+therefore about 0.5 mA at vtune 0.2 V and 1.0 to 1.2 mA at vtune 1.0 V at tt. Not fixed in
+amp_loop, since the followers' area is set by the offset budget.
+
+Hard onset at vtune 1.0 V with the detector on the gates
+--------------------------------------------------------
+At vtune 1.0 V a tank at rest starts only once vctl reaches 0.66 to 0.69 V (1.2 to 1.3 mA), and
+the swing then jumps to 1.1 Vpp. A running swing holds at lower vctl. With vctl held at 0.70 V and
+stepped down at 50 ns it settles at 607 mVpp at 0.63 V and falls to about 308 mVpp at 0.615 V,
+still falling slowly at 200 ns, and at 0.60 V it dies (ideal-tail loop deck, tt). The target
+therefore lies within about 15 mV of vctl of the collapse, where the envelope takes 50 ns or more
+to settle. A loop that lets vctl pass below the collapse loses the swing and must start it again
+from rest, with the jump to 1.1 Vpp. Not fixed.
+
+Search and clamp currents switched at full scale
+------------------------------------------------
+A search current into vctl while the detector reads less than about half the target, switched by a
+comparator through inverters, a 9 uA clamp sinking from vctl above about 1.3 times the target, a
+push-pull output on the search comparator and a constant sink against it all gave relaxation
+cycles between 0.9 to 1.2 Vpp and a dead tank at tt (ideal-tail loop deck). The tail's lag, the
+growth or decay of the envelope and the detector's release delay the response by 5 to 10 ns,
+and a full-scale current moves vctl by about 45 mV at once through R4 and then by 4.5 mV/ns, so
+each switching overshoots the holding level. Not kept.
+
+Swing set by the search path
+----------------------------
+The kept amp_loop drives its 9 uA search current through a short PMOS switch from the search
+comparator's output. The switch conducts a little while that output sits near 0.8 V, so near the
+target the comparator, not the error amplifier, sets the swing. At balance the amplifier's input
+stands about 11 mV off, and the swing settles at 520 to 550 mVpp at tt, 365 to 380 mVpp at
+slow_cold and 760 to 840 mVpp at fast_hot against the 350 mVpp target (ideal-tail loop deck). A
+switch of 0.3 um gave the same swing. One of 2 um let the swing from en die at vtune 1.0 V, and the
+tank then started from rest with the jump to 1.1 Vpp. Moving the comparator's reference 8 to 13 mV down brought the swing at tt to 340 to 430 mVpp,
+but the loop then cycled at vtune 1.0 V, close to the collapse above. Not fixed.
+
+No start at vtune 1.0 V at fast_hot
+-----------------------------------
+At fast_hot and vtune 1.0 V the search takes vctl to 1.15 V, the ideal tail stops at I0 (1.39 mA),
+and no swing grows within 250 ns (ideal-tail loop deck, with tail_mirror's map at tt). The core
+alone needs 1.15 mA there (Sustaining current over the corners), and the detector's load raises
+that above I0. Not fixed.

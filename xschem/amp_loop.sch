@@ -228,8 +228,8 @@ C {lab_pin.sym} 620 1950 0 1 {name=l135 lab=vctl}
 C {lab_pin.sym} 580 1980 0 0 {name=l136 lab=mirror}
 C {lab_pin.sym} 620 2010 0 1 {name=l137 lab=vss}
 C {lab_pin.sym} 620 1980 0 1 {name=l138 lab=vss}
-C {sg13g2_pr/rppd.sym} 900 1980 0 0 {name=R4 w=0.5u l=9.7u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {5 kOhm, zero near 10 ns, steps vctl by the search current} 940 1920 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 1980 0 0 {name=R4 w=0.5u l=19.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {10 kOhm, zero near 20 ns, drops vctl 45 mV as the search stops} 940 1920 0 0 0.2 0.2 {}
 C {lab_pin.sym} 900 1950 0 1 {name=l139 lab=vctl}
 C {lab_pin.sym} 900 2010 0 1 {name=l140 lab=comp}
 C {sg13g2_pr/cap_cmim.sym} 0 2200 0 0 {name=C3 model=cap_cmim w=36.6u l=36.6u m=1 spiceprefix=X}
@@ -266,8 +266,8 @@ C {lab_pin.sym} 320 2390 0 1 {name=l159 lab=big}
 C {lab_pin.sym} 280 2420 0 0 {name=l160 lab=cdio}
 C {lab_pin.sym} 320 2450 0 1 {name=l161 lab=vss}
 C {lab_pin.sym} 320 2420 0 1 {name=l162 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 2420 0 0 {name=MSR l=4u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {9 uA search current, 4.5 mV/ns into C3} 640 2360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 2420 0 0 {name=MSR l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {4.5 uA search, 2.2 mV/ns into C3, slow enough to land} 640 2360 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 2450 0 1 {name=l163 lab=sfeed}
 C {lab_pin.sym} 580 2420 0 0 {name=l164 lab=gc}
 C {lab_pin.sym} 620 2390 0 1 {name=l165 lab=vdd}
