@@ -451,11 +451,12 @@ each switching overshoots the holding level. Not kept.
 
 Swing set by the search path
 ----------------------------
-The kept amp_loop drives its 9 uA search current through a short PMOS switch from the search
+The kept amp_loop drives its 4.5 uA search current through a short PMOS switch from the search
 comparator's output. The switch conducts a little while that output sits near 0.8 V, so near the
 target the comparator, not the error amplifier, sets the swing. At balance the amplifier's input
-stands about 11 mV off, and the swing settles at 520 to 550 mVpp at tt, 365 to 380 mVpp at
-slow_cold and 760 to 840 mVpp at fast_hot against the 350 mVpp target (ideal-tail loop deck). A
+stands about 11 mV off, and the swing settles at 529 to 543 mVpp at tt, 371 to 378 mVpp at
+slow_cold and 765 to 841 mVpp at fast_hot against the 350 mVpp target (ideal-tail loop deck with
+the standby bleed, extracted core). A
 switch of 0.3 um gave the same swing. One of 2 um let the swing from en die at vtune 1.0 V, and the
 tank then started from rest with the jump to 1.1 Vpp. Moving the comparator's reference 8 to 13 mV down brought the swing at tt to 340 to 430 mVpp,
 but the loop then cycled at vtune 1.0 V, close to the collapse above. Not fixed.
@@ -466,3 +467,15 @@ At fast_hot and vtune 1.0 V the search takes vctl to 1.15 V, the ideal tail stop
 and no swing grows within 250 ns (ideal-tail loop deck, with tail_mirror's map at tt). The core
 alone needs 1.15 mA there (Sustaining current over the corners), and the detector's load raises
 that above I0. Not fixed.
+
+Start overshoot after the search
+--------------------------------
+With the kept loop the search raises vctl at about 2.2 mV/ns from its 0.48 V start level once the
+hold releases, 12 ns after en. The swing grows out of the noise only 10 to 20 ns after vctl passes
+the sustaining level, by which time vctl lies 12 to 92 mV above the level where it settles, so
+the swing reaches 0.77 to 1.19 Vpp before the error amplifier brings vctl back at about 1 mV/ns.
+The first start overshoots its final swing by 64 to 124 % at tt, 103 to 149 % at slow_cold and 41
+to 51 % at fast_hot (ideal-tail loop deck with the standby bleed and the tail 4 ns after the bleed,
+extracted core). A 9 uA search with a 5 kOhm zero resistor overshot by 87 to 140 % at tt, and a 15
+kOhm resistor, which drops vctl further as the search stops, settled faster but overshot by 194 %
+at vtune 0.2 V. Not fixed.
