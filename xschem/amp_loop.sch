@@ -198,8 +198,8 @@ C {lab_pin.sym} 320 1730 0 1 {name=l115 lab=pull}
 C {lab_pin.sym} 280 1760 0 0 {name=l116 lab=en}
 C {lab_pin.sym} 320 1790 0 1 {name=l117 lab=vss}
 C {lab_pin.sym} 320 1760 0 1 {name=l118 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1760 0 0 {name=MTA l=4u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {9 uA amplifier tail, always on like MG3} 640 1700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1760 0 0 {name=MTA l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {4.5 uA amplifier tail, crossover low against the tail's lag} 640 1700 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 1790 0 1 {name=l119 lab=tail}
 C {lab_pin.sym} 580 1760 0 0 {name=l120 lab=gc}
 C {lab_pin.sym} 620 1730 0 1 {name=l121 lab=vdd}
@@ -294,8 +294,8 @@ C {sg13g2_pr/rppd.sym} 600 2640 0 0 {name=RST w=0.5u l=192u model=rppd body=vss 
 T {100 kOhm, about 6 uA} 640 2580 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 2610 0 1 {name=l179 lab=feed}
 C {lab_pin.sym} 600 2670 0 1 {name=l180 lab=start}
-C {sg13g2_pr/rppd.sym} 900 2640 0 0 {name=RSU w=0.5u l=10u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {5 kOhm, start near 0.48 V, below the lowest holding level} 940 2580 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 2640 0 0 {name=RSU w=0.5u l=26u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {13.5 kOhm, start near 0.52 V, below the onset at every vtune} 940 2580 0 0 0.2 0.2 {}
 C {lab_pin.sym} 900 2610 0 1 {name=l181 lab=start}
 C {lab_pin.sym} 900 2670 0 1 {name=l182 lab=foot}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2860 0 0 {name=MST l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
