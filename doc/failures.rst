@@ -454,9 +454,10 @@ Swing set by the search path
 The kept amp_loop drives its 4.5 uA search current through a short PMOS switch from the search
 comparator's output. The switch conducts a little while that output sits near 0.8 V, so near the
 target the comparator, not the error amplifier, sets the swing. At balance the amplifier's input
-stands about 11 mV off, and the swing settles at 529 to 543 mVpp at tt, 371 to 378 mVpp at
-slow_cold and 765 to 841 mVpp at fast_hot against the 350 mVpp target (ideal-tail loop deck with
-the standby bleed, extracted core). A
+stands about 11 mV off, and the swing settles at 540 to 560 mVpp at tt, 368 to 386 mVpp at
+slow_cold and 827 to 841 mVpp at fast_hot against the 350 mVpp target (kept loop, ideal-tail loop
+deck with the standby bleed, extracted core), and at 548 to 556 mVpp at tt with the merged
+tail_mirror. A
 switch of 0.3 um gave the same swing. One of 2 um let the swing from en die at vtune 1.0 V, and the
 tank then started from rest with the jump to 1.1 Vpp. Moving the comparator's reference 8 to 13 mV down brought the swing at tt to 340 to 430 mVpp,
 but the loop then cycled at vtune 1.0 V, close to the collapse above. Not fixed.
@@ -470,12 +471,31 @@ that above I0. Not fixed.
 
 Start overshoot after the search
 --------------------------------
-With the kept loop the search raises vctl at about 2.2 mV/ns from its 0.48 V start level once the
-hold releases, 12 ns after en. The swing grows out of the noise only 10 to 20 ns after vctl passes
-the sustaining level, by which time vctl lies 12 to 92 mV above the level where it settles, so
-the swing reaches 0.77 to 1.19 Vpp before the error amplifier brings vctl back at about 1 mV/ns.
-The first start overshoots its final swing by 64 to 124 % at tt, 103 to 149 % at slow_cold and 41
-to 51 % at fast_hot (ideal-tail loop deck with the standby bleed and the tail 4 ns after the bleed,
-extracted core). A 9 uA search with a 5 kOhm zero resistor overshot by 87 to 140 % at tt, and a 15
-kOhm resistor, which drops vctl further as the search stops, settled faster but overshot by 194 %
-at vtune 0.2 V. Not fixed.
+The search raises vctl at about 2.2 mV/ns from the start level once the hold releases, 12 ns after
+en. The swing grows out of the noise only 10 to 20 ns after vctl passes the sustaining level, by
+which time vctl lies 12 to 92 mV above the level where it settles, so the swing reaches 0.77 to
+1.19 Vpp before the error amplifier brings vctl back at about 1 mV/ns (0.48 V start, ideal-tail
+loop deck with the standby bleed and the tail 4 ns after the bleed, extracted core). The first
+start then overshoots its final swing by 64 to 124 % at tt. With the kept 0.52 V start and 4.5 uA
+amplifier it overshoots by 42 to 128 % at tt, 137 to 169 % at slow_cold and up to 43 % at
+fast_hot in the same deck, and by 18 to 111 % at tt with the merged tail_mirror (whole-circuit
+deck). A 9 uA search with a 5 kOhm zero resistor overshot by 87 to 140 % at tt, and a 15 kOhm
+resistor, which drops vctl further as the search stops, settled faster but overshot by 194 % at
+vtune 0.2 V. Not fixed.
+
+Envelope ringing with the merged tail_mirror
+--------------------------------------------
+With the tail_mirror cut joined from tailstart, the loop with a 9 uA error amplifier, 2 pF and 10
+kOhm left the envelope ringing by about 10 % with a period near 60 ns at vtune 0.2 and 0.6 V, and
+no record settled within the startup bench's first-start window (startup, tt, extracted core). The
+same loop settled in the ideal-tail deck, whose tail lags by 3 ns, so the merged mirror adds phase
+at the crossover. A 3 pF loop filter damped vtune 0.2 V but not 0.6 V or range A. A 4.5 uA
+amplifier tail, which halves the crossover, settles every case (whole-circuit deck from the startup
+bench's netlist, one vtune per run, tt, extracted core). Fixed that way.
+
+Late start at vtune 1.0 V with the merged tail_mirror
+-----------------------------------------------------
+With the merged mirror a tank at rest at vtune 1.0 V starts only near 0.72 to 0.75 V of vctl, and
+from the 0.48 V start level the search took until 90 to 120 ns after en to get there (startup and
+the whole-circuit deck, tt, extracted core). The start level is now near 0.52 V, still below the
+onset at vtune 0.2 V, and the swing at vtune 1.0 V then grows from about 20 ns after en.
