@@ -464,8 +464,8 @@ but the loop then cycled at vtune 1.0 V, close to the collapse above. Not fixed.
 
 No start at vtune 1.0 V at fast_hot
 -----------------------------------
-At fast_hot and vtune 1.0 V the search takes vctl to 1.15 V, the ideal tail stops at I0 (1.39 mA),
-and no swing grows within 250 ns (ideal-tail loop deck, with tail_mirror's map at tt). The core
+At fast_hot and vtune 1.0 V the search takes vctl to 1.07 to 1.15 V, the ideal tail stops at I0
+(1.39 mA), and no swing grows within 250 ns (ideal-tail loop deck, with tail_mirror's map at tt). The core
 alone needs 1.15 mA there (Sustaining current over the corners), and the detector's load raises
 that above I0. Not fixed.
 
