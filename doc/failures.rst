@@ -505,7 +505,7 @@ Start at slow_cold and fast_hot with the merged tail_mirror
 With the kept loop and the merged tail_mirror, startup meets 135.4 ns at tt but gives no figure at
 slow_cold or fast_hot (startup, extracted core). At slow_cold the first start at vtune 0.2 V
 reaches 1.14 Vpp 37 ns after en and is still falling through 342 mVpp at the end of its window,
-since vctl falls at only about 0.3 mV/ns, and at vtune 0.6 V the swing rings between 315 and 435
+since vctl falls at only about 0.4 mV/ns, and at vtune 0.6 V the swing rings between 315 and 435
 mVpp with a period near 100 ns. At fast_hot the swing at vtune 0.2 V settles near 870 mVpp, the
-search reaches the onset at vtune 0.6 V only 150 ns after en near 0.92 V of vctl, and at vtune 1.0
+search reaches the onset at vtune 0.6 V only 150 ns after en, near 0.93 V of vctl, and at vtune 1.0
 V no swing grows with vctl at 1.01 V. Not fixed.
