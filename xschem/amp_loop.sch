@@ -243,13 +243,13 @@ C {lab_pin.sym} 280 2200 0 0 {name=l144 lab=gc}
 C {lab_pin.sym} 320 2170 0 1 {name=l145 lab=vdd}
 C {lab_pin.sym} 320 2200 0 1 {name=l146 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 2200 0 0 {name=MC1 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {search pair, its offset only moves the threshold} 640 2140 0 0 0.2 0.2 {}
+T {search pair, 4 um2, its offset enters the swing} 640 2140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 2230 0 1 {name=l147 lab=cdio}
 C {lab_pin.sym} 580 2200 0 0 {name=l148 lab=half}
 C {lab_pin.sym} 620 2170 0 1 {name=l149 lab=ctail}
 C {lab_pin.sym} 620 2200 0 1 {name=l150 lab=ctail}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 2200 0 0 {name=MC2 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {search pair, its offset only moves the threshold} 940 2140 0 0 0.2 0.2 {}
+T {search pair, 4 um2, its offset enters the swing} 940 2140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 2230 0 1 {name=l151 lab=big}
 C {lab_pin.sym} 880 2200 0 0 {name=l152 lab=reference}
 C {lab_pin.sym} 920 2170 0 1 {name=l153 lab=ctail}
