@@ -446,3 +446,98 @@ of 0.51 V, and M1 leaves saturation near 0.67 V in the schematic core and 0.69 V
 core. Not fixed, and negm_pair is unchanged. The outputs' common mode must reach about 0.43 to
 0.44 V at slow_cold (follower Vgs of 0.65 V or less, 0.60 V in the budget) before the divider's
 share can rise, and M2r must keep the followers' current density when they change.
+
+Detector followers load the gates
+---------------------------------
+In a study deck with the extracted core, an ideal tail current taken from tail_mirror's vctl map
+with a 3 ns lag, ideal bleed sinks of (I0 - I_T)/2 with I0 of 1.39 mA and amp_loop on the gates
+(ideal-tail loop deck, tt, range B), the sustaining tail current is well above that of the core
+alone. With vctl held at 0.47 V (0.49 mA) at vtune 0.2 V the core alone holds 471 mVpp and dies
+with amp_loop on its gates. With the detector followers' gates moved off the pair's gates it holds
+424 mVpp, and with only the gate-average resistors moved off it still dies. At vtune 1.0 V and
+0.60 V (0.97 mA) the core alone holds 710 mVpp, with only the averaging resistors 686 mVpp, and
+with the detector followers it dies. The hold capacitor keeps the followers' sources still, so
+their gate capacitance is not bootstrapped and lowers k. The sustaining current in this deck is
+therefore about 0.5 mA at vtune 0.2 V and 1.0 to 1.2 mA at vtune 1.0 V at tt. Not fixed in
+amp_loop, since the followers' area is set by the offset budget.
+
+Hard onset at vtune 1.0 V with the detector on the gates
+--------------------------------------------------------
+At vtune 1.0 V a tank at rest starts only once vctl reaches 0.66 to 0.69 V (1.2 to 1.3 mA), and
+the swing then jumps to 1.1 Vpp. A running swing holds at lower vctl. With vctl held at 0.70 V and
+stepped down at 50 ns it settles at 607 mVpp at 0.63 V and falls to about 308 mVpp at 0.615 V,
+still falling slowly at 200 ns, and at 0.60 V it dies (ideal-tail loop deck, tt). The target
+therefore lies within about 15 mV of vctl of the collapse, where the envelope takes 50 ns or more
+to settle. A loop that lets vctl pass below the collapse loses the swing and must start it again
+from rest, with the jump to 1.1 Vpp. Not fixed.
+
+Search and clamp currents switched at full scale
+------------------------------------------------
+A search current into vctl while the detector reads less than about half the target, switched by a
+comparator through inverters, a 9 uA clamp sinking from vctl above about 1.3 times the target, a
+push-pull output on the search comparator and a constant sink against it all gave relaxation
+cycles between 0.9 to 1.2 Vpp and a dead tank at tt (ideal-tail loop deck). The tail's lag, the
+growth or decay of the envelope and the detector's release delay the response by 5 to 10 ns,
+and a full-scale current moves vctl by about 45 mV at once through R4 and then by 4.5 mV/ns, so
+each switching overshoots the holding level. Not kept.
+
+Swing set by the search path
+----------------------------
+The kept amp_loop drives its 4.5 uA search current through a short PMOS switch from the search
+comparator's output. The switch conducts a little while that output sits near 0.8 V, so near the
+target the comparator, not the error amplifier, sets the swing. At balance the amplifier's input
+stands about 11 mV off, and the swing settles at 540 to 560 mVpp at tt, 368 to 386 mVpp at
+slow_cold and 827 to 841 mVpp at fast_hot against the 350 mVpp target (kept loop, ideal-tail loop
+deck with the standby bleed, extracted core), and at 548 to 556 mVpp at tt with the merged
+tail_mirror. A
+switch of 0.3 um gave the same swing. One of 2 um let the swing from en die at vtune 1.0 V, and the
+tank then started from rest with the jump to 1.1 Vpp. Moving the comparator's reference 8 to 13 mV down brought the swing at tt to 340 to 430 mVpp,
+but the loop then cycled at vtune 1.0 V, close to the collapse above. Not fixed.
+
+No start at vtune 1.0 V at fast_hot
+-----------------------------------
+At fast_hot and vtune 1.0 V the search takes vctl to 1.07 to 1.15 V, the ideal tail stops at I0
+(1.39 mA), and no swing grows within 250 ns (ideal-tail loop deck, with tail_mirror's map at tt). The core
+alone needs 1.15 mA there (Sustaining current over the corners), and the detector's load raises
+that above I0. Not fixed.
+
+Start overshoot after the search
+--------------------------------
+The search raises vctl at about 2.2 mV/ns from the start level once the hold releases, 12 ns after
+en. The swing grows out of the noise only 10 to 20 ns after vctl passes the sustaining level, by
+which time vctl lies 12 to 92 mV above the level where it settles, so the swing reaches 0.77 to
+1.19 Vpp before the error amplifier brings vctl back at about 1 mV/ns (0.48 V start, ideal-tail
+loop deck with the standby bleed and the tail 4 ns after the bleed, extracted core). The first
+start then overshoots its final swing by 64 to 124 % at tt. With the kept 0.52 V start and 4.5 uA
+amplifier it overshoots by 42 to 128 % at tt, 137 to 169 % at slow_cold and up to 43 % at
+fast_hot in the same deck, and by 18 to 111 % at tt with the merged tail_mirror (whole-circuit
+deck). A 9 uA search with a 5 kOhm zero resistor overshot by 87 to 140 % at tt, and a 15 kOhm
+resistor, which drops vctl further as the search stops, settled faster but overshot by 194 % at
+vtune 0.2 V. Not fixed.
+
+Envelope ringing with the merged tail_mirror
+--------------------------------------------
+With the tail_mirror cut joined from tailstart, the loop with a 9 uA error amplifier, 2 pF and 10
+kOhm left the envelope ringing by about 10 % with a period near 60 ns at vtune 0.2 and 0.6 V, and
+no record settled within the startup bench's first-start window (startup, tt, extracted core). The
+same loop settled in the ideal-tail deck, whose tail lags by 3 ns, so the merged mirror adds phase
+at the crossover. A 3 pF loop filter damped vtune 0.2 V but not 0.6 V or range A. A 4.5 uA
+amplifier tail, which halves the crossover, settles every case (whole-circuit deck from the startup
+bench's netlist, one vtune per run, tt, extracted core). Fixed that way.
+
+Late start at vtune 1.0 V with the merged tail_mirror
+-----------------------------------------------------
+With the merged mirror a tank at rest at vtune 1.0 V starts only near 0.72 to 0.75 V of vctl, and
+from the 0.48 V start level the search took until 90 to 120 ns after en to get there (startup and
+the whole-circuit deck, tt, extracted core). The start level is now near 0.52 V, still below the
+onset at vtune 0.2 V, and the swing at vtune 1.0 V then grows from about 20 ns after en.
+
+Start at slow_cold and fast_hot with the merged tail_mirror
+-----------------------------------------------------------
+With the kept loop and the merged tail_mirror, startup meets 135.4 ns at tt but gives no figure at
+slow_cold or fast_hot (startup, extracted core). At slow_cold the first start at vtune 0.2 V
+reaches 1.14 Vpp 37 ns after en and is still falling through 342 mVpp at the end of its window,
+since vctl falls at only about 0.4 mV/ns, and at vtune 0.6 V the swing rings between 315 and 435
+mVpp with a period near 100 ns. At fast_hot the swing at vtune 0.2 V settles near 870 mVpp, the
+search reaches the onset at vtune 0.6 V only 150 ns after en, near 0.93 V of vctl, and at vtune 1.0
+V no swing grows with vctl at 1.01 V. Not fixed.
