@@ -12,13 +12,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xdut.out_p) v(xdut.out_n) v(clk)
-tran 20p 250n 0 20p
+tran 20p 300n 0 20p
 let core = v(xdut.out_p)-v(xdut.out_n)
 wrdata duty_b.txt core v(clk)
 alterparam range_level=0
 alterparam vtune_level=0.2
 reset
-tran 20p 250n 0 20p
+tran 20p 300n 0 20p
 let core = v(xdut.out_p)-v(xdut.out_n)
 wrdata duty_a.txt core v(clk)
 .endc

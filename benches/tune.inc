@@ -14,7 +14,7 @@ foreach level 0.2 0.4 0.6 0.8 1.0
   reset
   * reset drops the save list, and an unsaved [ids] reads as one end value
   save v(xdut.out_p) v(xdut.out_n) v(clk) v(clk_div2) i(vsupply) @n.xdut.xmirror.xmcbp.nsg13_lv_nmos[ids] @n.xdut.xmirror.xmt.nsg13_lv_nmos[ids]
-  tran 20p 250n 0 20p
+  tran 20p 300n 0 20p
   let core = v(xdut.out_p)-v(xdut.out_n)
   let idd = -i(vsupply)
   * M2p as bleed sink plus half the tail, the drawn core has no device names

@@ -202,7 +202,7 @@ def duty():
     report("amp_max_mvpp", 1e3 * measure.worst(amps, "max"))
 
 
-STEP = 200e-9
+STEP = 250e-9
 
 
 def amploop():
