@@ -127,11 +127,14 @@ corrected where the cause lay in it (F rows). A reading of the corrected plan ad
        from zero. At tt the first start settles at 363 ns, and at slow_cold, slow_hot and fast_hot
        no record settles.
      - serious
-     - No node waits on a release rate. A timer holds the detector and the reference equal, with
-       matched pull-downs, until about 30 ns after en, vctl and the loop filter wait at a 0.59 V
-       start level while en is low, and the replica of the gate bias stays on. Not met yet: the
-       outputs step down at en, the tank swings 1.5 to 1.8 Vpp within a few ns, and no record
-       settles (signoff/pending).
+     - No node waits on a release rate. tail_mirror drives its sinks from copies of its diode
+       loops' followers through pass switches, keeps 30 uA of bleed per side while en is low and
+       starts the tail about 4 ns after the bleed, so the tail current at en peaks at 1.01 to 1.13
+       times its final value. amp_loop holds vctl at a 0.52 V start level while en is low, holds
+       the detector and the reference equal until about 12 ns after en, and raises vctl with a
+       4.5 uA search current while the swing is below half its target. Not met yet: the start
+       takes 135.4 ns at tt, but the swing overshoots by up to 114 %, settles near 550 mVpp, and
+       slow_cold and fast_hot give no figure (signoff/pending).
      - startup at every corner, first start and restart, with the project's rows startup_overshoot
        and startup_gate_bias
    * - F2
@@ -149,7 +152,10 @@ corrected where the cause lay in it (F rows). A reading of the corrected plan ad
      - The loop is budgeted in detector millivolts, with the detector and reference followers,
        sinks, amplifier pair and mirror sized for an offset sigma of 0.8 mV or less. Not met yet:
        the sizes give an estimated 0.94 mV, 0.69 mV of it from the two 16 um² detector followers,
-       and the mirror is 10 times its first-cut area rather than 20 to 50 (signoff/pending).
+       and the mirror is 10 times its first-cut area rather than 20 to 50. The start's search
+       comparator, whose 4 um² pair now sets the swing near its target, adds about 1.1 mV per
+       device, and the detector followers' gate capacitance raises the sustaining tail current
+       (signoff/pending).
      - duty over 32 samples, with duty_amplitude_min and duty_amplitude_max
    * - F4
      - Withdrawn. A record that had not settled was thought to give a figure. A cycle-by-cycle read
@@ -194,16 +200,20 @@ corrected where the cause lay in it (F rows). A reading of the corrected plan ad
        than the detector's hold can follow.
      - serious
      - vctl starts at a level meant to give an excess gain near 1.3 to 1.8, and the loop takes over
-       at the release. Not met yet: the swing rises by 13 to 55 mVpp per mV of vctl and the start
-       thresholds lie 0.17 V apart over vtune, so one level cannot serve (signoff/pending).
+       at the release. Not met yet: the sustaining tail current spans 0.37 to 1.17 mA over vtune and
+       corner on the extracted core, and the 350 mVpp target lies only 5 to 20 % above it, so one
+       level cannot serve. A start from below with a search current overshoots by 25 to 114 % at tt,
+       since the swing grows out of the noise 10 to 20 ns after vctl passes the sustaining level
+       (signoff/pending).
      - startup at every corner, startup_overshoot
    * - G2
      - The gate bias settles through RG and the divider with a time constant near 21 ns, so 20 ns
        after en the gates are 0.10 to 0.16 V high and the reference reads them as a false swing.
      - serious
      - The replica of the bias stays on while en is low, RG is lowered to 6 kOhm, and the hold and
-       reference stay equal until the release. Not met yet: the outputs' step at en kicks the gates
-       0.4 to 0.5 V low through Cc (signoff/pending).
+       reference stay equal until the release. The standby bleed now holds the outputs within
+       0.04 V of their running level from 10 ns after en. Not met yet: the gate level 20 ns after
+       en is 10.36 mV off at tt (signoff/pending).
      - startup, startup_gate_bias
    * - G3
      - No follower detector gives more than 6 to 10 mV per 100 mVpp, so the first plan's offset

@@ -222,8 +222,9 @@ part of that step into a differential kick, and the tank stands at 1.5 to 1.8 Vp
 en at every vtune point, before the tail current or any loop can act (startup, tt, schematic).
 The first start therefore overshoots by 200 to 400 % at tt whatever the start level, while a
 restart after 30 ns off, whose outputs have not risen all the way, overshoots less (5 % at
-vtune 1.0 V at slow_cold). Not fixed. The outputs' idle level is set outside amp_loop and
-negm_pair.
+vtune 1.0 V at slow_cold). Fixed in tail_mirror, whose bleed keeps 30 uA per side while en is
+low, so the outputs stay within 0.04 V of their running level from 10 ns after en (Tail collapse
+with tail and bleed started together).
 
 Slow settle read as ripple
 --------------------------
@@ -295,7 +296,8 @@ the tail's channel charge and rose only to 0.43 V, and the swing at vtune 1.0 V 
 against 1190 mVpp. 5 pF more on tail_gate and bleed_gate then removed the dip, but the steering's
 loops rang, tail_gate reached 0.43 V at 20 to 30 ns, and the swing died at 45 ns. Not fixed, and
 none of these is kept, since none was run in the startup bench. The steering's state while en is
-low has to match its running state, and its loops need damping.
+low has to match its running state, and its loops need damping. Fixed later in tail_mirror (Kicks
+on the steering loops at en and the notes after it).
 
 Faster error amplifier
 ----------------------

@@ -24,41 +24,44 @@ the pair's current, and a differential-to-CMOS buffer drives a divide-by-two fli
 
 ## Results
 
-The whole sign-offs of commits cf98260 (records of 300 ns) and 32cb08a (250 ns), each run by CI on
-a clean clone (`signoff run signoff/tunko.toml`, the core extracted from its layout, the other
-blocks as schematics), give no figure for any row. No record settles: at en the outputs step down and the tank swings to 1.2 to
-1.9 Vpp within a few nanoseconds, and the amplitude loop then lets the swing run in bursts or die.
-The swing rises by 13 to 55 mVpp per mV of vctl and the start thresholds lie 0.17 V of vctl apart
-over vtune, and at vtune 1.0 V the onset is hard, so neither one start level nor a loop stable at
-the steepest point holds the amplitude (doc/failures.rst). Every row therefore stands in
-signoff/pending, with the figures of earlier runs and each attempt. The drawn core itself passes
-its own sign-off (signoff/core.toml, SIGNOFF PASS).
+The figures below come from the whole sign-off of commit 89294f9, run on a clean clone
+(`signoff run signoff/tunko.toml`, the core extracted from its layout, the other blocks as
+schematics, SIGNOFF OPEN). With the clean tail start in tail_mirror and the search start in amp_loop
+the records settle at tt and at the fast corners, but the swing settles near 550 mVpp at tt and
+840 mVpp at fast_hot, set by the search comparator's offset rather than the 350 mVpp target, and
+the slow corners do not settle within their records (doc/failures.rst). Only function_typical and
+supply_current are met. Every other row stands in signoff/pending, with its figures and each
+attempt. The drawn core passes its own sign-off (signoff/core.toml, SIGNOFF PASS).
 
-| row | limit | sign-off of 32cb08a | best figure of an earlier run | run of that figure |
-|---|---|---|---|---|
-| function_typical, function_corners | at most 0.5 % | no figure | 0.0034 % at tt, 0.562 GHz in range A and 0.847 GHz in range B | function, tt, extracted core, 600 ns records |
-| range_a_low | at most 0.40 GHz | no figure | 0.275 GHz at tt, 0.381 GHz at fast_hot, vctl held by a source | whole circuit, schematic, held vctl |
-| range_a_high | at least 0.50 GHz | no figure | 0.730 GHz at tt, 0.53 GHz at slow_hot, vctl held | whole circuit, schematic, held vctl |
-| range_b_low | at most 0.80 GHz | no figure | 0.437 GHz at tt, 0.669 GHz at fast_hot, vctl held | whole circuit, schematic, held vctl |
-| range_b_high | at least 1.00 GHz | no figure | 1.163 GHz at tt, 0.83 GHz at slow_hot, vctl held (missed); 0.994 GHz at tt on the extracted core, unsettled | whole circuit, schematic, held vctl; tune_b, tt, extracted |
-| amplitude rows | 250 to 450 mVpp | no figure | 369 to 427 mVpp over vtune at tt in both ranges | tune_a and tune_b, tt, schematic |
-| startup | at most 150 ns | no figure | 214 ns at tt (vtune 1.0 V), the first start at vtune 0.2 V unsettled | startup, tt, schematic |
-| supply_current | at most 2.2 mA | no figure | 1.88 mA at tt | tune_b, tt, schematic |
-| duty_min, duty_max | 45 to 55 % in 32 samples | no figure | 48.65 to 50.69 % where settled, range A settled in 16 of 32 samples | duty, tt, 32 samples, schematic |
-| loop_overshoot | at most 25 % | no figure | 19.32 % at tt | amploop, tt, schematic |
-| loop_ripple | at most 2 % | no figure | 0.059 % with 2.2 to 2.7 % of drift at tt | amploop, tt, schematic |
-| model_a, model_b, phase_noise | | not built | | |
-| logic rows | | not built | | |
-| startup_overshoot, startup_gate_bias (project rows) | at most 30 %, 5 mV | no figure | 203 to 400 % and 0.7 to 10.7 mV at tt, read case by case | startup, tt, schematic |
-| ratio_a, ratio_b (project rows) | at most 0.5 % | no figure | clk_div2 at half the core at 1.391 GHz in a burst at fast_cold | tune_b, fast_cold, schematic |
-| follower_spread_a, follower_spread_b (project rows) | at most 10 % | no figure | 0.2 to 2.8 % over vtune in unsettled records | tune_a and tune_b, five corners, schematic |
-| duty_amplitude_min, duty_amplitude_max (project rows) | 250 to 450 mVpp in 32 samples | no figure | 335 to 437 mVpp where settled | duty, tt, 32 samples, schematic |
-| function_amplitude_min, function_amplitude_max (project rows) | 250 to 450 mVpp | no figure | 403 and 416 mVpp at tt | function, tt, extracted core, 600 ns records |
-| ai_factor_of_two (signoff/core.toml) | at most 5 % | 0.87 % at slow_cold, met at every corner | | ai_ac, extracted ai_load |
+| row | limit | sign-off of 89294f9, extracted core | corners without a figure |
+|---|---|---|---|
+| function_typical | at most 0.5 % | 0.0010 % at tt, met | |
+| function_corners | at most 0.5 % | 0.0039 % worst, at fast_hot | slow_cold, slow_hot |
+| range_a_low | at most 0.40 GHz | 0.376 GHz at tt, 0.4795 GHz at fast_hot | slow_cold, slow_hot, fast_cold |
+| range_a_high | at least 0.50 GHz | 0.668 GHz at tt, 0.740 GHz at fast_hot | slow_cold, slow_hot, fast_cold |
+| range_b_low | at most 0.80 GHz | 0.4475 GHz at tt | all but tt |
+| range_b_high | at least 1.00 GHz | 0.985 GHz at tt, missed | all but tt |
+| amplitude_a_min, amplitude_a_max | 250 to 450 mVpp | 551.4 to 553.8 mVpp at tt, 835.3 to 857.7 mVpp at fast_hot | slow_cold, slow_hot, fast_cold |
+| amplitude_b_min, amplitude_b_max | 250 to 450 mVpp | 549.6 to 557.1 mVpp at tt | all but tt |
+| startup | at most 150 ns | 135.4 ns at tt, 163.2 ns at slow_hot | slow_cold, fast_cold, fast_hot |
+| supply_current | at most 2.2 mA | 1.946 mA at tt, met | |
+| duty_min, duty_max | 45 to 55 % in 32 samples | 48.94 to 50.91 % in the 29 samples that settle | samples 1, 11 and 24 |
+| loop_overshoot | at most 25 % | 78.84 % at tt, 126.5 % at fast_cold | slow_cold, slow_hot, fast_hot |
+| loop_ripple | at most 2 % | 2.537 % at tt, 2.995 % at fast_cold | slow_cold, slow_hot, fast_hot |
+| model_a, model_b, phase_noise | | not built | |
+| logic rows | | not built | |
+| startup_overshoot, startup_gate_bias (project rows) | at most 30 %, 5 mV | 113.9 % and 10.36 mV at tt, 88.66 % and 22.08 mV at slow_hot | slow_cold, fast_cold, fast_hot |
+| ratio_a, ratio_b (project rows) | at most 0.5 % | 0.0030 % at fast_hot in range A, 0.0029 % at tt in range B | as the range rows |
+| follower_spread_a, follower_spread_b (project rows) | at most 10 % | 0.85 % at fast_hot in range A, 1.99 % at tt in range B | as the range rows |
+| duty_amplitude_min, duty_amplitude_max (project rows) | 250 to 450 mVpp in 32 samples | 447.6 to 800.4 mVpp in the 29 samples that settle | samples 1, 11 and 24 |
+| function_amplitude_min, function_amplitude_max (project rows) | 250 to 450 mVpp | 551.9 to 862.0 mVpp | slow_cold, slow_hot |
+| ai_factor_of_two (signoff/core.toml) | at most 5 % | 0.87 % at slow_cold, met at every corner | |
 
-The earlier figures come from runs on the way to this design, named in the last column and in
-signoff/pending, and do not all belong to the committed sizes. A figure that the benches did not
-print but that was read from an unsettled record says so. The ai_ac bench also prints the closed
+At fast_hot in range B the tank does not start at vtune 1.0 V, since the detector followers' load
+on the gates raises the sustaining tail current above I0. The tuning gain ratios of the stretch rows
+are 2.08 in range A and 4.12 in range B at tt (tune_a, tune_b).
+
+Figures of earlier runs on the way to this design stand in signoff/pending beside each row. The ai_ac bench also prints the closed
 forms: at vtune 0.6 V with each follower at 0.69 mA, the closed form L = Rtune/w_T reads 71 % high
 in range B and 135 % high in range A, and the full form with the gate-node capacitance is within
 13 % and 21 % (ai_ac, tt, schematic).
@@ -82,7 +85,7 @@ in range B and 135 % high in range A, and the full form with the gate-node capac
 | ai_load | xschem/ai_load.sch | followers with their bulk on their source, gate-source capacitors, Rtune in a range-A and a range-B rppd segment, a range switch on the vdd end, triode PMOS devices held at their channel midpoint, the vdd-referenced gate drive |
 | negm_pair | xschem/negm_pair.sch | pair M1p/M1n, coupling capacitors, 6 kOhm gate bias resistors and a bias from a replica follower that stays on while en is low |
 | tail_mirror | xschem/tail_mirror.sch | reference diode kept on while en is low, a ground-referenced NMOS transconductor that turns vctl into the tail current, clipped at I0/64 per unit, the bleed formed as I0 less the tail by subtraction at a mirror, copies of the diode loops' followers that drive the sinks through pass switches, the tail started about 4 ns after the bleed, 30 uA per bleed side while en is low, bias outputs switched by en on their own diode |
-| amp_loop | xschem/amp_loop.sch | follower peak detector on the pair's gates, a matched reference on their average, a PMOS-input five-transistor amplifier driving vctl, a start level held on vctl while en is low, a timer that holds detector and reference equal until the gate bias has settled |
+| amp_loop | xschem/amp_loop.sch | follower peak detector on the pair's gates, a matched reference on their average, a PMOS-input five-transistor amplifier driving vctl, a start level held on vctl while en is low below every onset, a search comparator that raises vctl by a 4.5 uA current while the swing is below half its target, a timer that holds detector and reference equal until the gate bias has settled |
 | buffer | xschem/buffer.sch | ac-coupled self-biased inverters, a differential pair, a restoring inverter and the clock driver |
 | core | spice/core.spice | ai_load and negm_pair, simulated from their extracted layout |
 | tunko | spice/tunko.spice | the top level, with the kit's sg13g2_dfrbp_1 as the divider |
@@ -169,8 +172,10 @@ two commands do everything:
 `make sim BENCH=tune_b CORNER=slow_hot` runs another bench at another corner, `make signoff` runs
 the whole sign-off, and `make crossings` runs ai_ac, function and startup at the four crossings of
 the specification's ranges (doc/crossings.rst). .ci/run runs both configurations whole and prints
-the sign-off's wall time. For commit 32cb08a the whole of .ci/run took 34 min 39 s on 8 cores from a
-clean clone, over the 30 minutes that the specification aims at (signoff/pending, ci_time).
+the sign-off's wall time. For commit 32cb08a, whose records did not settle, the whole of .ci/run took
+34 min 39 s on 8 cores from a clean clone. With settled tanks and 300 ns tune and duty records the
+spec checks of the sign-off of commit 89294f9 took 49 min 37 s, well over the 30 minutes that the
+specification aims at (signoff/pending, ci_time).
 
 | folder | content |
 |---|---|
