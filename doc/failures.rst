@@ -543,3 +543,14 @@ since vctl falls at only about 0.4 mV/ns, and at vtune 0.6 V the swing rings bet
 mVpp with a period near 100 ns. At fast_hot the swing at vtune 0.2 V settles near 870 mVpp, the
 search reaches the onset at vtune 0.6 V only 150 ns after en, near 0.93 V of vctl, and at vtune 1.0
 V no swing grows with vctl at 1.01 V. Not fixed.
+
+Search start at the corners
+---------------------------
+With the search start in amp_loop the sign-off of commit 89294f9 settles at tt and at the fast
+corners, but not at slow_cold and slow_hot in the 250 to 300 ns records of function, tune_a, tune_b
+and amploop, nor in 3 of the 32 duty samples. The swing settles near 550 mVpp at tt, 660 mVpp at
+fast_cold and 840 mVpp at fast_hot, since the search comparator's offset, not the error amplifier,
+sets it (Swing set by the search path). After amploop's 50 mV vtune step vctl overshoots by 78.84 %
+at tt and 126.5 % at fast_cold against 25 %, and the ripple is 2.5 to 3.0 % against 2 %, from the
+poorly damped ring that a vtune step leaves. Not fixed. The amplitude must come back to the error
+amplifier, with a search that turns fully off near half the target, before the corners can close.
