@@ -295,7 +295,7 @@ T {100 kOhm, about 6 uA} 640 2580 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 2610 0 1 {name=l179 lab=feed}
 C {lab_pin.sym} 600 2670 0 1 {name=l180 lab=start}
 C {sg13g2_pr/rppd.sym} 900 2640 0 0 {name=RSU w=0.5u l=26u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {13.5 kOhm, start near 0.52 V, below the onset at every vtune} 940 2580 0 0 0.2 0.2 {}
+T {13.5 kOhm, start near 0.52 V, the search lifts it from there} 940 2580 0 0 0.2 0.2 {}
 C {lab_pin.sym} 900 2610 0 1 {name=l181 lab=start}
 C {lab_pin.sym} 900 2670 0 1 {name=l182 lab=foot}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2860 0 0 {name=MST l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

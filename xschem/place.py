@@ -226,7 +226,7 @@ AMP_LOOP = (
         mos("MSW", "p", "vctl", "big", "sfeed2", "vdd", "1u", "0.13u", 1, "soft search switch, short so it conducts from big near 0.8 V"),
         mos("MSS", "p", "feed", "en", "vdd", "vdd", "1u", "0.13u", 1, "start level on while en is low"),
         rppd("RST", "feed", "start", "vss", "0.5u", "192u", "100 kOhm, about 6 uA"),
-        rppd("RSU", "start", "foot", "vss", "0.5u", "26u", "13.5 kOhm, start near 0.52 V, below the onset at every vtune"),
+        rppd("RSU", "start", "foot", "vss", "0.5u", "26u", "13.5 kOhm, start near 0.52 V, the search lifts it from there"),
         mos("MST", "n", "foot", "foot", "vss", "vss", "2u", "2u", 1, "start level diode"),
         mos("MSV", "n", "vctl", "off", "start", "vss", "2u", "0.13u", 1, "vctl at the start level while en is low"),
         mos("MSC", "n", "comp", "off", "start", "vss", "2u", "0.13u", 1, "loop filter at the start level on every start"),

@@ -55,7 +55,7 @@ attempt. The drawn core passes its own sign-off (signoff/core.toml, SIGNOFF PASS
 | follower_spread_a, follower_spread_b (project rows) | at most 10 % | 0.85 % at fast_hot in range A, 1.99 % at tt in range B | as the range rows |
 | duty_amplitude_min, duty_amplitude_max (project rows) | 250 to 450 mVpp in 32 samples | 447.6 to 800.4 mVpp in the 29 samples that settle | samples 1, 11 and 24 |
 | function_amplitude_min, function_amplitude_max (project rows) | 250 to 450 mVpp | 551.9 to 862.0 mVpp | slow_cold, slow_hot |
-| ai_factor_of_two (signoff/core.toml) | at most 5 % | 0.87 % at slow_cold, met at every corner | |
+| ai_factor_of_two (signoff/core.toml) | at most 5 % | 0.87 % at worst, met at every corner (core sign-off in the CI of cac08d7, extracted ai_load) | |
 
 At fast_hot in range B the tank does not start at vtune 1.0 V, since the detector followers' load
 on the gates raises the sustaining tail current above I0. The tuning gain ratios of the stretch rows
@@ -85,7 +85,7 @@ in range B and 135 % high in range A, and the full form with the gate-node capac
 | ai_load | xschem/ai_load.sch | followers with their bulk on their source, gate-source capacitors, Rtune in a range-A and a range-B rppd segment, a range switch on the vdd end, triode PMOS devices held at their channel midpoint, the vdd-referenced gate drive |
 | negm_pair | xschem/negm_pair.sch | pair M1p/M1n, coupling capacitors, 6 kOhm gate bias resistors and a bias from a replica follower that stays on while en is low |
 | tail_mirror | xschem/tail_mirror.sch | reference diode kept on while en is low, a ground-referenced NMOS transconductor that turns vctl into the tail current, clipped at I0/64 per unit, the bleed formed as I0 less the tail by subtraction at a mirror, copies of the diode loops' followers that drive the sinks through pass switches, the tail started about 4 ns after the bleed, 30 uA per bleed side while en is low, bias outputs switched by en on their own diode |
-| amp_loop | xschem/amp_loop.sch | follower peak detector on the pair's gates, a matched reference on their average, a PMOS-input five-transistor amplifier driving vctl, a start level held on vctl while en is low below every onset, a search comparator that raises vctl by a 4.5 uA current while the swing is below half its target, a timer that holds detector and reference equal until the gate bias has settled |
+| amp_loop | xschem/amp_loop.sch | follower peak detector on the pair's gates, a matched reference on their average, a PMOS-input five-transistor amplifier driving vctl, a start level near 0.52 V held on vctl while en is low, a search comparator that raises vctl by a 4.5 uA current while the swing is below half its target, a timer that holds detector and reference equal until the gate bias has settled |
 | buffer | xschem/buffer.sch | ac-coupled self-biased inverters, a differential pair, a restoring inverter and the clock driver |
 | core | spice/core.spice | ai_load and negm_pair, simulated from their extracted layout |
 | tunko | spice/tunko.spice | the top level, with the kit's sg13g2_dfrbp_1 as the divider |
