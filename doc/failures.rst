@@ -554,3 +554,70 @@ sets it (Swing set by the search path). After amploop's 50 mV vtune step vctl ov
 at tt and 126.5 % at fast_cold against 25 %, and the ripple is 2.5 to 3.0 % against 2 %, from the
 poorly damped ring that a vtune step leaves. Not fixed. The amplitude must come back to the error
 amplifier, with a search that turns fully off near half the target, before the corners can close.
+
+Coupling ratio lowered by the detector
+--------------------------------------
+The detector followers of amp_loop add about 57 fF to each pair gate at tt, read from k, and the
+coupling ratio k fell from 0.55 to 0.47 (0.52 to 0.43 at fast_hot). The start threshold below is the
+tail current at which the net conductance across the outputs at their resonance crosses zero, in a
+study deck of the whole circuit with amp_loop on the gates and its output left open, vctl held by a
+source, and an ideal extra tail current beyond I0 whose half returns to each output (small-signal
+study deck, extracted core). With the 60 um pair and 180 fF coupling capacitors the threshold at
+fast_hot and vtune 1.0 V was 1.79 mA against the 1.39 mA of I0, and 1.34 mA without amp_loop. A
+larger Cc alone lowers the threshold but loads the outputs through Cc in series with the gate node,
+and 15 um capacitors cost 9 % of the top of range B at tt. A narrower pair sheds gate load, which
+raises k and the frequency together. Screened on the extracted core with Cc resized and pair fingers
+left out (the same deck, vtune 1.0 V):
+
+=============================  ==================  ==================
+pair width, Cc side            tt                  fast_hot
+=============================  ==================  ==================
+60 um, 11 um (as drawn)        1.13 mA, 1.03 GHz   1.79 mA, 1.15 GHz
+60 um, 15 um                   0.73 mA, 0.94 GHz   1.09 mA, 1.02 GHz
+40 um, 13 um                   0.83 mA, 1.04 GHz   1.24 mA, 1.15 GHz
+32 um, 15 um                   0.73 mA, 1.04 GHz   1.07 mA, 1.14 GHz
+24 um, 15 um                   0.77 mA, 1.07 GHz   1.13 mA, 1.18 GHz
+16 um, 13 um                   0.99 mA, 1.16 GHz   1.44 mA, 1.29 GHz
+=============================  ==================  ==================
+
+The pair is now 32 um wide with 15 um (340 fF) coupling capacitors, and k is 0.73 at tt and 0.70 at
+fast_hot. On the drawn and extracted core the same deck gives:
+
+=========  ===========  ===========  ===========  ===========
+corner     vtune 0.2 V  vtune 0.2 V  vtune 1.0 V  vtune 1.0 V
+           before       after        before       after
+=========  ===========  ===========  ===========  ===========
+tt         0.575 mA     0.369 mA     1.130 mA     0.720 mA
+fast_hot   0.932 mA     0.538 mA     1.792 mA     1.053 mA
+slow_hot   0.484 mA     0.330 mA     0.947 mA     0.607 mA
+=========  ===========  ===========  ===========  ===========
+
+The resonance at the threshold, at vtune 1.0 V, moved from 1.031 to 1.055 GHz at tt, from 0.764 to
+0.789 GHz at slow_hot and from 1.152 to 1.157 GHz at fast_hot. With vctl held for 1.15 times the
+threshold (whole-circuit deck with amp_loop on the gates, 250 ns, extracted core) the top of range B
+ran at 0.950 GHz and 764 mVpp before and 1.026 GHz and 469 mVpp after at tt, and at 0.721 GHz and
+568 mVpp before and 0.758 GHz and 404 mVpp after at slow_hot. With amp_loop closed, range B now
+starts at fast_hot and vtune 1.0 V, and its swing is 512 mVpp and still falling slowly at 300 ns
+(the same deck with amp_loop driving vctl, extracted core). Since the detector reads the gate swing,
+the outputs settle about 0.65 times as large for the same target.
+
+Tail headroom lost to the narrower pair
+---------------------------------------
+The 32 um pair needs more Vgs, so with the old divider the tail node at slow_cold and vtune 1.0 V
+sat at 15 mV near 0.45 mA, against 45 mV with the 60 um pair, and the most tail current that MT gave
+fell from 0.90 to 0.55 mA against a threshold of 0.49 mA (small-signal deck, slow_cold, extracted
+core). RB is now 11.2 um, which lifts vb by about 19 mV and puts the share of Vgs at 0.34. The tail
+then gives 0.68 mA at most against a threshold of 0.52 mA (the same deck, with RB lengthened in a
+copy of the extracted netlist). The tail still runs in triode at slow_cold (Tail in triode at
+slow_cold).
+
+Envelope ringing with the higher coupling ratio
+-----------------------------------------------
+With k at 0.72 the gate swing moves faster with the tail current, which raises the amplitude loop's
+crossover. In tune_b at tt the swing at vtune 0.2 and 0.4 V rings between 354 and 413 mVpp with a
+period near 50 ns to the end of the record, so no figure is given, while vtune 0.6 to 1.0 V settle
+slowly near 370 to 380 mVpp (tune_b, tt, extracted core). In the whole-circuit deck with amp_loop
+driving vctl at vtune 0.2 V, before the change of RB, a 3 pF loop filter (C3 of 45 um) settles the
+swing within 1 % from 200 ns, and a 3.4 uA amplifier tail (MTA of 3 um) leaves 2 % of ring. The
+first swing after en still reaches 1.1 Vpp, since the 0.52 V start level now lies well above the
+thresholds. Not fixed here, since amp_loop is changed in its own branch.
