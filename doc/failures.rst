@@ -598,8 +598,10 @@ threshold (whole-circuit deck with amp_loop on the gates, 250 ns, extracted core
 ran at 0.950 GHz and 764 mVpp before and 1.026 GHz and 469 mVpp after at tt, and at 0.721 GHz and
 568 mVpp before and 0.758 GHz and 404 mVpp after at slow_hot. With amp_loop closed, range B now
 starts at fast_hot and vtune 1.0 V, and its swing is 512 mVpp and still falling slowly at 300 ns
-(the same deck with amp_loop driving vctl, extracted core). Since the detector reads the gate swing,
-the outputs settle about 0.65 times as large for the same target.
+(the same deck with amp_loop driving vctl, extracted core). In tune_b at fast_hot range B now runs
+from 0.6245 to 1.112 GHz at 500.9 to 517 mVpp, where before the tank did not start at vtune 0.8 and
+1.0 V within 300 ns (tune_b, fast_hot, extracted core). Since the detector reads the gate swing, the
+outputs settle about 0.65 times as large for the same target.
 
 Tail headroom lost to the narrower pair
 ---------------------------------------
@@ -607,17 +609,20 @@ The 32 um pair needs more Vgs, so with the old divider the tail node at slow_col
 sat at 15 mV near 0.45 mA, against 45 mV with the 60 um pair, and the most tail current that MT gave
 fell from 0.90 to 0.55 mA against a threshold of 0.49 mA (small-signal deck, slow_cold, extracted
 core). RB is now 11.2 um, which lifts vb by about 19 mV and puts the share of Vgs at 0.34. The tail
-then gives 0.68 mA at most against a threshold of 0.52 mA (the same deck, with RB lengthened in a
-copy of the extracted netlist). The tail still runs in triode at slow_cold (Tail in triode at
+then gives 0.68 mA at most against a threshold of 0.52 mA (the same deck, extracted core as
+drawn). The tail still runs in triode at slow_cold (Tail in triode at
 slow_cold).
 
-Envelope ringing with the higher coupling ratio
------------------------------------------------
-With k at 0.72 the gate swing moves faster with the tail current, which raises the amplitude loop's
-crossover. In tune_b at tt the swing at vtune 0.2 and 0.4 V rings between 354 and 413 mVpp with a
-period near 50 ns to the end of the record, so no figure is given, while vtune 0.6 to 1.0 V settle
-slowly near 370 to 380 mVpp (tune_b, tt, extracted core). In the whole-circuit deck with amp_loop
-driving vctl at vtune 0.2 V, before the change of RB, a 3 pF loop filter (C3 of 45 um) settles the
-swing within 1 % from 200 ns, and a 3.4 uA amplifier tail (MTA of 3 um) leaves 2 % of ring. The
-first swing after en still reaches 1.1 Vpp, since the 0.52 V start level now lies well above the
-thresholds. Not fixed here, since amp_loop is changed in its own branch.
+Envelope ringing with the new pair
+----------------------------------
+In tune_b at tt the swing at vtune 0.2 and 0.4 V rings between 354 and 413 mVpp with a period near
+50 ns to the end of the record, so no figure is given, while vtune 0.6 to 1.0 V settle slowly near
+370 to 380 mVpp (tune_b, tt, extracted core). The same ring shows in a whole-circuit deck with
+amp_loop driving vctl at vtune 0.2 V (extracted core), and with 13 um capacitors, k near 0.65, it
+rang between 414 and 450 mVpp, so the cause is not k alone and is not pinned down. In that deck a 3
+pF loop filter (C3 of 45 um) holds the swing within 1.3 % from 200 ns at vtune 0.2 and 0.4 V, and at
+fast_hot and vtune 1.0 V it still starts. A 3.4 uA amplifier tail (MTA of 3 um) left 2 % of ring at
+vtune 0.2 V (the same deck, before the change of RB). The first swing after en still reaches 1.1
+Vpp, since the 0.52 V start level now lies well above the thresholds. Not fixed here, since amp_loop
+is changed in its own branch. Without a figure of tune_b at tt, supply_current, met before, has
+no figure either.
