@@ -601,7 +601,11 @@ starts at fast_hot and vtune 1.0 V, and its swing is 512 mVpp and still falling 
 (the same deck with amp_loop driving vctl, extracted core). In tune_b at fast_hot range B now runs
 from 0.6245 to 1.112 GHz at 500.9 to 517 mVpp, where before the tank did not start at vtune 0.8 and
 1.0 V within 300 ns (tune_b, fast_hot, extracted core). Since the detector reads the gate swing, the
-outputs settle about 0.65 times as large for the same target.
+outputs settle about 0.65 times as large for the same target. At fast_cold and vtune 1.0 V the
+threshold fell from 1.587 to 0.955 mA, at 1.248 GHz. In range A the threshold at vtune 0.2 V fell
+from 0.546 to 0.349 mA at tt and from 0.878 to 0.505 mA at fast_hot, and the resonance there from
+0.395 to 0.371 GHz at tt and from 0.490 to 0.460 GHz at fast_hot, while the top at vtune 1.0 V
+moved from 0.688 to 0.694 GHz at tt (small-signal study deck, extracted core).
 
 Tail headroom lost to the narrower pair
 ---------------------------------------
