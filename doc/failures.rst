@@ -629,4 +629,5 @@ fast_hot and vtune 1.0 V it still starts. A 3.4 uA amplifier tail (MTA of 3 um) 
 vtune 0.2 V (the same deck, before the change of RB). The first swing after en still reaches 1.1
 Vpp, since the 0.52 V start level now lies well above the thresholds. Not fixed here, since amp_loop
 is changed in its own branch. Without a figure of tune_b at tt, supply_current, met before, has
-no figure either.
+no figure either. tune_a at tt rings the same way, by 3 to 4 % at every vtune point, and gives no
+figure (tune_a, tt, extracted core).
