@@ -630,4 +630,9 @@ vtune 0.2 V (the same deck, before the change of RB). The first swing after en s
 Vpp, since the 0.52 V start level now lies well above the thresholds. Not fixed here, since amp_loop
 is changed in its own branch. Without a figure of tune_b at tt, supply_current, met before, has
 no figure either. tune_a at tt rings the same way, by 3 to 4 % at every vtune point, and gives no
-figure (tune_a, tt, extracted core).
+figure (tune_a, tt, extracted core). function and startup, met at tt before, give no figure at tt
+either (function, startup, tt, extracted core). With C3 at 3 pF in a copy of those decks' netlists,
+range B in function holds 363 mVpp within 1 % from 150 ns, while range A still falls through 360
+mVpp at the end of its 250 ns record after a 1 Vpp start, and startup still gives no figure (function
+and startup decks with C3 changed, tt, extracted core). The loop filter and a lower start level
+must come with this pair.
