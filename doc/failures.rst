@@ -554,3 +554,52 @@ sets it (Swing set by the search path). After amploop's 50 mV vtune step vctl ov
 at tt and 126.5 % at fast_cold against 25 %, and the ripple is 2.5 to 3.0 % against 2 %, from the
 poorly damped ring that a vtune step leaves. Not fixed. The amplitude must come back to the error
 amplifier, with a search that turns fully off near half the target, before the corners can close.
+
+Search latch armed through a slow comparator
+--------------------------------------------
+The first latch for the search had an arm latch, set once the comparator read a small swing after
+the release, and a stop latch, set once it then read a large one, with a second comparator stage of
+4 um by 2 um on big. That gate and the comparator's 2.25 uA per side made big slew at about 1 mV/ns,
+so at vtune 1.0 V it took until about 95 ns after en to fall below the trip point, and the search
+started only then (whole-circuit deck from the startup bench's netlist, one vtune per run, tt, extracted
+core). MBZ now holds big low until the release, so the first reading after it is small and no arm
+latch is needed, the second stage MKN is 1 um², and the comparator's tail is 9 uA. The stop then
+follows half passing reference by 7 to 10 ns, against 16 ns with a 4 um² second stage and a
+4.5 uA tail (same deck).
+
+Error amplifier alone below the fold
+------------------------------------
+With the search stopped for good and nothing else changed, startup at tt gives no figure (startup,
+tt, extracted core). At vtune 0.6 V the first start reaches 999 mVpp, the 45 mV drop through R4 as
+the search stops and the amplifier then hold vctl near 0.565 V, below the level where the running
+swing holds, and the swing dies by 130 ns. The amplifier alone moves vctl by only about 0.1 mV/ns
+at the 7.6 mV error of a dead tank, since its transconductance is about 42 uS (dc bench of the
+amplifier alone, tt), so the tank stayed dead to the end of the record. A 1.1 uA restart current
+while the comparator reads a small swing brought the tank back, but then it died and restarted in
+cycles of 100 to 150 ns, and no record settled (startup, tt, extracted core). The cause is the
+target. While the swing decays at vtune 0.6 V the amplifier balances at about 270 to 310 mVpp,
+which lies below the fold (Hard onset at vtune 1.0 V with the detector on the gates), so the loop
+can only hold the swing where the tank cannot. With the target doubled to 15 mV of detector, the
+amplifier settles vtune 0.6 V at 394 to 415 mVpp at tt without a collapse. The restart current is
+kept against a collapse at the corners.
+
+Search drop below the holding level at vtune 1.0 V
+--------------------------------------------------
+With the search current into vctl, its stop dropped vctl by 45 mV through R4. At vtune 1.0 V that
+took vctl from 0.67 to 0.62 V, below the running swing's holding level, and the first start died
+at 70 ns and started again from rest at 110 ns, 155.2 ns in all (startup, tt, extracted core). The
+search now feeds the midpoint of R4, so its start lifts and its stop drops vctl by 22 mV, and the
+same start settles in 131.5 ns.
+
+Start overshoot at vtune 0.2 V with the latch
+---------------------------------------------
+At the release vctl jumps by about 80 mV, from the steps of the search and the restart through R4
+(33 mV), the amplifier's pull at a dead tank with the doubled target, and the charge that the
+search and restart feeds hold while their switches are open. At vtune 0.2 V the swing then reaches
+1.37 Vpp, and the 9 uA amplifier takes about 150 ns to bring vctl from 0.63 to 0.50 V, so the first start
+does not settle in its window at tt and slow_cold (startup, extracted core). The amplifier's tail
+was doubled to 9 uA for this, which lowers vctl there at 0.7 against 0.5 mV/ns (whole-circuit
+deck and startup, tt). A start level about
+20 mV lower left vtune 0.2 V unchanged, since the swing there grows only after the release, and
+held the start at vtune 1.0 V back to 60 ns, when vctl reached 0.71 V (whole-circuit deck, tt).
+Not fixed.
