@@ -593,9 +593,9 @@ same start settles in 131.5 ns.
 
 Start overshoot at vtune 0.2 V with the latch
 ---------------------------------------------
-At the release vctl jumps by about 80 mV, from the steps of the search and the restart through R4
-(33 mV), the amplifier's pull at a dead tank with the doubled target, and the charge that the
-search and restart feeds hold while their switches are open. At vtune 0.2 V the swing then reaches
+Within 10 ns of the release vctl rises by about 80 mV. The search and the restart step it by 33 mV
+through R4, the amplifier pulls it up by about 1.3 uA at a dead tank with the doubled target, and
+the three together ramp it at about 3.4 mV/ns until the swing grows. At vtune 0.2 V the swing then reaches
 1.37 Vpp, and the 9 uA amplifier takes about 150 ns to bring vctl from 0.63 to 0.50 V, so the first start
 does not settle in its window at tt and slow_cold (startup, extracted core). The amplifier's tail
 was doubled to 9 uA for this, which lowers vctl there at 0.7 against 0.5 mV/ns (whole-circuit
