@@ -569,7 +569,8 @@ and 15 um capacitors cost 9 % of the top of range B at tt. A narrower pair sheds
 raises k and the frequency together. Screened on the extracted core with Cc resized and pair fingers
 left out (the same deck, vtune 1.0 V):
 
-=============================  ==================  ==================
+=============================  ==================  ===========
+
 pair width, Cc side            tt                  fast_hot
 =============================  ==================  ==================
 60 um, 11 um (as drawn)        1.13 mA, 1.03 GHz   1.79 mA, 1.15 GHz
@@ -636,3 +637,52 @@ range B in function holds 363 mVpp within 1 % from 150 ns, while range A still f
 mVpp at the end of its 250 ns record after a 1 Vpp start, and startup still gives no figure (function
 and startup decks with C3 changed, tt, extracted core). The loop filter and a lower start level
 must come with this pair.
+=======
+Search latch armed through a slow comparator
+--------------------------------------------
+The first latch for the search had an arm latch, set once the comparator read a small swing after
+the release, and a stop latch, set once it then read a large one, with a second comparator stage of
+4 um by 2 um on big. That gate and the comparator's 2.25 uA per side made big slew at about 1 mV/ns,
+so at vtune 1.0 V it took until about 95 ns after en to fall below the trip point, and the search
+started only then (whole-circuit deck from the startup bench's netlist, one vtune per run, tt, extracted
+core). MBZ now holds big low until the release, so the first reading after it is small and no arm
+latch is needed, the second stage MKN is 1 um², and the comparator's tail is 9 uA. The stop then
+follows half passing reference by 7 to 10 ns, against 16 ns with a 4 um² second stage and a
+4.5 uA tail (same deck).
+
+Error amplifier alone below the fold
+------------------------------------
+With the search stopped for good and nothing else changed, startup at tt gives no figure (startup,
+tt, extracted core). At vtune 0.6 V the first start reaches 999 mVpp, the 45 mV drop through R4 as
+the search stops and the amplifier then hold vctl near 0.565 V, below the level where the running
+swing holds, and the swing dies by 130 ns. The amplifier alone moves vctl by only about 0.1 mV/ns
+at the 7.6 mV error of a dead tank, since its transconductance is about 42 uS (dc bench of the
+amplifier alone, tt), so the tank stayed dead to the end of the record. A 1.1 uA restart current
+while the comparator reads a small swing brought the tank back, but then it died and restarted in
+cycles of 100 to 150 ns, and no record settled (startup, tt, extracted core). The cause is the
+target. While the swing decays at vtune 0.6 V the amplifier balances at about 270 to 310 mVpp,
+which lies below the fold (Hard onset at vtune 1.0 V with the detector on the gates), so the loop
+can only hold the swing where the tank cannot. With the target doubled to 15 mV of detector, the
+amplifier settles vtune 0.6 V at 394 to 415 mVpp at tt without a collapse. The restart current is
+kept against a collapse at the corners.
+
+Search drop below the holding level at vtune 1.0 V
+--------------------------------------------------
+With the search current into vctl, its stop dropped vctl by 45 mV through R4. At vtune 1.0 V that
+took vctl from 0.67 to 0.62 V, below the running swing's holding level, and the first start died
+at 70 ns and started again from rest at 110 ns, 155.2 ns in all (startup, tt, extracted core). The
+search now feeds the midpoint of R4, so its start lifts and its stop drops vctl by 22 mV, and the
+same start settles in 131.5 ns.
+
+Start overshoot at vtune 0.2 V with the latch
+---------------------------------------------
+Within 10 ns of the release vctl rises by about 80 mV. The search and the restart step it by 33 mV
+through R4, the amplifier pulls it up by about 1.3 uA at a dead tank with the doubled target, and
+the three together ramp it at about 3.4 mV/ns until the swing grows. At vtune 0.2 V the swing then reaches
+1.37 Vpp, and the 9 uA amplifier takes about 150 ns to bring vctl from 0.63 to 0.50 V, so the first start
+does not settle in its window at tt and slow_cold (startup, extracted core). The amplifier's tail
+was doubled to 9 uA for this, which lowers vctl there at 0.7 against 0.5 mV/ns (whole-circuit
+deck and startup, tt). A start level about
+20 mV lower left vtune 0.2 V unchanged, since the swing there grows only after the release, and
+held the start at vtune 1.0 V back to 60 ns, when vctl reached 0.71 V (whole-circuit deck, tt).
+Not fixed.
