@@ -130,11 +130,12 @@ corrected where the cause lay in it (F rows). A reading of the corrected plan ad
      - No node waits on a release rate. tail_mirror drives its sinks from copies of its diode
        loops' followers through pass switches, keeps 30 uA of bleed per side while en is low and
        starts the tail about 4 ns after the bleed, so the tail current at en peaks at 1.01 to 1.13
-       times its final value. amp_loop holds vctl at a 0.52 V start level while en is low, holds
+       times its final value. amp_loop holds vctl at a 0.46 V start level while en is low, holds
        the detector and the reference equal until about 12 ns after en, and raises vctl with a
-       4.5 uA search current while the swing is below half its target. Not met yet: the start
-       takes 135.4 ns at tt, but the swing overshoots by up to 114 %, settles near 550 mVpp, and
-       slow_cold and fast_hot give no figure (signoff/pending).
+       4.5 uA search current that a latch stops for good once the swing first reads half its
+       target. Not met yet: the start takes 128.5 ns at tt, 157.8 ns at fast_cold and 187.1 ns at
+       fast_hot, the swing overshoots by up to 343 %, and slow_cold and slow_hot give no figure
+       (startup at each corner, extracted core, signoff/pending).
      - startup at every corner, first start and restart, with the project's rows startup_overshoot
        and startup_gate_bias
    * - F2

@@ -686,3 +686,18 @@ deck and startup, tt). A start level about
 20 mV lower left vtune 0.2 V unchanged, since the swing there grows only after the release, and
 held the start at vtune 1.0 V back to 60 ns, when vctl reached 0.71 V (whole-circuit deck, tt).
 Not fixed.
+
+Start level and loop filter with the 32 um pair
+-----------------------------------------------
+With the 32 um pair and the latched search joined, the 0.52 V start level lay above the sustaining
+level at every vtune, so the tank swung 0.5 to 0.9 Vpp within 20 ns of en and 1.0 to 1.3 Vpp by
+40 ns, and the 9 uA amplifier then took 150 ns to bring the swing down. At vtune 0.2 V the swing
+fell through the fold, died and started again, and no record of startup, tune_b or function settled
+at tt (each at tt, extracted core). The start level is now near 0.46 V (RSU 3.3 kOhm), so the tank
+swings only 7 to 13 mVpp in the first 20 ns, C3 is 3 pF and the amplifier's tail 18 uA. tune_b,
+tune_a and function then meet every row at tt, with 305 to 310 mVpp in range B, 1.032 GHz at the
+top of range B and 1.935 mA of supply, and startup takes 128.5 ns at tt (each at tt, extracted
+core). The start level of 0.44 V with the 9 uA amplifier and 3 pF still gave no startup figure at
+tt. Not fixed: the search still carries the swing to 1.0 to 1.2 Vpp before the latch stops it, so
+the start overshoots by 150 to 340 %, and at slow_cold and slow_hot the records do not settle
+(startup, slow_cold and slow_hot, extracted core).

@@ -198,8 +198,8 @@ C {lab_pin.sym} 320 1730 0 1 {name=l115 lab=pull}
 C {lab_pin.sym} 280 1760 0 0 {name=l116 lab=en}
 C {lab_pin.sym} 320 1790 0 1 {name=l117 lab=vss}
 C {lab_pin.sym} 320 1760 0 1 {name=l118 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1760 0 0 {name=MTA l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {9 uA amplifier tail, alone on the swing once the search stops} 640 1700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1760 0 0 {name=MTA l=4u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {18 uA amplifier tail, brings vctl back fast after the search} 640 1700 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 1790 0 1 {name=l119 lab=tail}
 C {lab_pin.sym} 580 1760 0 0 {name=l120 lab=gc}
 C {lab_pin.sym} 620 1730 0 1 {name=l121 lab=vdd}
@@ -229,15 +229,15 @@ C {lab_pin.sym} 580 1980 0 0 {name=l136 lab=mirror}
 C {lab_pin.sym} 620 2010 0 1 {name=l137 lab=vss}
 C {lab_pin.sym} 620 1980 0 1 {name=l138 lab=vss}
 C {sg13g2_pr/rppd.sym} 900 1980 0 0 {name=R4a w=0.5u l=9.7u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {5 kOhm, with R4b the 10 kOhm zero near 20 ns} 940 1920 0 0 0.2 0.2 {}
+T {5 kOhm, with R4b the 10 kOhm zero near 30 ns} 940 1920 0 0 0.2 0.2 {}
 C {lab_pin.sym} 900 1950 0 1 {name=l139 lab=vctl}
 C {lab_pin.sym} 900 2010 0 1 {name=l140 lab=tap}
 C {sg13g2_pr/rppd.sym} 0 2200 0 0 {name=R4b w=0.5u l=9.7u model=rppd body=vss spiceprefix=X b=0 m=1}
 T {5 kOhm, the search drops vctl only 22 mV as it stops} 40 2140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 2170 0 1 {name=l141 lab=tap}
 C {lab_pin.sym} 0 2230 0 1 {name=l142 lab=comp}
-C {sg13g2_pr/cap_cmim.sym} 300 2200 0 0 {name=C3 model=cap_cmim w=36.6u l=36.6u m=1 spiceprefix=X}
-T {2 pF} 340 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 2200 0 0 {name=C3 model=cap_cmim w=45u l=45u m=1 spiceprefix=X}
+T {3 pF, damps the envelope ring of the 32 um pair} 340 2140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 300 2170 0 1 {name=l143 lab=comp}
 C {lab_pin.sym} 300 2230 0 1 {name=l144 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 2200 0 0 {name=MCT l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -388,8 +388,8 @@ C {sg13g2_pr/rppd.sym} 600 3520 0 0 {name=RST w=0.5u l=192u model=rppd body=vss 
 T {100 kOhm, about 6 uA} 640 3460 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 3490 0 1 {name=l241 lab=feed}
 C {lab_pin.sym} 600 3550 0 1 {name=l242 lab=start}
-C {sg13g2_pr/rppd.sym} 900 3520 0 0 {name=RSU w=0.5u l=26u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {13.5 kOhm, start near 0.52 V, the search lifts it from there} 940 3460 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 3520 0 0 {name=RSU w=0.5u l=6.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {3.3 kOhm, start near 0.46 V, so no burst at en with the 32 um pair} 940 3460 0 0 0.2 0.2 {}
 C {lab_pin.sym} 900 3490 0 1 {name=l243 lab=start}
 C {lab_pin.sym} 900 3550 0 1 {name=l244 lab=foot}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 3740 0 0 {name=MST l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

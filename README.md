@@ -83,9 +83,9 @@ in range B and 135 % high in range A, and the full form with the gate-node capac
 | block | file | content |
 |---|---|---|
 | ai_load | xschem/ai_load.sch | followers with their bulk on their source, gate-source capacitors, Rtune in a range-A and a range-B rppd segment, a range switch on the vdd end, triode PMOS devices held at their channel midpoint, the vdd-referenced gate drive |
-| negm_pair | xschem/negm_pair.sch | pair M1p/M1n, coupling capacitors, 6 kOhm gate bias resistors and a bias from a replica follower that stays on while en is low |
+| negm_pair | xschem/negm_pair.sch | pair M1p/M1n of 32 um, 340 fF coupling capacitors that keep k near 0.72 with the detector on the gates, 6 kOhm gate bias resistors and a bias from a replica follower that stays on while en is low |
 | tail_mirror | xschem/tail_mirror.sch | reference diode kept on while en is low, a ground-referenced NMOS transconductor that turns vctl into the tail current, clipped at I0/64 per unit, the bleed formed as I0 less the tail by subtraction at a mirror, copies of the diode loops' followers that drive the sinks through pass switches, the tail started about 4 ns after the bleed, 30 uA per bleed side while en is low, bias outputs switched by en on their own diode |
-| amp_loop | xschem/amp_loop.sch | follower peak detector on the pair's gates, a matched reference on their average, a PMOS-input five-transistor amplifier driving vctl, a start level near 0.52 V held on vctl while en is low, a two-stage search comparator whose 4.5 uA search current stops for good, through a latch, once the swing first reads half its target after the release, a 1.1 uA restart current while the swing reads below half, a timer that holds detector and reference equal until the gate bias has settled |
+| amp_loop | xschem/amp_loop.sch | follower peak detector on the pair's gates, a matched reference on their average, a PMOS-input five-transistor amplifier driving vctl, a start level near 0.46 V held on vctl while en is low, a two-stage search comparator whose 4.5 uA search current stops for good, through a latch, once the swing first reads half its target after the release, a 1.1 uA restart current while the swing reads below half, a timer that holds detector and reference equal until the gate bias has settled |
 | buffer | xschem/buffer.sch | ac-coupled self-biased inverters, a differential pair, a restoring inverter and the clock driver |
 | core | spice/core.spice | ai_load and negm_pair, simulated from their extracted layout |
 | tunko | spice/tunko.spice | the top level, with the kit's sg13g2_dfrbp_1 as the divider |
