@@ -697,7 +697,7 @@ at tt (each at tt, extracted core). The start level is now near 0.46 V (RSU 3.3 
 swings only 7 to 13 mVpp in the first 20 ns, C3 is 3 pF and the amplifier's tail 18 uA. tune_b,
 tune_a and function then meet every row at tt, with 305 to 310 mVpp in range B, 1.032 GHz at the
 top of range B and 1.935 mA of supply, and startup takes 128.5 ns at tt (each at tt, extracted
-core). The start level of 0.44 V with the 9 uA amplifier and 3 pF still gave no startup figure at
-tt. Not fixed: the search still carries the swing to 1.0 to 1.2 Vpp before the latch stops it, so
+core). With the 9 uA amplifier and 3 pF, start levels of 0.45 and 0.46 V gave no startup figure at tt,
+the last record holding 19 of the 20 cycles it needs. Not fixed: the search still carries the swing to 1.0 to 1.2 Vpp before the latch stops it, so
 the start overshoots by 150 to 340 %, and at slow_cold and slow_hot the records do not settle
 (startup, slow_cold and slow_hot, extracted core).
