@@ -672,7 +672,8 @@ With the search current into vctl, its stop dropped vctl by 45 mV through R4. At
 took vctl from 0.67 to 0.62 V, below the running swing's holding level, and the first start died
 at 70 ns and started again from rest at 110 ns, 155.2 ns in all (startup, tt, extracted core). The
 search now feeds the midpoint of R4, so its start lifts and its stop drops vctl by 22 mV, and the
-same start settles in 131.5 ns.
+same start settles in 131.5 ns. With the 32 um pair the search feeds vctl again, since
+the 45 mV drop then shortens the start at fast_hot (Start level and loop filter with the 32 um pair).
 
 Start overshoot at vtune 0.2 V with the latch
 ---------------------------------------------
@@ -694,10 +695,14 @@ level at every vtune, so the tank swung 0.5 to 0.9 Vpp within 20 ns of en and 1.
 40 ns, and the 9 uA amplifier then took 150 ns to bring the swing down. At vtune 0.2 V the swing
 fell through the fold, died and started again, and no record of startup, tune_b or function settled
 at tt (each at tt, extracted core). The start level is now near 0.46 V (RSU 3.3 kOhm), so the tank
-swings only 7 to 13 mVpp in the first 20 ns, C3 is 3 pF and the amplifier's tail 18 uA. tune_b,
-tune_a and function then meet every row at tt, with 305 to 310 mVpp in range B, 1.032 GHz at the
-top of range B and 1.935 mA of supply, and startup takes 128.5 ns at tt (each at tt, extracted
-core). With the 9 uA amplifier and 3 pF, start levels of 0.45 and 0.46 V gave no startup figure at tt,
-the last record holding 19 of the 20 cycles it needs. Not fixed: the search still carries the swing to 1.0 to 1.2 Vpp before the latch stops it, so
-the start overshoots by 150 to 340 %, and at slow_cold and slow_hot the records do not settle
-(startup, slow_cold and slow_hot, extracted core).
+swings only 7 to 13 mVpp in the first 20 ns, and C3 is 3 pF. With the 9 uA amplifier, start levels
+of 0.45 and 0.46 V still gave no startup figure at tt, the last record holding 19 of the 20 cycles
+it needs. An 18 uA amplifier tail let tune_b, tune_a and function meet every row at tt and startup
+take 128.5 ns there, and a 36 uA tail brought startup to 101.2 ns at tt and 162.9 ns at fast_hot,
+and amploop at tt to 13.83 % of overshoot and 0.053 % of ripple. With the search then fed into
+vctl rather than the midpoint of R4, its stop drops vctl by 45 mV at once, and startup takes
+124.6 ns at tt, 143.6 ns at fast_hot and 158.1 ns at fast_cold, with 12.15 % of overshoot and
+0.14 % of ripple in amploop at tt (each run on the extracted core, R4 as two 5 kOhm halves). That
+cut is kept, with R4 whole again. Not fixed: the search still carries the swing to 1.0 to 1.2 Vpp
+before the latch stops it, so the start overshoots by 150 to 400 %, and at slow_cold and slow_hot
+the startup records do not settle (startup, slow_cold and slow_hot, extracted core).

@@ -198,8 +198,8 @@ C {lab_pin.sym} 320 1730 0 1 {name=l115 lab=pull}
 C {lab_pin.sym} 280 1760 0 0 {name=l116 lab=en}
 C {lab_pin.sym} 320 1790 0 1 {name=l117 lab=vss}
 C {lab_pin.sym} 320 1760 0 1 {name=l118 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1760 0 0 {name=MTA l=4u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {18 uA amplifier tail, brings vctl back fast after the search} 640 1700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1760 0 0 {name=MTA l=4u w=32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {36 uA amplifier tail, brings vctl back fast after the search} 640 1700 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 1790 0 1 {name=l119 lab=tail}
 C {lab_pin.sym} 580 1760 0 0 {name=l120 lab=gc}
 C {lab_pin.sym} 620 1730 0 1 {name=l121 lab=vdd}
@@ -228,185 +228,181 @@ C {lab_pin.sym} 620 1950 0 1 {name=l135 lab=vctl}
 C {lab_pin.sym} 580 1980 0 0 {name=l136 lab=mirror}
 C {lab_pin.sym} 620 2010 0 1 {name=l137 lab=vss}
 C {lab_pin.sym} 620 1980 0 1 {name=l138 lab=vss}
-C {sg13g2_pr/rppd.sym} 900 1980 0 0 {name=R4a w=0.5u l=9.7u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {5 kOhm, with R4b the 10 kOhm zero near 30 ns} 940 1920 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 1980 0 0 {name=R4 w=0.5u l=19.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {10 kOhm, zero near 30 ns} 940 1920 0 0 0.2 0.2 {}
 C {lab_pin.sym} 900 1950 0 1 {name=l139 lab=vctl}
-C {lab_pin.sym} 900 2010 0 1 {name=l140 lab=tap}
-C {sg13g2_pr/rppd.sym} 0 2200 0 0 {name=R4b w=0.5u l=9.7u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {5 kOhm, the search drops vctl only 22 mV as it stops} 40 2140 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 2170 0 1 {name=l141 lab=tap}
-C {lab_pin.sym} 0 2230 0 1 {name=l142 lab=comp}
-C {sg13g2_pr/cap_cmim.sym} 300 2200 0 0 {name=C3 model=cap_cmim w=45u l=45u m=1 spiceprefix=X}
-T {3 pF, damps the envelope ring of the 32 um pair} 340 2140 0 0 0.2 0.2 {}
-C {lab_pin.sym} 300 2170 0 1 {name=l143 lab=comp}
-C {lab_pin.sym} 300 2230 0 1 {name=l144 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 2200 0 0 {name=MCT l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {9 uA search comparator tail, twice the slew on big} 640 2140 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 2230 0 1 {name=l145 lab=ctail}
-C {lab_pin.sym} 580 2200 0 0 {name=l146 lab=gc}
-C {lab_pin.sym} 620 2170 0 1 {name=l147 lab=vdd}
-C {lab_pin.sym} 620 2200 0 1 {name=l148 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 2200 0 0 {name=MC1 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 900 2010 0 1 {name=l140 lab=comp}
+C {sg13g2_pr/cap_cmim.sym} 0 2200 0 0 {name=C3 model=cap_cmim w=45u l=45u m=1 spiceprefix=X}
+T {3 pF, damps the envelope ring of the 32 um pair} 40 2140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 2170 0 1 {name=l141 lab=comp}
+C {lab_pin.sym} 0 2230 0 1 {name=l142 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 2200 0 0 {name=MCT l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {9 uA search comparator tail, twice the slew on big} 340 2140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 2230 0 1 {name=l143 lab=ctail}
+C {lab_pin.sym} 280 2200 0 0 {name=l144 lab=gc}
+C {lab_pin.sym} 320 2170 0 1 {name=l145 lab=vdd}
+C {lab_pin.sym} 320 2200 0 1 {name=l146 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 2200 0 0 {name=MC1 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {search pair, 4 um2, its offset enters the swing} 640 2140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 2230 0 1 {name=l147 lab=cdio}
+C {lab_pin.sym} 580 2200 0 0 {name=l148 lab=half}
+C {lab_pin.sym} 620 2170 0 1 {name=l149 lab=ctail}
+C {lab_pin.sym} 620 2200 0 1 {name=l150 lab=ctail}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 2200 0 0 {name=MC2 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {search pair, 4 um2, its offset enters the swing} 940 2140 0 0 0.2 0.2 {}
-C {lab_pin.sym} 920 2230 0 1 {name=l149 lab=cdio}
-C {lab_pin.sym} 880 2200 0 0 {name=l150 lab=half}
-C {lab_pin.sym} 920 2170 0 1 {name=l151 lab=ctail}
-C {lab_pin.sym} 920 2200 0 1 {name=l152 lab=ctail}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2420 0 0 {name=MC2 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {search pair, 4 um2, its offset enters the swing} 40 2360 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 2450 0 1 {name=l153 lab=big}
-C {lab_pin.sym} -20 2420 0 0 {name=l154 lab=reference}
-C {lab_pin.sym} 20 2390 0 1 {name=l155 lab=ctail}
-C {lab_pin.sym} 20 2420 0 1 {name=l156 lab=ctail}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 2420 0 0 {name=MC3 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {search mirror} 340 2360 0 0 0.2 0.2 {}
-C {lab_pin.sym} 320 2390 0 1 {name=l157 lab=cdio}
-C {lab_pin.sym} 280 2420 0 0 {name=l158 lab=cdio}
-C {lab_pin.sym} 320 2450 0 1 {name=l159 lab=vss}
-C {lab_pin.sym} 320 2420 0 1 {name=l160 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 2420 0 0 {name=MC4 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {search mirror, big is low while the swing is small} 640 2360 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 2390 0 1 {name=l161 lab=big}
-C {lab_pin.sym} 580 2420 0 0 {name=l162 lab=cdio}
-C {lab_pin.sym} 620 2450 0 1 {name=l163 lab=vss}
-C {lab_pin.sym} 620 2420 0 1 {name=l164 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 2420 0 0 {name=MBZ l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {comparator reads small until the release} 940 2360 0 0 0.2 0.2 {}
-C {lab_pin.sym} 920 2390 0 1 {name=l165 lab=big}
-C {lab_pin.sym} 880 2420 0 0 {name=l166 lab=hold}
-C {lab_pin.sym} 920 2450 0 1 {name=l167 lab=vss}
-C {lab_pin.sym} 920 2420 0 1 {name=l168 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2640 0 0 {name=MKP l=4u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {3.4 uA, second comparator stage, trips within 0.5 mV of balance with MKN} 40 2580 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 2670 0 1 {name=l169 lab=small}
-C {lab_pin.sym} -20 2640 0 0 {name=l170 lab=gc}
-C {lab_pin.sym} 20 2610 0 1 {name=l171 lab=vdd}
-C {lab_pin.sym} 20 2640 0 1 {name=l172 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 2640 0 0 {name=MKN l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {1 um2, light on big so the first stage slews fast} 340 2580 0 0 0.2 0.2 {}
-C {lab_pin.sym} 320 2610 0 1 {name=l173 lab=small}
-C {lab_pin.sym} 280 2640 0 0 {name=l174 lab=big}
-C {lab_pin.sym} 320 2670 0 1 {name=l175 lab=vss}
-C {lab_pin.sym} 320 2640 0 1 {name=l176 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 2640 0 0 {name=MRL l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {the stop latch sets only after the release} 640 2580 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 2670 0 1 {name=l177 lab=rel}
-C {lab_pin.sym} 580 2640 0 0 {name=l178 lab=hold}
-C {lab_pin.sym} 620 2610 0 1 {name=l179 lab=vdd}
-C {lab_pin.sym} 620 2640 0 1 {name=l180 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 2640 0 0 {name=MTS l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {sets stop once the swing reads above half the target} 940 2580 0 0 0.2 0.2 {}
-C {lab_pin.sym} 920 2670 0 1 {name=l181 lab=stop}
-C {lab_pin.sym} 880 2640 0 0 {name=l182 lab=small}
-C {lab_pin.sym} 920 2610 0 1 {name=l183 lab=rel}
-C {lab_pin.sym} 920 2640 0 1 {name=l184 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2860 0 0 {name=MTR l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {stop reset while held and while en is low} 40 2800 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 2830 0 1 {name=l185 lab=stop}
-C {lab_pin.sym} -20 2860 0 0 {name=l186 lab=hold}
-C {lab_pin.sym} 20 2890 0 1 {name=l187 lab=vss}
-C {lab_pin.sym} 20 2860 0 1 {name=l188 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 2860 0 0 {name=MTK1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 2230 0 1 {name=l151 lab=big}
+C {lab_pin.sym} 880 2200 0 0 {name=l152 lab=reference}
+C {lab_pin.sym} 920 2170 0 1 {name=l153 lab=ctail}
+C {lab_pin.sym} 920 2200 0 1 {name=l154 lab=ctail}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2420 0 0 {name=MC3 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {search mirror} 40 2360 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 2390 0 1 {name=l155 lab=cdio}
+C {lab_pin.sym} -20 2420 0 0 {name=l156 lab=cdio}
+C {lab_pin.sym} 20 2450 0 1 {name=l157 lab=vss}
+C {lab_pin.sym} 20 2420 0 1 {name=l158 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 2420 0 0 {name=MC4 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {search mirror, big is low while the swing is small} 340 2360 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 2390 0 1 {name=l159 lab=big}
+C {lab_pin.sym} 280 2420 0 0 {name=l160 lab=cdio}
+C {lab_pin.sym} 320 2450 0 1 {name=l161 lab=vss}
+C {lab_pin.sym} 320 2420 0 1 {name=l162 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 2420 0 0 {name=MBZ l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {comparator reads small until the release} 640 2360 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 2390 0 1 {name=l163 lab=big}
+C {lab_pin.sym} 580 2420 0 0 {name=l164 lab=hold}
+C {lab_pin.sym} 620 2450 0 1 {name=l165 lab=vss}
+C {lab_pin.sym} 620 2420 0 1 {name=l166 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 2420 0 0 {name=MKP l=4u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {3.4 uA, second comparator stage, trips within 0.5 mV of balance with MKN} 940 2360 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 2450 0 1 {name=l167 lab=small}
+C {lab_pin.sym} 880 2420 0 0 {name=l168 lab=gc}
+C {lab_pin.sym} 920 2390 0 1 {name=l169 lab=vdd}
+C {lab_pin.sym} 920 2420 0 1 {name=l170 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2640 0 0 {name=MKN l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1 um2, light on big so the first stage slews fast} 40 2580 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 2610 0 1 {name=l171 lab=small}
+C {lab_pin.sym} -20 2640 0 0 {name=l172 lab=big}
+C {lab_pin.sym} 20 2670 0 1 {name=l173 lab=vss}
+C {lab_pin.sym} 20 2640 0 1 {name=l174 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 2640 0 0 {name=MRL l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {the stop latch sets only after the release} 340 2580 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 2670 0 1 {name=l175 lab=rel}
+C {lab_pin.sym} 280 2640 0 0 {name=l176 lab=hold}
+C {lab_pin.sym} 320 2610 0 1 {name=l177 lab=vdd}
+C {lab_pin.sym} 320 2640 0 1 {name=l178 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 2640 0 0 {name=MTS l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {sets stop once the swing reads above half the target} 640 2580 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 2670 0 1 {name=l179 lab=stop}
+C {lab_pin.sym} 580 2640 0 0 {name=l180 lab=small}
+C {lab_pin.sym} 620 2610 0 1 {name=l181 lab=rel}
+C {lab_pin.sym} 620 2640 0 1 {name=l182 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 2640 0 0 {name=MTR l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {stop reset while held and while en is low} 940 2580 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 2610 0 1 {name=l183 lab=stop}
+C {lab_pin.sym} 880 2640 0 0 {name=l184 lab=hold}
+C {lab_pin.sym} 920 2670 0 1 {name=l185 lab=vss}
+C {lab_pin.sym} 920 2640 0 1 {name=l186 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2860 0 0 {name=MTK1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {stop keeper} 40 2800 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 2890 0 1 {name=l187 lab=stopn}
+C {lab_pin.sym} -20 2860 0 0 {name=l188 lab=stop}
+C {lab_pin.sym} 20 2830 0 1 {name=l189 lab=vdd}
+C {lab_pin.sym} 20 2860 0 1 {name=l190 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 2860 0 0 {name=MTK2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {stop keeper} 340 2800 0 0 0.2 0.2 {}
-C {lab_pin.sym} 320 2890 0 1 {name=l189 lab=stopn}
-C {lab_pin.sym} 280 2860 0 0 {name=l190 lab=stop}
-C {lab_pin.sym} 320 2830 0 1 {name=l191 lab=vdd}
-C {lab_pin.sym} 320 2860 0 1 {name=l192 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 2860 0 0 {name=MTK2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {stop keeper} 640 2800 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 2830 0 1 {name=l193 lab=stopn}
-C {lab_pin.sym} 580 2860 0 0 {name=l194 lab=stop}
-C {lab_pin.sym} 620 2890 0 1 {name=l195 lab=vss}
-C {lab_pin.sym} 620 2860 0 1 {name=l196 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 2860 0 0 {name=MTK3 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 2830 0 1 {name=l191 lab=stopn}
+C {lab_pin.sym} 280 2860 0 0 {name=l192 lab=stop}
+C {lab_pin.sym} 320 2890 0 1 {name=l193 lab=vss}
+C {lab_pin.sym} 320 2860 0 1 {name=l194 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 2860 0 0 {name=MTK3 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {weak stop keeper, long so set and reset win} 640 2800 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 2890 0 1 {name=l195 lab=stop}
+C {lab_pin.sym} 580 2860 0 0 {name=l196 lab=stopn}
+C {lab_pin.sym} 620 2830 0 1 {name=l197 lab=vdd}
+C {lab_pin.sym} 620 2860 0 1 {name=l198 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 2860 0 0 {name=MTK4 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {weak stop keeper, long so set and reset win} 940 2800 0 0 0.2 0.2 {}
-C {lab_pin.sym} 920 2890 0 1 {name=l197 lab=stop}
-C {lab_pin.sym} 880 2860 0 0 {name=l198 lab=stopn}
-C {lab_pin.sym} 920 2830 0 1 {name=l199 lab=vdd}
-C {lab_pin.sym} 920 2860 0 1 {name=l200 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3080 0 0 {name=MTK4 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {weak stop keeper, long so set and reset win} 40 3020 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 3050 0 1 {name=l201 lab=stop}
-C {lab_pin.sym} -20 3080 0 0 {name=l202 lab=stopn}
-C {lab_pin.sym} 20 3110 0 1 {name=l203 lab=vss}
-C {lab_pin.sym} 20 3080 0 1 {name=l204 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 3080 0 0 {name=MIK l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 2830 0 1 {name=l199 lab=stop}
+C {lab_pin.sym} 880 2860 0 0 {name=l200 lab=stopn}
+C {lab_pin.sym} 920 2890 0 1 {name=l201 lab=vss}
+C {lab_pin.sym} 920 2860 0 1 {name=l202 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3080 0 0 {name=MIK l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {inverter, large is low while the swing reads small} 40 3020 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 3110 0 1 {name=l203 lab=large}
+C {lab_pin.sym} -20 3080 0 0 {name=l204 lab=small}
+C {lab_pin.sym} 20 3050 0 1 {name=l205 lab=vdd}
+C {lab_pin.sym} 20 3080 0 1 {name=l206 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 3080 0 0 {name=MNK l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {inverter, large is low while the swing reads small} 340 3020 0 0 0.2 0.2 {}
-C {lab_pin.sym} 320 3110 0 1 {name=l205 lab=large}
-C {lab_pin.sym} 280 3080 0 0 {name=l206 lab=small}
-C {lab_pin.sym} 320 3050 0 1 {name=l207 lab=vdd}
-C {lab_pin.sym} 320 3080 0 1 {name=l208 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 3080 0 0 {name=MNK l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {inverter, large is low while the swing reads small} 640 3020 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 3050 0 1 {name=l209 lab=large}
-C {lab_pin.sym} 580 3080 0 0 {name=l210 lab=small}
-C {lab_pin.sym} 620 3110 0 1 {name=l211 lab=vss}
-C {lab_pin.sym} 620 3080 0 1 {name=l212 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 3080 0 0 {name=MRR l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {1.1 uA restart, a quarter of the search, 0.55 mV/ns into C3} 940 3020 0 0 0.2 0.2 {}
-C {lab_pin.sym} 920 3110 0 1 {name=l213 lab=rfeed}
-C {lab_pin.sym} 880 3080 0 0 {name=l214 lab=gc}
-C {lab_pin.sym} 920 3050 0 1 {name=l215 lab=vdd}
-C {lab_pin.sym} 920 3080 0 1 {name=l216 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3300 0 0 {name=MRE l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {restart off until the release} 40 3240 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 3330 0 1 {name=l217 lab=rfeed2}
-C {lab_pin.sym} -20 3300 0 0 {name=l218 lab=hold}
-C {lab_pin.sym} 20 3270 0 1 {name=l219 lab=rfeed}
-C {lab_pin.sym} 20 3300 0 1 {name=l220 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 3300 0 0 {name=MRW l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {restart while the swing reads below half the target} 340 3240 0 0 0.2 0.2 {}
-C {lab_pin.sym} 320 3330 0 1 {name=l221 lab=vctl}
-C {lab_pin.sym} 280 3300 0 0 {name=l222 lab=large}
-C {lab_pin.sym} 320 3270 0 1 {name=l223 lab=rfeed2}
-C {lab_pin.sym} 320 3300 0 1 {name=l224 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 3300 0 0 {name=MSR l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {4.5 uA search, 2.2 mV/ns into C3, slow enough to land} 640 3240 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 3330 0 1 {name=l225 lab=sfeed}
-C {lab_pin.sym} 580 3300 0 0 {name=l226 lab=gc}
-C {lab_pin.sym} 620 3270 0 1 {name=l227 lab=vdd}
-C {lab_pin.sym} 620 3300 0 1 {name=l228 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 3300 0 0 {name=MSE l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {search off until the release} 940 3240 0 0 0.2 0.2 {}
-C {lab_pin.sym} 920 3330 0 1 {name=l229 lab=sfeed2}
-C {lab_pin.sym} 880 3300 0 0 {name=l230 lab=hold}
-C {lab_pin.sym} 920 3270 0 1 {name=l231 lab=sfeed}
-C {lab_pin.sym} 920 3300 0 1 {name=l232 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3520 0 0 {name=MSW l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {search off for good once stopped} 40 3460 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 3550 0 1 {name=l233 lab=tap}
-C {lab_pin.sym} -20 3520 0 0 {name=l234 lab=stop}
-C {lab_pin.sym} 20 3490 0 1 {name=l235 lab=sfeed2}
-C {lab_pin.sym} 20 3520 0 1 {name=l236 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 3520 0 0 {name=MSS l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {start level on while en is low} 340 3460 0 0 0.2 0.2 {}
-C {lab_pin.sym} 320 3550 0 1 {name=l237 lab=feed}
-C {lab_pin.sym} 280 3520 0 0 {name=l238 lab=en}
-C {lab_pin.sym} 320 3490 0 1 {name=l239 lab=vdd}
-C {lab_pin.sym} 320 3520 0 1 {name=l240 lab=vdd}
-C {sg13g2_pr/rppd.sym} 600 3520 0 0 {name=RST w=0.5u l=192u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {100 kOhm, about 6 uA} 640 3460 0 0 0.2 0.2 {}
-C {lab_pin.sym} 600 3490 0 1 {name=l241 lab=feed}
-C {lab_pin.sym} 600 3550 0 1 {name=l242 lab=start}
-C {sg13g2_pr/rppd.sym} 900 3520 0 0 {name=RSU w=0.5u l=6.4u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {3.3 kOhm, start near 0.46 V, so no burst at en with the 32 um pair} 940 3460 0 0 0.2 0.2 {}
-C {lab_pin.sym} 900 3490 0 1 {name=l243 lab=start}
-C {lab_pin.sym} 900 3550 0 1 {name=l244 lab=foot}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3740 0 0 {name=MST l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {start level diode} 40 3680 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 3710 0 1 {name=l245 lab=foot}
-C {lab_pin.sym} -20 3740 0 0 {name=l246 lab=foot}
-C {lab_pin.sym} 20 3770 0 1 {name=l247 lab=vss}
-C {lab_pin.sym} 20 3740 0 1 {name=l248 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 3740 0 0 {name=MSV l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {vctl at the start level while en is low} 340 3680 0 0 0.2 0.2 {}
-C {lab_pin.sym} 320 3710 0 1 {name=l249 lab=vctl}
-C {lab_pin.sym} 280 3740 0 0 {name=l250 lab=off}
-C {lab_pin.sym} 320 3770 0 1 {name=l251 lab=start}
-C {lab_pin.sym} 320 3740 0 1 {name=l252 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 3740 0 0 {name=MSC l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {loop filter at the start level on every start} 640 3680 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 3710 0 1 {name=l253 lab=comp}
-C {lab_pin.sym} 580 3740 0 0 {name=l254 lab=off}
-C {lab_pin.sym} 620 3770 0 1 {name=l255 lab=start}
-C {lab_pin.sym} 620 3740 0 1 {name=l256 lab=vss}
+C {lab_pin.sym} 320 3050 0 1 {name=l207 lab=large}
+C {lab_pin.sym} 280 3080 0 0 {name=l208 lab=small}
+C {lab_pin.sym} 320 3110 0 1 {name=l209 lab=vss}
+C {lab_pin.sym} 320 3080 0 1 {name=l210 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 3080 0 0 {name=MRR l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1.1 uA restart, a quarter of the search, 0.55 mV/ns into C3} 640 3020 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 3110 0 1 {name=l211 lab=rfeed}
+C {lab_pin.sym} 580 3080 0 0 {name=l212 lab=gc}
+C {lab_pin.sym} 620 3050 0 1 {name=l213 lab=vdd}
+C {lab_pin.sym} 620 3080 0 1 {name=l214 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 3080 0 0 {name=MRE l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {restart off until the release} 940 3020 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 3110 0 1 {name=l215 lab=rfeed2}
+C {lab_pin.sym} 880 3080 0 0 {name=l216 lab=hold}
+C {lab_pin.sym} 920 3050 0 1 {name=l217 lab=rfeed}
+C {lab_pin.sym} 920 3080 0 1 {name=l218 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3300 0 0 {name=MRW l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {restart while the swing reads below half the target} 40 3240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 3330 0 1 {name=l219 lab=vctl}
+C {lab_pin.sym} -20 3300 0 0 {name=l220 lab=large}
+C {lab_pin.sym} 20 3270 0 1 {name=l221 lab=rfeed2}
+C {lab_pin.sym} 20 3300 0 1 {name=l222 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 3300 0 0 {name=MSR l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {4.5 uA search, 2.2 mV/ns into C3, slow enough to land} 340 3240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 3330 0 1 {name=l223 lab=sfeed}
+C {lab_pin.sym} 280 3300 0 0 {name=l224 lab=gc}
+C {lab_pin.sym} 320 3270 0 1 {name=l225 lab=vdd}
+C {lab_pin.sym} 320 3300 0 1 {name=l226 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 3300 0 0 {name=MSE l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {search off until the release} 640 3240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 3330 0 1 {name=l227 lab=sfeed2}
+C {lab_pin.sym} 580 3300 0 0 {name=l228 lab=hold}
+C {lab_pin.sym} 620 3270 0 1 {name=l229 lab=sfeed}
+C {lab_pin.sym} 620 3300 0 1 {name=l230 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 3300 0 0 {name=MSW l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {search off for good once stopped, 45 mV drop through R4} 940 3240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 3330 0 1 {name=l231 lab=vctl}
+C {lab_pin.sym} 880 3300 0 0 {name=l232 lab=stop}
+C {lab_pin.sym} 920 3270 0 1 {name=l233 lab=sfeed2}
+C {lab_pin.sym} 920 3300 0 1 {name=l234 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3520 0 0 {name=MSS l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {start level on while en is low} 40 3460 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 3550 0 1 {name=l235 lab=feed}
+C {lab_pin.sym} -20 3520 0 0 {name=l236 lab=en}
+C {lab_pin.sym} 20 3490 0 1 {name=l237 lab=vdd}
+C {lab_pin.sym} 20 3520 0 1 {name=l238 lab=vdd}
+C {sg13g2_pr/rppd.sym} 300 3520 0 0 {name=RST w=0.5u l=192u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {100 kOhm, about 6 uA} 340 3460 0 0 0.2 0.2 {}
+C {lab_pin.sym} 300 3490 0 1 {name=l239 lab=feed}
+C {lab_pin.sym} 300 3550 0 1 {name=l240 lab=start}
+C {sg13g2_pr/rppd.sym} 600 3520 0 0 {name=RSU w=0.5u l=6.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {3.3 kOhm, start near 0.46 V, so no burst at en with the 32 um pair} 640 3460 0 0 0.2 0.2 {}
+C {lab_pin.sym} 600 3490 0 1 {name=l241 lab=start}
+C {lab_pin.sym} 600 3550 0 1 {name=l242 lab=foot}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 3520 0 0 {name=MST l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {start level diode} 940 3460 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 3490 0 1 {name=l243 lab=foot}
+C {lab_pin.sym} 880 3520 0 0 {name=l244 lab=foot}
+C {lab_pin.sym} 920 3550 0 1 {name=l245 lab=vss}
+C {lab_pin.sym} 920 3520 0 1 {name=l246 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3740 0 0 {name=MSV l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {vctl at the start level while en is low} 40 3680 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 3710 0 1 {name=l247 lab=vctl}
+C {lab_pin.sym} -20 3740 0 0 {name=l248 lab=off}
+C {lab_pin.sym} 20 3770 0 1 {name=l249 lab=start}
+C {lab_pin.sym} 20 3740 0 1 {name=l250 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 3740 0 0 {name=MSC l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {loop filter at the start level on every start} 340 3680 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 3710 0 1 {name=l251 lab=comp}
+C {lab_pin.sym} 280 3740 0 0 {name=l252 lab=off}
+C {lab_pin.sym} 320 3770 0 1 {name=l253 lab=start}
+C {lab_pin.sym} 320 3740 0 1 {name=l254 lab=vss}
