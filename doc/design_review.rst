@@ -133,9 +133,9 @@ corrected where the cause lay in it (F rows). A reading of the corrected plan ad
        times its final value. amp_loop holds vctl at a 0.46 V start level while en is low, holds
        the detector and the reference equal until about 12 ns after en, and raises vctl with a
        4.5 uA search current that a latch stops for good once the swing first reads half its
-       target. Not met yet: the start takes 128.5 ns at tt, 157.8 ns at fast_cold and 187.1 ns at
-       fast_hot, the swing overshoots by up to 343 %, and slow_cold and slow_hot give no figure
-       (startup at each corner, extracted core, signoff/pending).
+       target. Not met yet: the start takes 123.6 ns at tt, 143.6 ns at fast_hot and 158.1 ns at
+       fast_cold, the swing overshoots by 333.6 to 393.3 %, and slow_cold and slow_hot give no
+       figure (sign-off of commit 93262d7 in CI, extracted core, signoff/pending).
      - startup at every corner, first start and restart, with the project's rows startup_overshoot
        and startup_gate_bias
    * - F2
@@ -153,10 +153,11 @@ corrected where the cause lay in it (F rows). A reading of the corrected plan ad
      - The loop is budgeted in detector millivolts, with the detector and reference followers,
        sinks, amplifier pair and mirror sized for an offset sigma of 0.8 mV or less. Not met yet:
        the sizes give an estimated 0.94 mV, 0.69 mV of it from the two 16 um² detector followers,
-       and the mirror is 10 times its first-cut area rather than 20 to 50. The start's search
-       comparator, whose 4 um² pair now sets the swing near its target, adds about 1.1 mV per
-       device, and the detector followers' gate capacitance raises the sustaining tail current
-       (signoff/pending).
+       and the mirror is 10 times its first-cut area rather than 20 to 50. The search comparator
+       no longer sets the swing, since a latch stops the search once the swing first reads half
+       its target, and the 32 um pair with 340 fF coupling capacitors keeps k near 0.72 with the
+       detector followers on the gates. All 32 duty samples now start and settle, at 48.59 to
+       50.62 % and 295.3 to 331.2 mVpp (duty, sign-off of commit 93262d7 in CI, extracted core).
      - duty over 32 samples, with duty_amplitude_min and duty_amplitude_max
    * - F4
      - Withdrawn. A record that had not settled was thought to give a figure. A cycle-by-cycle read
@@ -203,9 +204,10 @@ corrected where the cause lay in it (F rows). A reading of the corrected plan ad
      - vctl starts at a level meant to give an excess gain near 1.3 to 1.8, and the loop takes over
        at the release. Not met yet: the sustaining tail current spans 0.37 to 1.17 mA over vtune and
        corner on the extracted core, and the 350 mVpp target lies only 5 to 20 % above it, so one
-       level cannot serve. A start from below with a search current overshoots by 25 to 114 % at tt,
-       since the swing grows out of the noise 10 to 20 ns after vctl passes the sustaining level
-       (signoff/pending).
+       level cannot serve. The 32 um pair lowers it by 35 to 42 %, and vctl now starts at 0.46 V,
+       but the search that lifts it from there overshoots
+       by 333.6 to 393.3 %, since the swing grows out of the noise 10 to 20 ns after vctl passes
+       the sustaining level (startup, sign-off of commit 93262d7 in CI, signoff/pending).
      - startup at every corner, startup_overshoot
    * - G2
      - The gate bias settles through RG and the divider with a time constant near 21 ns, so 20 ns
@@ -214,7 +216,8 @@ corrected where the cause lay in it (F rows). A reading of the corrected plan ad
      - The replica of the bias stays on while en is low, RG is lowered to 6 kOhm, and the hold and
        reference stay equal until the release. The standby bleed now holds the outputs within
        0.04 V of their running level from 10 ns after en. Not met yet: the gate level 20 ns after
-       en is 10.36 mV off at tt (signoff/pending).
+       en is 21.1 mV off at tt and 15.43 to 20.82 mV at the fast corners (startup, sign-off of
+       commit 93262d7 in CI, signoff/pending).
      - startup, startup_gate_bias
    * - G3
      - No follower detector gives more than 6 to 10 mV per 100 mVpp, so the first plan's offset

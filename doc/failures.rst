@@ -706,3 +706,15 @@ vctl rather than the midpoint of R4, its stop drops vctl by 45 mV at once, and s
 cut is kept, with R4 whole again. Not fixed: the search still carries the swing to 1.0 to 1.2 Vpp
 before the latch stops it, so the start overshoots by 150 to 400 %, and at slow_cold and slow_hot
 the startup records do not settle (startup, slow_cold and slow_hot, extracted core).
+
+Corners after the 32 um pair
+----------------------------
+In the sign-off of commit 93262d7 (CI, extracted core) the records settle at tt and fast_hot and in
+every duty sample, but not at the other corners. At slow_cold the swing after the search falls
+below the fold near 100 ns, dies and starts again near 120 ns, so the restarted swing has not
+settled at the end of the records (tune_b and startup, slow_cold). At slow_hot the swing comes down
+from the start overshoot so slowly that the records hold 18 or 19 of the 20 settled cycles they
+need. At fast_cold the 0.46 V start level lies above the sustaining level, so the tank swings 0.1
+to 0.8 Vpp within 20 ns of en and 1.0 to 1.6 Vpp by 40 ns, dies at 60 to 100 ns in range B and
+starts again, and from 200 ns it holds 305 to 322 mVpp, yet tune_a and tune_b find no cycle within
+their tolerance. The cause of that reading is not found. Not fixed.

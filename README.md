@@ -24,42 +24,46 @@ the pair's current, and a differential-to-CMOS buffer drives a divide-by-two fli
 
 ## Results
 
-The figures below come from the whole sign-off of commit 89294f9, run on a clean clone
+The figures below come from the whole sign-off of commit 93262d7 in its CI run on a clean clone
 (`signoff run signoff/tunko.toml`, the core extracted from its layout, the other blocks as
-schematics, SIGNOFF OPEN). With the clean tail start in tail_mirror and the search start in amp_loop
-the records settle at tt and at the fast corners, but the swing settles near 550 mVpp at tt and
-840 mVpp at fast_hot, set by the search comparator's offset rather than the 350 mVpp target, and
-the slow corners do not settle within their records (doc/failures.rst). Only function_typical and
-supply_current are met. Every other row stands in signoff/pending, with its figures and each
+schematics, SIGNOFF OPEN). The 32 um pair with 340 fF coupling capacitors keeps k near 0.72 with
+the detector on the gates, and amp_loop's search now stops for good once the swing first reads
+half its target, so the error amplifier sets the swing, 295 to 346 mVpp wherever a record settles.
+function_typical, supply_current and the four duty rows over all 32 samples are met. At tt every
+transistor row of the specification's table is met, and range B starts at fast_hot. The slow corners do not
+settle within their records (doc/failures.rst), and the start overshoots by 330 to 390 % before
+the loop brings it back. Every other row stands in signoff/pending, with its figures and each
 attempt. The drawn core passes its own sign-off (signoff/core.toml, SIGNOFF PASS).
 
-| row | limit | sign-off of 89294f9, extracted core | corners without a figure |
+| row | limit | sign-off of 93262d7, extracted core | corners without a figure |
 |---|---|---|---|
-| function_typical | at most 0.5 % | 0.0010 % at tt, met | |
-| function_corners | at most 0.5 % | 0.0039 % worst, at fast_hot | slow_cold, slow_hot |
-| range_a_low | at most 0.40 GHz | 0.376 GHz at tt, 0.4795 GHz at fast_hot | slow_cold, slow_hot, fast_cold |
-| range_a_high | at least 0.50 GHz | 0.668 GHz at tt, 0.740 GHz at fast_hot | slow_cold, slow_hot, fast_cold |
-| range_b_low | at most 0.80 GHz | 0.4475 GHz at tt | all but tt |
-| range_b_high | at least 1.00 GHz | 0.985 GHz at tt, missed | all but tt |
-| amplitude_a_min, amplitude_a_max | 250 to 450 mVpp | 551.4 to 553.8 mVpp at tt, 835.3 to 857.7 mVpp at fast_hot | slow_cold, slow_hot, fast_cold |
-| amplitude_b_min, amplitude_b_max | 250 to 450 mVpp | 549.6 to 557.1 mVpp at tt | all but tt |
-| startup | at most 150 ns | 135.4 ns at tt, 163.2 ns at slow_hot | slow_cold, fast_cold, fast_hot |
-| supply_current | at most 2.2 mA | 1.946 mA at tt, met | |
-| duty_min, duty_max | 45 to 55 % in 32 samples | 48.94 to 50.91 % in the 29 samples that settle | samples 1, 11 and 24 |
-| loop_overshoot | at most 25 % | 78.84 % at tt, 126.5 % at fast_cold | slow_cold, slow_hot, fast_hot |
-| loop_ripple | at most 2 % | 2.537 % at tt, 2.995 % at fast_cold | slow_cold, slow_hot, fast_hot |
+| function_typical | at most 0.5 % | 0.0039 % at tt, met | |
+| function_corners | at most 0.5 % | 0.0039 % worst, at tt | slow_cold, slow_hot |
+| range_a_low | at most 0.40 GHz | 0.3532 GHz at tt, 0.4562 GHz at fast_hot, missed | slow_cold, slow_hot, fast_cold |
+| range_a_high | at least 0.50 GHz | 0.6837 GHz at tt, 0.757 GHz at fast_hot | slow_cold, slow_hot, fast_cold |
+| range_b_low | at most 0.80 GHz | 0.4363 GHz at tt, 0.3512 GHz at slow_hot, 0.6253 GHz at fast_hot | slow_cold, fast_cold |
+| range_b_high | at least 1.00 GHz | 1.031 GHz at tt, 1.128 GHz at fast_hot, 0.7751 GHz at slow_hot, missed | slow_cold, fast_cold |
+| amplitude_a_min, amplitude_a_max | 250 to 450 mVpp | 312.8 to 317.5 mVpp at tt, 337.6 to 346.2 mVpp at fast_hot | slow_cold, slow_hot, fast_cold |
+| amplitude_b_min, amplitude_b_max | 250 to 450 mVpp | 307.3 to 316.7 mVpp at tt, 304.6 to 311.5 at slow_hot, 332.2 to 345.2 at fast_hot | slow_cold, fast_cold |
+| startup | at most 150 ns | 123.6 ns at tt, 143.6 ns at fast_hot, 158.1 ns at fast_cold, missed | slow_cold, slow_hot |
+| supply_current | at most 2.2 mA | 1.939 mA at tt, met | |
+| duty_min, duty_max | 45 to 55 % in 32 samples | 48.59 to 50.62 % over all 32 samples, met | |
+| loop_overshoot | at most 25 % | 12.33 % at tt, 15.88 % at fast_cold, 13.26 % at fast_hot | slow_cold, slow_hot |
+| loop_ripple | at most 2 % | 0.1181 % at tt, 2.085 % at fast_cold and 4.063 % at fast_hot, missed | slow_cold, slow_hot |
 | model_a, model_b, phase_noise | | not built | |
 | logic rows | | not built | |
-| startup_overshoot, startup_gate_bias (project rows) | at most 30 %, 5 mV | 113.9 % and 10.36 mV at tt, 88.66 % and 22.08 mV at slow_hot | slow_cold, fast_cold, fast_hot |
-| ratio_a, ratio_b (project rows) | at most 0.5 % | 0.0030 % at fast_hot in range A, 0.0029 % at tt in range B | as the range rows |
-| follower_spread_a, follower_spread_b (project rows) | at most 10 % | 0.85 % at fast_hot in range A, 1.99 % at tt in range B | as the range rows |
-| duty_amplitude_min, duty_amplitude_max (project rows) | 250 to 450 mVpp in 32 samples | 447.6 to 800.4 mVpp in the 29 samples that settle | samples 1, 11 and 24 |
-| function_amplitude_min, function_amplitude_max (project rows) | 250 to 450 mVpp | 551.9 to 862.0 mVpp | slow_cold, slow_hot |
-| ai_factor_of_two (signoff/core.toml) | at most 5 % | 0.87 % at worst, met at every corner (core sign-off in the CI of cac08d7, extracted ai_load) | |
+| startup_overshoot, startup_gate_bias (project rows) | at most 30 %, 5 mV | 360.3 % and 21.1 mV at tt, 393.3 % and 15.43 mV at fast_cold, 333.6 % and 20.82 mV at fast_hot | slow_cold, slow_hot |
+| ratio_a, ratio_b (project rows) | at most 0.5 % | 0.0041 % at fast_hot in range A, 0.0030 % at slow_hot and fast_hot in range B | as the range rows |
+| follower_spread_a, follower_spread_b (project rows) | at most 10 % | 0.17 % at tt in range A, 2.82 % at slow_hot in range B | as the range rows |
+| duty_amplitude_min, duty_amplitude_max (project rows) | 250 to 450 mVpp in 32 samples | 295.3 to 331.2 mVpp over all 32 samples, met | |
+| function_amplitude_min, function_amplitude_max (project rows) | 250 to 450 mVpp | 310.7 to 336.9 mVpp | slow_cold, slow_hot |
+| ai_factor_of_two (signoff/core.toml) | at most 5 % | 0.87 % at worst, met at every corner (core sign-off in the CI of 93262d7, extracted ai_load) | |
 
-At fast_hot in range B the tank does not start at vtune 1.0 V, since the detector followers' load
-on the gates raises the sustaining tail current above I0. The tuning gain ratios of the stretch rows
-are 2.08 in range A and 4.12 in range B at tt (tune_a, tune_b).
+At slow_cold the swing dies once after the search and starts again near 120 ns, and at slow_hot
+the decay from the start overshoot lasts past the end of the records, which hold 18 or 19 of the
+20 settled cycles they need. At fast_cold tune_a and tune_b give no figure although their swing
+holds within 316 to 322 mVpp from 200 ns; the cause is not found yet. The tuning gain ratios of
+the stretch rows are 2.216 in range A and 4.583 in range B at tt (tune_a, tune_b, kvco_ratio).
 
 Figures of earlier runs on the way to this design stand in signoff/pending beside each row. The ai_ac bench also prints the closed
 forms: at vtune 0.6 V with each follower at 0.69 mA, the closed form L = Rtune/w_T reads 71 % high
@@ -120,11 +124,12 @@ schematic's resistance.
 | cell | size | area | drc | lvs | wiring (pex) |
 |---|---|---|---|---|---|
 | ai_load | 228.9 x 80.4 um | 18393 um² | clean | matched | 432.1 fF |
-| negm_pair | 94.4 x 43.2 um | 4079 um² | clean | matched | 103.7 fF |
+| negm_pair | 80.1 x 47.2 um | 3783 um² | clean | matched | 87.8 fF |
 
-These come from the CI run of commit cf98260 (`make netlist layout`, then `signoff run
+These come from the CI run of commit 93262d7 (`make netlist layout`, then `signoff run
 signoff/core.toml`, which ends in SIGNOFF PASS with drc, lvs, pex, both planted faults and
-ai_factor_of_two). On the extracted ai_load the differential inductance is within 0.20 to 0.87 % of
+ai_factor_of_two), after negm_pair's pair was narrowed to 32 um and its coupling capacitors grew to
+15 um. On the extracted ai_load the differential inductance is within 0.20 to 0.87 % of
 twice the half-circuit inductance over the five corners (worst at slow_cold), against at most 5 %.
 ai_ac probes the follower's gate as xload.g_p, and the extracted netlist keeps that name.
 
@@ -172,10 +177,10 @@ two commands do everything:
 `make sim BENCH=tune_b CORNER=slow_hot` runs another bench at another corner, `make signoff` runs
 the whole sign-off, and `make crossings` runs ai_ac, function and startup at the four crossings of
 the specification's ranges (doc/crossings.rst). .ci/run runs both configurations whole and prints
-the sign-off's wall time. For commit 32cb08a, whose records did not settle, the whole of .ci/run took
-34 min 39 s on 8 cores from a clean clone. With settled tanks and 300 ns tune and duty records the
-spec checks of the sign-off of commit 89294f9 took 49 min 37 s, well over the 30 minutes that the
-specification aims at (signoff/pending, ci_time).
+the sign-off's wall time. For commit 93262d7 the sign-off took 32 min 59 s
+of wall time on 8 cores from a clean clone, and the whole of .ci/run about 33 min, over the 30
+minutes that the specification aims at (signoff/pending, ci_time). The whole-circuit benches run
+at reltol 1e-3, which moved tune_b's figures at tt by 0.1 % or less against 1e-4.
 
 | folder | content |
 |---|---|
