@@ -716,5 +716,9 @@ settled at the end of the records (tune_b and startup, slow_cold). At slow_hot t
 from the start overshoot so slowly that the records hold 18 or 19 of the 20 settled cycles they
 need. At fast_cold the 0.46 V start level lies above the sustaining level, so the tank swings 0.1
 to 0.8 Vpp within 20 ns of en and 1.0 to 1.6 Vpp by 40 ns, dies at 60 to 100 ns in range B and
-starts again, and from 200 ns it holds 305 to 322 mVpp, yet tune_a and tune_b find no cycle within
-their tolerance. The cause of that reading is not found. Not fixed.
+starts again, and from 200 ns it holds 305 to 322 mVpp. At vtune 0.2 V, however, the frequency
+still rises, in range B from 0.503 GHz at 140 ns to 0.535 GHz at 300 ns, faster toward the end, so
+tune_a and tune_b find no settled cycle there, while the other vtune points settle in 158 to 192 ns
+(records of tune_a and tune_b at fast_cold read with tunko.measure). The drifting node is not
+identified yet. ai_load's triode drive at vtune 0.2 V is the first suspect (Triode devices half on
+at vtune 0.2 V at the fast corners). Not fixed.
