@@ -719,6 +719,12 @@ to 0.8 Vpp within 20 ns of en and 1.0 to 1.6 Vpp by 40 ns, dies at 60 to 100 ns 
 starts again, and from 200 ns it holds 305 to 322 mVpp. At vtune 0.2 V, however, the frequency
 still rises, in range B from 0.503 GHz at 140 ns to 0.535 GHz at 300 ns, faster toward the end, so
 tune_a and tune_b find no settled cycle there, while the other vtune points settle in 158 to 192 ns
-(records of tune_a and tune_b at fast_cold read with tunko.measure). The drifting node is not
-identified yet. ai_load's triode drive at vtune 0.2 V is the first suspect (Triode devices half on
-at vtune 0.2 V at the fast corners). Not fixed.
+(records of tune_a and tune_b at fast_cold read with tunko.measure). The drifting node is vp,
+ai_load's triode gate drive. At vtune 0.2 V the converter MV still passes about 0.44 uA at
+fast_cold (4.4 mV across RS), which the replica diode MD can carry only in deep weak inversion, so
+vp falls from 1.29 V at 20 ns to 1.03 V at 300 ns at about 1 mV/ns, still falling, and the triode
+devices turn on by degrees (tune_b's netlist at fast_cold rerun at vtune 0.2 V alone with vp, the
+triode gates and sv saved, extracted core). vctl, the tail and the gates hold within a few mV from
+120 ns. Not fixed. vp needs a defined level at vtune 0.2 V, for example a converter that is off
+there at every corner or a bleed at MD that swamps MV's current (Triode devices half on at vtune
+0.2 V at the fast corners).

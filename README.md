@@ -62,7 +62,9 @@ attempt. The drawn core passes its own sign-off (signoff/core.toml, SIGNOFF PASS
 At slow_cold the swing dies once after the search and starts again near 120 ns, and at slow_hot
 the decay from the start overshoot lasts past the end of the records, which hold 18 or 19 of the
 20 settled cycles they need. At fast_cold tune_a and tune_b give no figure, since at vtune 0.2 V
-the frequency still rises at the end of the record, while the swing holds near 316 to 322 mVpp. The tuning gain ratios of
+the frequency still rises at the end of the record, while the swing holds near 316 to 322 mVpp.
+ai_load's triode gate drive vp falls there at about 1 mV/ns, since the converter still passes
+about 0.44 uA at vtune 0.2 V (doc/failures.rst, Corners after the 32 um pair). The tuning gain ratios of
 the stretch rows are 2.216 in range A and 4.583 in range B at tt (tune_a, tune_b, kvco_ratio).
 
 Figures of earlier runs on the way to this design stand in signoff/pending beside each row. The ai_ac bench also prints the closed
