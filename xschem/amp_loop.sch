@@ -339,7 +339,7 @@ C {lab_pin.sym} 280 3080 0 0 {name=l208 lab=small}
 C {lab_pin.sym} 320 3110 0 1 {name=l209 lab=vss}
 C {lab_pin.sym} 320 3080 0 1 {name=l210 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 3080 0 0 {name=MRR l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {1.1 uA restart, a quarter of the search, 0.55 mV/ns into C3} 640 3020 0 0 0.2 0.2 {}
+T {1.1 uA restart, a quarter of the search, 0.37 mV/ns into C3} 640 3020 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 3110 0 1 {name=l211 lab=rfeed}
 C {lab_pin.sym} 580 3080 0 0 {name=l212 lab=gc}
 C {lab_pin.sym} 620 3050 0 1 {name=l213 lab=vdd}
@@ -357,7 +357,7 @@ C {lab_pin.sym} -20 3300 0 0 {name=l220 lab=large}
 C {lab_pin.sym} 20 3270 0 1 {name=l221 lab=rfeed2}
 C {lab_pin.sym} 20 3300 0 1 {name=l222 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 3300 0 0 {name=MSR l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {4.5 uA search, 2.2 mV/ns into C3, slow enough to land} 340 3240 0 0 0.2 0.2 {}
+T {4.5 uA search, 1.5 mV/ns into C3, slow enough to land} 340 3240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 3330 0 1 {name=l223 lab=sfeed}
 C {lab_pin.sym} 280 3300 0 0 {name=l224 lab=gc}
 C {lab_pin.sym} 320 3270 0 1 {name=l225 lab=vdd}
