@@ -240,3 +240,147 @@ corrected where the cause lay in it (F rows). A reading of the corrected plan ad
      - Tt ends of 0.31 and 0.74 GHz in range A and 0.63 and 1.47 GHz in range B. The divider must
        then divide at about 1.75 GHz at fast_cold.
      - the range rows at every corner, ratio_b, logic_period
+
+
+Review of the drawn core
+------------------------
+
+The drawn core was read as netlists and start records against the project's own measurements. The
+H rows come from that reading, the J rows from a reading of the corrected plan, and the K rows from
+a study of the core alone with an ideal tail and ideal bleed sinks. The core and the start are
+rebuilt after the model, the logic and the datasheet, so most rows are covered by benches not
+built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - H1
+     - The 350 mVpp target sits only 5 to 20 % above the sustaining tail current, so the swing
+       rises by 3 to 6 mVpp per uA and the first start overshoots to 1.4 Vpp.
+     - serious
+     - A tail at the target of 1.25 times the sustaining one or more, with a slope
+       d ln(swing)/d ln(tail) of 2.5 or less, reached in the core before the control is rebuilt.
+     - core_hold (not built yet), then startup and startup_overshoot
+   * - H2
+     - The tail current at the target spans 3.2 to 1 over vtune and corner, and at fast_hot and
+       vtune 1.0 V the sustaining current is 1.15 mA against an I0 of 1.38 mA.
+     - serious
+     - The largest tail at the target is I0/1.3 or less, and the start level follows vtune, range
+       and the tank's loss to within 10 % of the final tail.
+     - core_hold (not built yet), startup
+   * - H3
+     - A hard onset at the top of range B. Withdrawn by K1, which found no jump once vctl was held
+       long enough.
+     - withdrawn
+     - The check stays in core_hold at the five corners.
+     - core_hold (not built yet), make crossings
+   * - H4
+     - Near the sustaining level the swing needs 40 to 60 ns to grow out of the noise, so a search
+       that waits for the detector always passes that level first.
+     - serious
+     - A start step, one switch holding one gate away from its partner until the tail arrives.
+     - startup, first cycle above half the final swing
+   * - H5
+     - The drawn core's wiring puts 42 fF on each output against 8 fF estimated and costs 13 to
+       18 % of frequency.
+     - serious
+     - A compact core with 10 fF or less on each RF net, drawn by a short script with chosen
+       coordinates.
+     - the pex figures of signoff/core.toml, function, the range rows
+   * - H6
+     - amp_loop and tail_mirror hold about 60 devices each, mostly start repairs.
+     - minor
+     - Both return to the functions that the budgets name once H1 to H4 are fixed.
+     - the device tables' reasons, each naming its budget line
+   * - H7
+     - The whole circuit fails at all four crossings.
+     - minor
+     - Rerun after H1 to H4, and keep each failing case as a row or list it.
+     - make crossings (doc/crossings.rst)
+   * - H8
+     - The sign-off takes 33 minutes on 8 cores against the 30-minute aim.
+     - minor
+     - Shorter records once the start settles near 100 ns.
+     - the CI run's own time, ci_time in signoff/pending
+   * - H9
+     - startup holds ten recorded attempts while the model, the divider's logic and flow, and the
+       datasheet are not built.
+     - minor
+     - The model, the logic and the datasheet are built before the core and the start are
+       rebuilt.
+     - model_a, model_b, phase_noise and the logic rows, doc/datasheet.rst
+   * - J1
+     - A tail of 1.25 times the fast_hot sustaining current with I0/1.3 of headroom needs I0 of
+       1.71 to 1.87 mA, and the supply at tt would then reach 2.26 to 2.42 mA.
+     - serious
+     - A sustaining tail of 0.95 mA or less at fast_hot and vtune 1.0 V, so I0 near 1.55 mA
+       serves and tt draws about 2.1 mA.
+     - core_hold at fast_hot (not built yet), supply_current
+   * - J2
+     - A step released at en is gone before the tail arrives, since the tank with no loss
+       cancelled forgets it within a few nanoseconds.
+     - serious
+     - The step is released once the tail reaches 90 % of its start level.
+     - startup, the swing one cycle after the release
+   * - J3
+     - A constant-gm current on rppd follows the tank's loss over the corners only to within 21 to
+       25 %.
+     - serious
+     - The corner term of the start level comes from MOS replicas of the loss, fitted against
+       core_hold's factors.
+     - core_hold's factor table (not built yet), startup
+   * - J4
+     - A compact layout returns under half of the 36 % raise that the top of range B needs.
+     - serious
+     - The raise is budgeted by item, and the sustaining line of J1 is checked with the top
+       raised.
+     - core_hold at fast_hot (not built yet), the range rows
+   * - J5
+     - At slow_cold the outputs sit at 0.39 V, so the tail device runs in triode and gives at most
+       0.68 mA against a target of 0.65 mA.
+     - serious
+     - The output common mode back at 0.48 V, and the tail device's largest current at 1.3 times
+       the target or more.
+     - core_hold at slow_cold (not built yet)
+   * - J6
+     - The start arithmetic took 0.77 of the final swing for a tail 10 % low, where a square-root
+       onset gives 0.71, and range A's top at tt was set from range B's corner ratio.
+     - minor
+     - Corrected in the plan. Range A's top at tt is 0.73 GHz.
+     - tune_a at every corner
+   * - K1
+     - With vctl held 200 ns a level, neither the core alone nor the joined circuit shows a jump
+       or hysteresis at tt. The jump seen earlier came from steps of 40 ns.
+     - finding
+     - H3 is withdrawn as a hard onset.
+     - core_hold at the five corners (not built yet)
+   * - K2
+     - A 64 um pair meets the compression ratio at tt and slow_cold but gives 1.20 at fast_hot, at
+       25 % of frequency.
+     - finding
+     - fast_hot at the top of range B decides the pair's width.
+     - core_hold (not built yet)
+   * - K3
+     - At the top of range B extraction takes 26 % of the frequency and the joined blocks' loads a
+       further 22 %.
+     - finding
+     - Extraction and the other loads get their own budgets before Rtune is lowered.
+     - core_hold with each block added in turn (not built yet), function
+   * - K4
+     - The buffer costs 4.4 %, amp_loop 7.4 % and tail_mirror's sinks 12.4 % of the frequency at the
+       top of range B, and the detector adds 114 uA to the sustaining tail.
+     - finding
+     - The joined blocks' loads belong in the loss budget.
+     - core_hold with each block added in turn (not built yet), the model's rest-of-tank run
+   * - K5
+     - At slow_cold the tail device in triode lets the mean tail current rise from 0.63 to 0.77 mA
+       as the swing grows to 626 mVpp.
+     - serious
+     - J5's headroom lines keep the tail device in saturation.
+     - core_hold at slow_cold (not built yet)
