@@ -7,7 +7,7 @@ PYTHON ?= python3
 
 export PDK := ihp-sg13g2
 
-.PHONY: deps netlist sim test signoff crossings schematics layout pictures clean
+.PHONY: deps netlist sim test signoff crossings schematics layout pictures rtl flow clean
 
 netlist: $(NETLISTS)
 
@@ -51,6 +51,13 @@ crossings: netlist layout
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 8 --out build/crossings \
 	  > build/crossings.log 2>&1 || echo "signoff sim exited non-zero, see build/crossings.log"
 	grep -E "^row " build/crossings.log
+
+# the divider's Icarus bench and its stock flow, as signoff runs them
+rtl:
+	$(PYTHON) -m tunko.logic rtl
+
+flow:
+	NUM_CORES=$(or $(NUM_CORES),2) $(PYTHON) -m tunko.logic flow
 
 clean:
 	rm -rf build
