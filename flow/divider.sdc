@@ -6,8 +6,8 @@ create_clock -name clk -period 0.57 [get_ports clk]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# the buffer's last stage, taken as a kit inverter
-set_driving_cell -lib_cell sg13g2_inv_4 -pin Y [get_ports clk]
+# the buffer's clock driver (0.5 um NMOS, 1.3 um PMOS), taken as the nearest kit inverter
+set_driving_cell -lib_cell sg13g2_inv_1 -pin Y [get_ports clk]
 
 # the input of sg13g2_inv_1, as the whole-circuit benches load clk_div2
 set_load 0.0027 [get_ports clk_div2]
