@@ -156,10 +156,11 @@ def flow():
     # the flow and its tools write into the current folder, so they run in build/flow
     make = ["make", "-f", str(home / "Makefile"), f"DESIGN_CONFIG={root}/flow/config.mk",
             f"WORK_HOME={work}", f"DIVIDER_ROOT={root}", f"NUM_CORES={os.environ.get('NUM_CORES', '2')}"]
+    # the GUI's runtime folder and Yosys's history stay in build/flow too
     runtime = work / "runtime"
     runtime.mkdir(mode=0o700)
     start = time.monotonic()
-    run(make, work / "make.log", cwd=work, env=dict(os.environ, XDG_RUNTIME_DIR=str(runtime)),
+    run(make, work / "make.log", cwd=work, env=dict(os.environ, XDG_RUNTIME_DIR=str(runtime), XDG_STATE_HOME=str(work / "state")),
         minutes=FLOW_MINUTES)
     wall = time.monotonic() - start
 
