@@ -12,5 +12,5 @@ set_driving_cell -lib_cell sg13g2_inv_1 -pin Y [get_ports clk]
 # the input of sg13g2_inv_1, as the whole-circuit benches load clk_div2
 set_load 0.0027 [get_ports clk_div2]
 
-# en clears the flip-flop at once, and its release comes while the oscillator is still stopped
+# en clears the flip-flop at once, and it rises while clk is still idle, since the oscillator starts with en
 set_false_path -from [get_ports en]

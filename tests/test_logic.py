@@ -144,3 +144,10 @@ def test_bench_that_cannot_compile_exits_non_zero(tmp_path, monkeypatch, capsys)
     monkeypatch.chdir(tmp_path)
     assert logic.main(["logic", "rtl"]) == 1
     assert "failures" not in capsys.readouterr().out
+
+
+def test_flow_without_its_home_exits_non_zero(tmp_path, monkeypatch, capsys):
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    monkeypatch.chdir(tmp_path)
+    assert logic.main(["logic", "flow"]) == 1
+    assert "slack" not in capsys.readouterr().out
