@@ -1,0 +1,320 @@
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+from tunko import measure, post
+from tunko.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+RUN = ROOT / "build" / "signoff" / "tunko"
+DOC = ROOT / "doc"
+LIMITS = ROOT / "signoff" / "tunko.limits.toml"
+
+CORNERS = ("tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot")
+COLORS = {"tt": "black", "slow_cold": "tab:blue", "slow_hot": "tab:purple",
+          "fast_cold": "tab:green", "fast_hot": "tab:red"}
+RANGES = (("tune_a", "range A"), ("tune_b", "range B"))
+MODEL_COLUMNS = ["range", "vtune", "f_full_ghz", "f_closed_ghz"]
+SAMPLE = re.compile(r"tt_sample_(\d+)")
+FIGURE = re.compile(r"(\w+) = (\S+)$")
+
+
+class PlotError(ValueError):
+    """A plot has no input, or an input cannot be read."""
+
+
+def read_figures(path):
+    """Figures of a post.log as a dict from name to value.
+
+    Lines from the post script's own messages (post BENCH: ...) are kept
+    apart; any other line that is not name = number is an error.
+    """
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise PlotError(f"{path}: file not found") from None
+    values = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        line = line.strip()
+        if not line or line.startswith("post "):
+            continue
+        match = FIGURE.match(line)
+        try:
+            value = float(match.group(2)) if match else None
+        except ValueError:
+            value = None
+        if value is None or not np.isfinite(value):
+            raise PlotError(f"{path}: line {number} is not name = number: {line[:60]!r}")
+        if match.group(1) in values:
+            raise PlotError(f"{path}: line {number} repeats {match.group(1)}")
+        values[match.group(1)] = value
+    return values
+
+
+def figures(folder, bench, corner):
+    """The figures of one run, or None when the run left no post.log."""
+    path = Path(folder) / "spec" / bench / corner / "post.log"
+    return read_figures(path) if path.exists() else None
+
+
+def points(values, pattern, count=len(post.VTUNE)):
+    """The figures pattern.format(0) to pattern.format(count - 1), NaN where missing."""
+    if values is None:
+        return np.full(count, np.nan)
+    return np.array([values.get(pattern.format(point), np.nan) for point in range(count)])
+
+
+def samples(folder, bench):
+    """Figures of each mismatch sample of a bench, in sample order.
+
+    signoff runs sample N of a bench at tt in spec/BENCH/tt_sample_N.
+    """
+    found = {}
+    for path in (Path(folder) / "spec" / bench).glob("tt_sample_*"):
+        match = SAMPLE.fullmatch(path.name)
+        if match:
+            found[int(match.group(1))] = figures(folder, bench, path.name)
+    return dict(sorted(found.items()))
+
+
+def limits(path=LIMITS):
+    """min and max of each row of the specification's table."""
+    with open(path, "rb") as handle:
+        rows = tomllib.load(handle)["spec"]
+    return {row["name"]: (row.get("min"), row.get("max")) for row in rows}
+
+
+def read_model(path):
+    """The model's curve of one corner as (range, vtune, full, closed) arrays."""
+    table = measure.read_table(path, MODEL_COLUMNS)
+    ranges = table["range"]
+    if not np.all(np.isin(ranges, (0, 1))):
+        raise PlotError(f"{path}: range must be 0 (A) or 1 (B)")
+    return ranges.astype(int), table["vtune"], table["f_full_ghz"], table["f_closed_ghz"]
+
+
+def note(axes, lines):
+    if lines:
+        axes.text(0.02, 0.02, "\n".join(lines), transform=axes.transAxes, fontsize=7,
+                  va="bottom", ha="left", color="dimgray")
+
+
+def missing_line(corners):
+    return "no figure at " + ", ".join(corners) if corners else None
+
+
+def corner_label(corner, values):
+    absent = [f"{vtune:g}" for vtune, value in zip(post.VTUNE, values) if np.isnan(value)]
+    return corner if not absent else f"{corner}, none at {', '.join(absent)} V"
+
+
+def per_corner_plot(folder, name, pattern, unit, ylabel, bounds):
+    """One panel per range, one line per corner, from tune_a and tune_b's figures."""
+    figure, panels = plt.subplots(1, 2, figsize=(8, 3.6))
+    missing, drawn = [], 0
+    for axes, (bench, title) in zip(panels, RANGES):
+        absent = []
+        for corner in CORNERS:
+            values = points(figures(folder, bench, corner), pattern)
+            if np.all(np.isnan(values)):
+                absent.append(corner)
+                continue
+            drawn += 1
+            axes.plot(post.VTUNE, values, "o-", color=COLORS[corner], markersize=4,
+                      label=corner_label(corner, values))
+        for value, text in bounds(bench):
+            axes.axhline(value, color="gray", linestyle="--", linewidth=1)
+            axes.annotate(text, (1.0, value), xycoords=("axes fraction", "data"),
+                          fontsize=7, ha="right", va="bottom", color="gray")
+        axes.set_title(f"{title} ({bench})", fontsize=9)
+        axes.set_xlabel("vtune (V)")
+        axes.set_ylabel(f"{ylabel} ({unit})")
+        axes.grid(alpha=0.3)
+        if axes.get_legend_handles_labels()[0]:
+            axes.legend(fontsize=7, loc="upper left")
+        note(axes, [line for line in [missing_line(absent)] if line])
+        missing += [f"{bench} at {corner}" for corner in absent]
+    if not drawn:
+        plt.close(figure)
+        raise PlotError(f"{name}: neither tune_a nor tune_b gives a figure at any corner")
+    return figure, missing
+
+
+def tuning(folder, spec):
+    def bounds(bench):
+        letter = bench[-1]
+        low, high = spec[f"range_{letter}_low"][1], spec[f"range_{letter}_high"][0]
+        return ((low, f"range end {low:g} GHz"), (high, f"range end {high:g} GHz"))
+    return per_corner_plot(folder, "tuning", "f_{}_ghz", "GHz", "core frequency", bounds)
+
+
+def amplitude(folder, spec):
+    def bounds(bench):
+        letter = bench[-1]
+        low, high = spec[f"amplitude_{letter}_min"][0], spec[f"amplitude_{letter}_max"][1]
+        return ((low, f"{low:g} mVpp"), (high, f"{high:g} mVpp"))
+    figure, missing = per_corner_plot(folder, "amplitude", "amp_{}_mvpp", "mVpp",
+                                      "differential core amplitude", bounds)
+    for axes in figure.axes:
+        axes.set_ylim(0, 550)
+    return figure, missing
+
+
+STARTUP_POINT = 1
+
+
+def startup(folder, spec):
+    path = Path(folder) / "spec" / "startup" / "tt" / f"startup_{STARTUP_POINT}.txt"
+    if not path.exists():
+        raise PlotError(f"startup: {path} not found")
+    data = measure.read_table(path, ["core", "v(xdut.vctl)"])
+    t = 1e9 * data["time"]
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(8, 4.4), sharex=True,
+                                         gridspec_kw={"height_ratios": [2, 1]})
+    top.plot(t, data["core"], color="black", linewidth=0.4, label="out_p - out_n, tt")
+    bottom.plot(t, data["v(xdut.vctl)"], color="tab:blue", linewidth=1, label="vctl, tt")
+    edges = ((post.EN_ON, "en rises"), (post.EN_OFF, "en falls"), (post.EN_AGAIN, "en rises"))
+    for axes in (top, bottom):
+        for when, _ in edges:
+            axes.axvline(1e9 * when, color="gray", linestyle=":", linewidth=1)
+        axes.grid(alpha=0.3)
+        axes.legend(fontsize=7, loc="upper right")
+    for when, text in edges:
+        top.annotate(text, (1e9 * when, 1.0), xycoords=("data", "axes fraction"),
+                     fontsize=7, ha="left", va="top", color="gray")
+    top.set_ylabel("core (V)")
+    bottom.set_ylabel("vctl (V)")
+    bottom.set_xlabel("time (ns)")
+    top.set_title(f"start-up, range B, vtune {post.VTUNE[2 * STARTUP_POINT]:g} V, tt", fontsize=9)
+    values = figures(folder, "startup", "tt") or {}
+    lines = []
+    for name, text in (("first", "first start"), ("restart", "restart")):
+        settle = values.get(f"{name}_{STARTUP_POINT}_ns")
+        lines.append(f"{text} settles {settle:.4g} ns after en" if settle is not None
+                     else f"{text}: post.log gives no settle time")
+    note(top, lines)
+    missing = [] if values else ["startup's post.log at tt"]
+    return figure, missing
+
+
+def duty(folder, spec):
+    runs = samples(folder, "duty")
+    if not runs:
+        raise PlotError("duty: no sample of duty in the run")
+    figure, axes = plt.subplots(figsize=(8, 3.4))
+    missing = [f"duty sample {number}" for number, values in runs.items() if not values]
+    drawn = 0
+    for name, text, marker, color in (("duty_a_pct", "range A, vtune 0.2 V", "o", "tab:blue"),
+                                      ("duty_b_pct", "range B, vtune 1.0 V", "s", "tab:red")):
+        numbers = [n for n, values in runs.items() if values and name in values]
+        missing += [f"{name} of duty sample {n}" for n, values in runs.items()
+                    if values and name not in values]
+        drawn += len(numbers)
+        axes.plot(numbers, [runs[n][name] for n in numbers], marker, color=color,
+                  markersize=4, linestyle="none", label=f"{text}, tt")
+    if not drawn:
+        plt.close(figure)
+        raise PlotError("duty: no sample gives a duty cycle")
+    low, high = spec["duty_min"][0], spec["duty_max"][1]
+    for value in (low, high):
+        axes.axhline(value, color="gray", linestyle="--", linewidth=1)
+    axes.set_ylim(low - 2, high + 2)
+    axes.set_xlabel("mismatch sample")
+    axes.set_ylabel("clk duty cycle (%)")
+    axes.set_title(f"duty cycle over {len(runs)} mismatch samples, limits {low:g} and {high:g} %",
+                   fontsize=9)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7, loc="upper right")
+    note(axes, [f"no figure from {item}" for item in missing][:4])
+    return figure, missing
+
+
+def model(folder, spec):
+    figure, panels = plt.subplots(1, 2, figsize=(8, 3.6))
+    missing, drawn = [], 0
+    for level, (axes, (bench, title)) in enumerate(zip(panels, RANGES)):
+        absent = []
+        for corner in CORNERS:
+            path = Path(folder) / "spec" / "model" / corner / "model_curve.txt"
+            if not path.exists():
+                absent.append(f"model at {corner}")
+                continue
+            ranges, vtune, full, closed = read_model(path)
+            keep = ranges == level
+            if not keep.any():
+                raise PlotError(f"{path}: no row of {title}")
+            drawn += 1
+            color = COLORS[corner]
+            axes.plot(vtune[keep], full[keep], "-", color=color, label=f"{corner}, model")
+            axes.plot(vtune[keep], closed[keep], ":", color=color, label=f"{corner}, closed form")
+            measured = points(figures(folder, bench, corner), "f_{}_ghz")
+            if np.all(np.isnan(measured)):
+                absent.append(f"{bench} at {corner}")
+            else:
+                axes.plot(post.VTUNE, measured, "o", color=color, markersize=4,
+                          label=f"{corner}, transistors")
+        axes.set_title(f"{title}, model against {bench}", fontsize=9)
+        axes.set_xlabel("vtune (V)")
+        axes.set_ylabel("core frequency (GHz)")
+        axes.grid(alpha=0.3)
+        if axes.get_legend_handles_labels()[0]:
+            axes.legend(fontsize=6, loc="upper left")
+        note(axes, [missing_line(absent)] if absent else [])
+        missing += absent
+    if not drawn:
+        plt.close(figure)
+        raise PlotError("model: no model_curve.txt at any corner")
+    return figure, sorted(set(missing))
+
+
+PLOTS = {"tuning": tuning, "startup": startup, "amplitude": amplitude, "duty": duty, "model": model}
+
+
+def make_plots(folder, out=DOC, names=PLOTS):
+    """Write each plot as out/NAME.png; return the errors and the missing inputs."""
+    folder = Path(folder)
+    if not (folder / "spec").is_dir():
+        raise PlotError(f"{folder}: no spec folder, not a sign-off run")
+    spec = limits()
+    errors, missing = {}, {}
+    for name in names:
+        try:
+            figure, missing[name] = PLOTS[name](folder, spec)
+        except (PlotError, MeasureError) as error:
+            errors[name] = str(error)
+            continue
+        figure.tight_layout()
+        figure.savefig(Path(out) / f"{name}.png", dpi=100,
+                       metadata={"Description": f"written by python3 -m tunko.plots from {folder.name}"})
+        plt.close(figure)
+    return errors, missing
+
+
+def main(argv):
+    if len(argv) > 2:
+        print("usage: python3 -m tunko.plots [FOLDER]", file=sys.stderr)
+        return 2
+    folder = Path(argv[1]) if len(argv) == 2 else RUN
+    try:
+        errors, missing = make_plots(folder)
+    except PlotError as error:
+        print(f"plots: {error}", file=sys.stderr)
+        return 1
+    for name in PLOTS:
+        if name in missing:
+            print(f"{name}: doc/{name}.png" + (f", no figure from {', '.join(missing[name])}"
+                                               if missing[name] else ""))
+        else:
+            print(f"{name}: not written, {errors[name]}", file=sys.stderr)
+    return 1 if errors else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
