@@ -7,7 +7,7 @@ PYTHON ?= python3
 
 export PDK := ihp-sg13g2
 
-.PHONY: deps netlist sim test signoff crossings schematics layout pictures clean
+.PHONY: deps netlist sim test signoff crossings schematics layout pictures plots clean
 
 netlist: $(NETLISTS)
 
@@ -42,6 +42,12 @@ test: deps
 
 signoff: netlist layout
 	signoff run signoff/tunko.toml
+
+# from the records of a sign-off, or of a signoff sim folder given as RUN
+RUN ?= build/signoff/tunko
+
+plots: deps
+	$(PYTHON) -m tunko.plots $(RUN)
 
 # once before the corners close; results go to doc/crossings.rst
 CROSSINGS := slow_cold_high,fast_hot_low,fast_wcs,slow_bcs
