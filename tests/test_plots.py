@@ -25,6 +25,10 @@ def panel_lines(axes):
     return {line.get_label(): line for line in axes.get_lines()}
 
 
+def panel_curves(axes):
+    return {line.get_gid(): line for line in axes.get_lines() if line.get_gid()}
+
+
 def test_figures_known_values_and_message_kept_apart():
     values = plots.read_figures(CASES / "tune_post.log")
     assert values["f_0_ghz"] == 0.6
@@ -60,8 +64,8 @@ def test_tuning_ranges_not_swapped(tmp_path):
     range_a, range_b = (panel_lines(axes) for axes in figure.axes)
     assert list(range_a["tt, none at 0.6, 0.8, 1 V"].get_ydata()[:2]) == [0.3, 0.35]
     assert list(range_b["tt"].get_ydata()) == [0.6, 0.7, 0.8, 0.9, 1.0]
-    assert "tune_a at slow_cold" in missing and "tune_b at fast_hot" in missing
-    assert "tune_a at tt" not in missing and "tune_b at tt" not in missing
+    assert missing == ["tune_a at slow_cold, slow_hot, fast_cold, fast_hot",
+                       "tune_b at slow_cold, slow_hot, fast_cold, fast_hot"]
 
 
 def test_range_ends_from_the_specification(tmp_path):
@@ -102,12 +106,13 @@ def test_model_against_transistors_at_its_corner(tmp_path):
     place(tmp_path, "tune_b", "slow_hot", "tune_post.log")
     place(tmp_path, "tune_b", "tt", "tune_post_partial.log")
     figure, missing = plots.model(tmp_path, plots.limits())
-    range_a, range_b = (panel_lines(axes) for axes in figure.axes)
-    assert list(range_a["slow_hot, model"].get_ydata()) == [0.35, 0.40, 0.45, 0.50, 0.55]
-    assert list(range_b["slow_hot, closed form"].get_ydata()) == [1.00, 1.20, 1.40, 1.60, 1.80]
-    assert list(range_b["slow_hot, transistors"].get_ydata()) == [0.6, 0.7, 0.8, 0.9, 1.0]
-    assert "tt, transistors" not in range_b
-    assert "tune_a at slow_hot" in missing and "model at tt" in missing
+    range_a, range_b = (panel_curves(axes) for axes in figure.axes)
+    assert list(range_a["slow_hot model"].get_ydata()) == [0.35, 0.40, 0.45, 0.50, 0.55]
+    assert list(range_b["slow_hot closed form"].get_ydata()) == [1.00, 1.20, 1.40, 1.60, 1.80]
+    assert list(range_b["slow_hot transistors"].get_ydata()) == [0.6, 0.7, 0.8, 0.9, 1.0]
+    assert "tt transistors" not in range_b and "slow_hot transistors" not in range_a
+    assert "tune_a at slow_hot" in missing
+    assert "model's range B at tt, slow_cold, fast_cold, fast_hot" in missing
 
 
 def test_model_missing_everywhere_fails(tmp_path):
@@ -135,7 +140,7 @@ def test_duty_samples_in_number_order(tmp_path):
     assert list(found["range A, vtune 0.2 V, tt"].get_xdata()) == [1, 2, 10]
     assert list(found["range A, vtune 0.2 V, tt"].get_ydata()) == [41, 42, 50]
     assert list(found["range B, vtune 1.0 V, tt"].get_ydata()) == [59, 58, 50]
-    assert missing == ["duty sample 3"]
+    assert missing == ["sample 3"]
 
 
 def test_duty_without_samples_fails(tmp_path):

@@ -100,14 +100,8 @@ def read_model(path):
     return ranges.astype(int), table["vtune"], table["f_full_ghz"], table["f_closed_ghz"]
 
 
-def note(axes, lines):
-    if lines:
-        axes.text(0.02, 0.02, "\n".join(lines), transform=axes.transAxes, fontsize=7,
-                  va="bottom", ha="left", color="dimgray")
-
-
-def missing_line(corners):
-    return "no figure at " + ", ".join(corners) if corners else None
+def absent_entry(axes, text):
+    axes.plot([], [], " ", label=text)
 
 
 def corner_label(corner, values):
@@ -117,7 +111,7 @@ def corner_label(corner, values):
 
 def per_corner_plot(folder, name, pattern, unit, ylabel, bounds):
     """One panel per range, one line per corner, from tune_a and tune_b's figures."""
-    figure, panels = plt.subplots(1, 2, figsize=(8, 3.6))
+    figure, panels = plt.subplots(1, 2, figsize=(8, 3.8))
     missing, drawn = [], 0
     for axes, (bench, title) in zip(panels, RANGES):
         absent = []
@@ -129,18 +123,18 @@ def per_corner_plot(folder, name, pattern, unit, ylabel, bounds):
             drawn += 1
             axes.plot(post.VTUNE, values, "o-", color=COLORS[corner], markersize=4,
                       label=corner_label(corner, values))
-        for value, text in bounds(bench):
-            axes.axhline(value, color="gray", linestyle="--", linewidth=1)
-            axes.annotate(text, (1.0, value), xycoords=("axes fraction", "data"),
-                          fontsize=7, ha="right", va="bottom", color="gray")
+        values, text = bounds(bench)
+        for number, value in enumerate(values):
+            axes.plot([post.VTUNE[0], post.VTUNE[-1]], [value, value], "--", color="gray",
+                      linewidth=1, label=None if number else text)
+        if absent:
+            absent_entry(axes, "no figure at\n" + ", ".join(absent))
+            missing.append(f"{bench} at {', '.join(absent)}")
         axes.set_title(f"{title} ({bench})", fontsize=9)
         axes.set_xlabel("vtune (V)")
         axes.set_ylabel(f"{ylabel} ({unit})")
         axes.grid(alpha=0.3)
-        if axes.get_legend_handles_labels()[0]:
-            axes.legend(fontsize=7, loc="upper left")
-        note(axes, [line for line in [missing_line(absent)] if line])
-        missing += [f"{bench} at {corner}" for corner in absent]
+        axes.legend(fontsize=7, loc="best")
     if not drawn:
         plt.close(figure)
         raise PlotError(f"{name}: neither tune_a nor tune_b gives a figure at any corner")
@@ -151,7 +145,7 @@ def tuning(folder, spec):
     def bounds(bench):
         letter = bench[-1]
         low, high = spec[f"range_{letter}_low"][1], spec[f"range_{letter}_high"][0]
-        return ((low, f"range end {low:g} GHz"), (high, f"range end {high:g} GHz"))
+        return (low, high), f"range ends, {low:g} and {high:g} GHz"
     return per_corner_plot(folder, "tuning", "f_{}_ghz", "GHz", "core frequency", bounds)
 
 
@@ -159,7 +153,7 @@ def amplitude(folder, spec):
     def bounds(bench):
         letter = bench[-1]
         low, high = spec[f"amplitude_{letter}_min"][0], spec[f"amplitude_{letter}_max"][1]
-        return ((low, f"{low:g} mVpp"), (high, f"{high:g} mVpp"))
+        return (low, high), f"limits, {low:g} and {high:g} mVpp"
     figure, missing = per_corner_plot(folder, "amplitude", "amp_{}_mvpp", "mVpp",
                                       "differential core amplitude", bounds)
     for axes in figure.axes:
@@ -168,6 +162,7 @@ def amplitude(folder, spec):
 
 
 STARTUP_POINT = 1
+STARTUP_VTUNE = (0.2, 0.6, 1.0)
 
 
 def startup(folder, spec):
@@ -176,30 +171,31 @@ def startup(folder, spec):
         raise PlotError(f"startup: {path} not found")
     data = measure.read_table(path, ["core", "v(xdut.vctl)"])
     t = 1e9 * data["time"]
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(8, 4.4), sharex=True,
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(8, 4.6), sharex=True,
                                          gridspec_kw={"height_ratios": [2, 1]})
     top.plot(t, data["core"], color="black", linewidth=0.4, label="out_p - out_n, tt")
     bottom.plot(t, data["v(xdut.vctl)"], color="tab:blue", linewidth=1, label="vctl, tt")
-    edges = ((post.EN_ON, "en rises"), (post.EN_OFF, "en falls"), (post.EN_AGAIN, "en rises"))
+    edges = ((post.EN_ON, "en rises", "left"), (post.EN_OFF, "en falls ", "right"),
+             (post.EN_AGAIN, " en rises", "left"))
     for axes in (top, bottom):
-        for when, _ in edges:
+        for when, _, _ in edges:
             axes.axvline(1e9 * when, color="gray", linestyle=":", linewidth=1)
         axes.grid(alpha=0.3)
         axes.legend(fontsize=7, loc="upper right")
-    for when, text in edges:
+    for when, text, side in edges:
         top.annotate(text, (1e9 * when, 1.0), xycoords=("data", "axes fraction"),
-                     fontsize=7, ha="left", va="top", color="gray")
-    top.set_ylabel("core (V)")
+                     fontsize=7, ha=side, va="top", color="gray")
+    top.set_ylabel("out_p - out_n (V)")
     bottom.set_ylabel("vctl (V)")
     bottom.set_xlabel("time (ns)")
-    top.set_title(f"start-up, range B, vtune {post.VTUNE[2 * STARTUP_POINT]:g} V, tt", fontsize=9)
     values = figures(folder, "startup", "tt") or {}
-    lines = []
+    settles = []
     for name, text in (("first", "first start"), ("restart", "restart")):
         settle = values.get(f"{name}_{STARTUP_POINT}_ns")
-        lines.append(f"{text} settles {settle:.4g} ns after en" if settle is not None
-                     else f"{text}: post.log gives no settle time")
-    note(top, lines)
+        settles.append(f"{text} settles {settle:.4g} ns after en" if settle is not None
+                       else f"{text}, post.log gives no settle time")
+    top.set_title(f"start-up, range B, vtune {STARTUP_VTUNE[STARTUP_POINT]:g} V, tt\n"
+                  + ", ".join(settles), fontsize=9)
     missing = [] if values else ["startup's post.log at tt"]
     return figure, missing
 
@@ -209,12 +205,12 @@ def duty(folder, spec):
     if not runs:
         raise PlotError("duty: no sample of duty in the run")
     figure, axes = plt.subplots(figsize=(8, 3.4))
-    missing = [f"duty sample {number}" for number, values in runs.items() if not values]
+    missing = [f"sample {number}" for number, values in runs.items() if not values]
     drawn = 0
     for name, text, marker, color in (("duty_a_pct", "range A, vtune 0.2 V", "o", "tab:blue"),
                                       ("duty_b_pct", "range B, vtune 1.0 V", "s", "tab:red")):
         numbers = [n for n, values in runs.items() if values and name in values]
-        missing += [f"{name} of duty sample {n}" for n, values in runs.items()
+        missing += [f"{name} of sample {n}" for n, values in runs.items()
                     if values and name not in values]
         drawn += len(numbers)
         axes.plot(numbers, [runs[n][name] for n in numbers], marker, color=color,
@@ -223,28 +219,31 @@ def duty(folder, spec):
         plt.close(figure)
         raise PlotError("duty: no sample gives a duty cycle")
     low, high = spec["duty_min"][0], spec["duty_max"][1]
-    for value in (low, high):
-        axes.axhline(value, color="gray", linestyle="--", linewidth=1)
+    first, last = min(runs), max(runs)
+    for number, value in enumerate((low, high)):
+        axes.plot([first, last], [value, value], "--", color="gray", linewidth=1,
+                  label=None if number else f"limits, {low:g} and {high:g} %")
+    if missing:
+        shown = ", ".join(missing[:4]) + (f" and {len(missing) - 4} more" if len(missing) > 4 else "")
+        absent_entry(axes, f"no figure from {shown}")
     axes.set_ylim(low - 2, high + 2)
     axes.set_xlabel("mismatch sample")
     axes.set_ylabel("clk duty cycle (%)")
-    axes.set_title(f"duty cycle over {len(runs)} mismatch samples, limits {low:g} and {high:g} %",
-                   fontsize=9)
+    axes.set_title(f"duty cycle of clk over {len(runs)} mismatch samples at tt", fontsize=9)
     axes.grid(alpha=0.3)
-    axes.legend(fontsize=7, loc="upper right")
-    note(axes, [f"no figure from {item}" for item in missing][:4])
+    axes.legend(fontsize=7, loc="best")
     return figure, missing
 
 
 def model(folder, spec):
-    figure, panels = plt.subplots(1, 2, figsize=(8, 3.6))
+    figure, panels = plt.subplots(1, 2, figsize=(8, 3.8))
     missing, drawn = [], 0
     for level, (axes, (bench, title)) in enumerate(zip(panels, RANGES)):
-        absent = []
+        absent, untested = [], []
         for corner in CORNERS:
             path = Path(folder) / "spec" / "model" / corner / "model_curve.txt"
             if not path.exists():
-                absent.append(f"model at {corner}")
+                absent.append(corner)
                 continue
             ranges, vtune, full, closed = read_model(path)
             keep = ranges == level
@@ -252,26 +251,31 @@ def model(folder, spec):
                 raise PlotError(f"{path}: no row of {title}")
             drawn += 1
             color = COLORS[corner]
-            axes.plot(vtune[keep], full[keep], "-", color=color, label=f"{corner}, model")
-            axes.plot(vtune[keep], closed[keep], ":", color=color, label=f"{corner}, closed form")
+            axes.plot(vtune[keep], full[keep], "-", color=color, label=corner, gid=f"{corner} model")
+            axes.plot(vtune[keep], closed[keep], ":", color=color, gid=f"{corner} closed form")
             measured = points(figures(folder, bench, corner), "f_{}_ghz")
             if np.all(np.isnan(measured)):
-                absent.append(f"{bench} at {corner}")
+                untested.append(corner)
             else:
                 axes.plot(post.VTUNE, measured, "o", color=color, markersize=4,
-                          label=f"{corner}, transistors")
-        axes.set_title(f"{title}, model against {bench}", fontsize=9)
+                          gid=f"{corner} transistors")
+        for style, text in (("-", "model"), (":", "closed form"), ("o", f"transistors ({bench})")):
+            axes.plot([], [], style, color="gray", markersize=4, label=text)
+        if absent:
+            absent_entry(axes, "no model at\n" + ", ".join(absent))
+            missing.append(f"model's {title} at {', '.join(absent)}")
+        if untested:
+            absent_entry(axes, f"no {bench} at\n" + ", ".join(untested))
+            missing.append(f"{bench} at {', '.join(untested)}")
+        axes.set_title(f"{title}, model against the transistors", fontsize=9)
         axes.set_xlabel("vtune (V)")
         axes.set_ylabel("core frequency (GHz)")
         axes.grid(alpha=0.3)
-        if axes.get_legend_handles_labels()[0]:
-            axes.legend(fontsize=6, loc="upper left")
-        note(axes, [missing_line(absent)] if absent else [])
-        missing += absent
+        axes.legend(fontsize=7, loc="best")
     if not drawn:
         plt.close(figure)
         raise PlotError("model: no model_curve.txt at any corner")
-    return figure, sorted(set(missing))
+    return figure, missing
 
 
 PLOTS = {"tuning": tuning, "startup": startup, "amplitude": amplitude, "duty": duty, "model": model}
@@ -309,8 +313,9 @@ def main(argv):
         return 1
     for name in PLOTS:
         if name in missing:
-            print(f"{name}: doc/{name}.png" + (f", no figure from {', '.join(missing[name])}"
-                                               if missing[name] else ""))
+            print(f"{name}: doc/{name}.png")
+            for item in missing[name]:
+                print(f"  no figure from {item}")
         else:
             print(f"{name}: not written, {errors[name]}", file=sys.stderr)
     return 1 if errors else 0
