@@ -174,3 +174,22 @@ def test_plots_written_small_with_missing_named(tmp_path, capsys):
 def test_folder_without_runs_fails(tmp_path, capsys):
     assert plots.main(["plots", str(tmp_path)]) == 1
     assert "no spec folder" in capsys.readouterr().err
+
+
+def test_every_plot_written_small(tmp_path, capsys):
+    out = tmp_path / "doc"
+    out.mkdir()
+    run = tmp_path / "run"
+    for corner in plots.CORNERS:
+        place(run, "tune_a", corner, "tune_post_partial.log")
+        place(run, "tune_b", corner, "tune_post.log")
+        place(run, "model", corner, "model_curve.txt", "model_curve.txt")
+    for sample in range(1, 33):
+        duty_log(run, sample, 49 - sample / 16, 50 + sample / 16)
+    startup_table(run / "spec" / "startup" / "tt" / "startup_1.txt")
+    (run / "spec" / "startup" / "tt" / "post.log").write_text("first_1_ns = 98.3\nrestart_1_ns = 89\n")
+    errors, missing = plots.make_plots(run, out)
+    assert errors == {}
+    assert all(not items for items in missing.values())
+    for name in plots.PLOTS:
+        assert 0 < (out / f"{name}.png").stat().st_size < LIMIT

@@ -1,5 +1,6 @@
 import re
 import sys
+import textwrap
 import tomllib
 from pathlib import Path
 
@@ -7,6 +8,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
+import matplotlib.ticker
 import numpy as np
 
 from tunko import measure, post
@@ -100,8 +102,12 @@ def read_model(path):
     return ranges.astype(int), table["vtune"], table["f_full_ghz"], table["f_closed_ghz"]
 
 
+def below(axes):
+    axes.legend(fontsize=7, loc="upper center", bbox_to_anchor=(0.5, -0.16), ncol=2)
+
+
 def absent_entry(axes, text):
-    axes.plot([], [], " ", label=text)
+    axes.plot([], [], " ", label=textwrap.fill(text, 30))
 
 
 def corner_label(corner, values):
@@ -109,9 +115,9 @@ def corner_label(corner, values):
     return corner if not absent else f"{corner}, none at {', '.join(absent)} V"
 
 
-def per_corner_plot(folder, name, pattern, unit, ylabel, bounds):
+def per_corner_plot(folder, pattern, unit, ylabel, bounds):
     """One panel per range, one line per corner, from tune_a and tune_b's figures."""
-    figure, panels = plt.subplots(1, 2, figsize=(8, 3.8))
+    figure, panels = plt.subplots(1, 2, figsize=(8, 4.6))
     missing, drawn = [], 0
     for axes, (bench, title) in zip(panels, RANGES):
         absent = []
@@ -128,16 +134,16 @@ def per_corner_plot(folder, name, pattern, unit, ylabel, bounds):
             axes.plot([post.VTUNE[0], post.VTUNE[-1]], [value, value], "--", color="gray",
                       linewidth=1, label=None if number else text)
         if absent:
-            absent_entry(axes, "no figure at\n" + ", ".join(absent))
+            absent_entry(axes, "no figure at " + ", ".join(absent))
             missing.append(f"{bench} at {', '.join(absent)}")
         axes.set_title(f"{title} ({bench})", fontsize=9)
         axes.set_xlabel("vtune (V)")
         axes.set_ylabel(f"{ylabel} ({unit})")
         axes.grid(alpha=0.3)
-        axes.legend(fontsize=7, loc="best")
+        below(axes)
     if not drawn:
         plt.close(figure)
-        raise PlotError(f"{name}: neither tune_a nor tune_b gives a figure at any corner")
+        raise PlotError("neither tune_a nor tune_b gives a figure at any corner")
     return figure, missing
 
 
@@ -145,8 +151,8 @@ def tuning(folder, spec):
     def bounds(bench):
         letter = bench[-1]
         low, high = spec[f"range_{letter}_low"][1], spec[f"range_{letter}_high"][0]
-        return (low, high), f"range ends, {low:g} and {high:g} GHz"
-    return per_corner_plot(folder, "tuning", "f_{}_ghz", "GHz", "core frequency", bounds)
+        return (low, high), f"range ends, {low:.2f} and {high:.2f} GHz"
+    return per_corner_plot(folder, "f_{}_ghz", "GHz", "core frequency", bounds)
 
 
 def amplitude(folder, spec):
@@ -154,7 +160,7 @@ def amplitude(folder, spec):
         letter = bench[-1]
         low, high = spec[f"amplitude_{letter}_min"][0], spec[f"amplitude_{letter}_max"][1]
         return (low, high), f"limits, {low:g} and {high:g} mVpp"
-    figure, missing = per_corner_plot(folder, "amplitude", "amp_{}_mvpp", "mVpp",
+    figure, missing = per_corner_plot(folder, "amp_{}_mvpp", "mVpp",
                                       "differential core amplitude", bounds)
     for axes in figure.axes:
         axes.set_ylim(0, 550)
@@ -168,7 +174,7 @@ STARTUP_VTUNE = (0.2, 0.6, 1.0)
 def startup(folder, spec):
     path = Path(folder) / "spec" / "startup" / "tt" / f"startup_{STARTUP_POINT}.txt"
     if not path.exists():
-        raise PlotError(f"startup: {path} not found")
+        raise PlotError(f"{path} not found")
     data = measure.read_table(path, ["core", "v(xdut.vctl)"])
     t = 1e9 * data["time"]
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(8, 4.6), sharex=True,
@@ -203,7 +209,7 @@ def startup(folder, spec):
 def duty(folder, spec):
     runs = samples(folder, "duty")
     if not runs:
-        raise PlotError("duty: no sample of duty in the run")
+        raise PlotError("no sample of duty in the run")
     figure, axes = plt.subplots(figsize=(8, 3.4))
     missing = [f"sample {number}" for number, values in runs.items() if not values]
     drawn = 0
@@ -217,7 +223,7 @@ def duty(folder, spec):
                   markersize=4, linestyle="none", label=f"{text}, tt")
     if not drawn:
         plt.close(figure)
-        raise PlotError("duty: no sample gives a duty cycle")
+        raise PlotError("no sample gives a duty cycle")
     low, high = spec["duty_min"][0], spec["duty_max"][1]
     first, last = min(runs), max(runs)
     for number, value in enumerate((low, high)):
@@ -227,6 +233,8 @@ def duty(folder, spec):
         shown = ", ".join(missing[:4]) + (f" and {len(missing) - 4} more" if len(missing) > 4 else "")
         absent_entry(axes, f"no figure from {shown}")
     axes.set_ylim(low - 2, high + 2)
+    axes.set_xlim(first - 0.5, last + 0.5)
+    axes.xaxis.set_major_locator(matplotlib.ticker.MaxNLocator(integer=True))
     axes.set_xlabel("mismatch sample")
     axes.set_ylabel("clk duty cycle (%)")
     axes.set_title(f"duty cycle of clk over {len(runs)} mismatch samples at tt", fontsize=9)
@@ -236,7 +244,7 @@ def duty(folder, spec):
 
 
 def model(folder, spec):
-    figure, panels = plt.subplots(1, 2, figsize=(8, 3.8))
+    figure, panels = plt.subplots(1, 2, figsize=(8, 4.8))
     missing, drawn = [], 0
     for level, (axes, (bench, title)) in enumerate(zip(panels, RANGES)):
         absent, untested = [], []
@@ -262,19 +270,19 @@ def model(folder, spec):
         for style, text in (("-", "model"), (":", "closed form"), ("o", f"transistors ({bench})")):
             axes.plot([], [], style, color="gray", markersize=4, label=text)
         if absent:
-            absent_entry(axes, "no model at\n" + ", ".join(absent))
+            absent_entry(axes, "no model at " + ", ".join(absent))
             missing.append(f"model's {title} at {', '.join(absent)}")
         if untested:
-            absent_entry(axes, f"no {bench} at\n" + ", ".join(untested))
+            absent_entry(axes, f"no {bench} at " + ", ".join(untested))
             missing.append(f"{bench} at {', '.join(untested)}")
         axes.set_title(f"{title}, model against the transistors", fontsize=9)
         axes.set_xlabel("vtune (V)")
         axes.set_ylabel("core frequency (GHz)")
         axes.grid(alpha=0.3)
-        axes.legend(fontsize=7, loc="best")
+        below(axes)
     if not drawn:
         plt.close(figure)
-        raise PlotError("model: no model_curve.txt at any corner")
+        raise PlotError("no model_curve.txt at any corner")
     return figure, missing
 
 
