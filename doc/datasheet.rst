@@ -1,0 +1,417 @@
+Tunko datasheet
+===============
+
+Tunko is an inductor-free, two-range voltage-controlled oscillator on IHP SG13G2. Range A covers
+0.40 to 0.50 GHz (433 MHz) and range B 0.80 to 1.00 GHz (868 and 915 MHz) over vtune 0.2 to 1.0 V,
+from a 1.08 to 1.32 V supply at 0 to 85 C. It starts within 150 ns of enable, gives a buffered CMOS
+clock and that clock divided by two.
+
+This is a first draft. The design is not signed off: the sign-off of the whole circuit ends in
+SIGNOFF OPEN, and the rows that are missed or have no figure at some corners stand in the project's
+pending list. The results below are those of the sign-off of commit 93262d7 and are refilled from
+each later sign-off.
+
+Design
+------
+
+Each side of the differential tank is a gyrator active inductor, an NMOS source follower whose gate
+returns to vdd through Rtune. vtune sets Rtune through triode PMOS devices across its segments,
+and range selects a range-A or a range-B segment. The frequency rises with vtune in both ranges. A
+capacitively cross-coupled NMOS pair cancels the tank loss. A fixed current I0, mirrored from iref,
+is steered between the pair's tail and two bleed sinks on the outputs, so each follower carries I0/2
+whatever the amplitude loop does, and the frequency does not move with the loop. The amplitude
+loop's detector reads the pair's gates and sets the tail current for a swing near 350 mVpp. A
+differential-to-CMOS buffer drives clk, and the kit's sg13g2_dfrbp_1 divides it by two, held in
+reset while en is low.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Block
+     - Content
+   * - ai_load
+     - The followers M2p and M2n with their bulk on their source in isolated p-wells, gate-source
+       capacitors, Rtune in a range-A and a range-B segment of rppd, the range switch, the triode
+       PMOS devices and their vdd-referenced gate drive. Drawn, and simulated from its extracted
+       layout.
+   * - negm_pair
+     - The pair M1p and M1n of 32 um, 340 fF coupling capacitors, 6 kOhm gate bias resistors and a
+       replica follower that sets the gate bias. Drawn, and simulated from its extracted layout.
+   * - tail_mirror
+     - The reference diode, the transconductor that turns vctl into the tail current, the bleed
+       sinks that take I0 less the tail, and the bias currents of the other blocks. Schematic.
+   * - amp_loop
+     - The follower peak detector on the pair's gates, its matched reference, a five-transistor
+       error amplifier driving vctl, the start level held while en is low and a latched search
+       current for the start. Schematic.
+   * - buffer
+     - AC-coupled self-biased inverters, a differential pair, a restoring inverter and the clock
+       driver. Schematic.
+   * - divider
+     - The kit's sg13g2_dfrbp_1 as a divide-by-two, with en as its active-low reset.
+
+tail_mirror, amp_loop and buffer are not drawn yet, and the benches load their nets with estimated
+wire capacitances. The core's two drawn leaves are shown below, ai_load (228.9 by 80.4 um) and negm_pair (80.1 by
+47.2 um). Both are clean in DRC and match their schematics in LVS in the sign-off of the drawn core
+for commit 93262d7.
+
+.. figure:: ai_load.png
+   :width: 100%
+
+   ai_load, the two followers with their Rtune segments and triode devices.
+
+.. figure:: negm_pair.png
+   :width: 60%
+
+   negm_pair, the cross-coupled pair with its coupling capacitors and the replica.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V.
+   * - en
+     - input
+     - High runs the oscillator. Low powers it down and holds the divider in reset.
+   * - range
+     - input
+     - Low selects range A, high selects range B.
+   * - vtune
+     - input
+     - 0.2 to 1.0 V, a high-impedance gate input. The frequency rises with vtune.
+   * - iref
+     - input
+     - 20 uA reference current sourced into the pin.
+   * - clk
+     - output
+     - Buffered oscillator output, full CMOS swing, in antiphase with out_p.
+   * - clk_div2
+     - output
+     - clk divided by two.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Condition
+     - Range
+     - Note
+   * - Supply vdd
+     - 1.08 to 1.32 V
+     - 1.2 V typical
+   * - Temperature
+     - 0 to 85 C
+     - 27 C typical
+   * - vtune
+     - 0.2 to 1.0 V
+     -
+   * - iref
+     - 20 uA
+     - sourced into the pin
+   * - en, range
+     - vss or vdd
+     - as driven in the benches
+
+The benches drive vtune through 10 kOhm, range and en through 1 kOhm, and load clk_div2 with one
+sg13g2_inv_1. en rises 5 ns into each record. The results hold at the five corners below, with the
+kit's models at those corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors
+     - Supply
+     - Temperature
+     - Resistors, capacitors and HBTs
+   * - tt
+     - tt
+     - 1.2 V
+     - 27 C
+     - typical
+   * - slow_cold
+     - ss
+     - 1.08 V
+     - 0 C
+     - wcs
+   * - slow_hot
+     - ss
+     - 1.08 V
+     - 85 C
+     - wcs
+   * - fast_cold
+     - ff
+     - 1.32 V
+     - 0 C
+     - bcs
+   * - fast_hot
+     - ff
+     - 1.32 V
+     - 85 C
+     - bcs
+
+Results
+-------
+
+Every row of the specification's table and every row of the project's own follows, with its limit
+and its worst figure over the corners that gave one. All figures come from the whole sign-off of
+commit 93262d7 in its CI run on a clean clone (``signoff run signoff/tunko.toml``), with ai_load and
+negm_pair extracted from their layout and the other blocks as schematics. A corner without a figure
+is a failed row in the sign-off, since no record there settled within its window (Design failures,
+Corners after the 32 um pair). The duty rows run 32 mismatch samples at tt. Rows marked stretch are
+printed and gate nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 24 18 22
+
+   * - Row
+     - Limit
+     - Worst figure, sign-off of 93262d7, extracted core
+     - Corners without a figure
+     - Status
+   * - function_typical
+     - 0.5 % or less, at tt
+     - 0.0039 % at tt
+     -
+     - met
+   * - function_corners
+     - 0.5 % or less
+     - 0.0039 % at tt
+     - slow_cold, slow_hot
+     - open
+   * - range_a_low
+     - 0.40 GHz or less
+     - 0.4562 GHz at fast_hot (0.3532 GHz at tt)
+     - slow_cold, slow_hot, fast_cold
+     - missed
+   * - range_a_high
+     - 0.50 GHz or more
+     - 0.6837 GHz at tt
+     - slow_cold, slow_hot, fast_cold
+     - open
+   * - range_b_low
+     - 0.80 GHz or less
+     - 0.6253 GHz at fast_hot
+     - slow_cold, fast_cold
+     - open
+   * - range_b_high
+     - 1.00 GHz or more
+     - 0.7751 GHz at slow_hot (1.031 GHz at tt)
+     - slow_cold, fast_cold
+     - missed
+   * - amplitude_a_min
+     - 250 mVpp or more
+     - 312.8 mVpp at tt
+     - slow_cold, slow_hot, fast_cold
+     - open
+   * - amplitude_a_max
+     - 450 mVpp or less
+     - 346.2 mVpp at fast_hot
+     - slow_cold, slow_hot, fast_cold
+     - open
+   * - amplitude_b_min
+     - 250 mVpp or more
+     - 304.6 mVpp at slow_hot
+     - slow_cold, fast_cold
+     - open
+   * - amplitude_b_max
+     - 450 mVpp or less
+     - 345.2 mVpp at fast_hot
+     - slow_cold, fast_cold
+     - open
+   * - startup
+     - 150 ns or less
+     - 158.1 ns at fast_cold (123.6 ns at tt)
+     - slow_cold, slow_hot
+     - missed
+   * - supply_current
+     - 2.2 mA or less, at tt
+     - 1.939 mA at tt
+     -
+     - met
+   * - duty_min
+     - 45 % or more, 32 samples at tt
+     - 48.59 %
+     -
+     - met
+   * - duty_max
+     - 55 % or less, 32 samples at tt
+     - 50.62 %
+     -
+     - met
+   * - loop_overshoot
+     - 25 % or less
+     - 15.88 % at fast_cold
+     - slow_cold, slow_hot
+     - open
+   * - loop_ripple
+     - 2 % or less
+     - 4.063 % at fast_hot (0.1181 % at tt)
+     - slow_cold, slow_hot
+     - missed
+   * - model_a
+     - 5 % or less
+     - not yet run, the model bench is not built
+     - all
+     - not yet run
+   * - model_b
+     - 5 % or less
+     - not yet run, the model bench is not built
+     - all
+     - not yet run
+   * - logic_bench
+     - 0 failures, at tt
+     - not yet run, the divider's Icarus bench is not built
+     - tt
+     - not yet run
+   * - logic_period
+     - 0.65 ns or less, at tt
+     - not yet run, the divider's flow script is not built
+     - tt
+     - not yet run
+   * - logic_slack_slow
+     - 0 ns or more, at tt
+     - not yet run, the divider's flow script is not built
+     - tt
+     - not yet run
+   * - logic_slack_fast
+     - 0 ns or more, at tt
+     - not yet run, the divider's flow script is not built
+     - tt
+     - not yet run
+   * - logic_route
+     - 0 violations, at tt
+     - not yet run, the divider's flow script is not built
+     - tt
+     - not yet run
+   * - phase_noise (stretch)
+     - -80 dBc/Hz or less at 1 MHz from 1 GHz
+     - not yet run, the model bench is not built
+     - all
+     - not yet run
+   * - tuning_gain_a (stretch)
+     - 3 or less
+     - 2.216 at tt
+     - not recorded
+     - printed
+   * - tuning_gain_b (stretch)
+     - 3 or less
+     - 4.583 at tt
+     - not recorded
+     - printed, above its limit
+   * - ratio_a (project)
+     - 0.5 % or less
+     - 0.0041 % at fast_hot
+     - slow_cold, slow_hot, fast_cold
+     - open
+   * - ratio_b (project)
+     - 0.5 % or less
+     - 0.0030 % at slow_hot and fast_hot
+     - slow_cold, fast_cold
+     - open
+   * - follower_spread_a (project)
+     - 10 % or less
+     - 0.17 % at tt
+     - slow_cold, slow_hot, fast_cold
+     - open
+   * - follower_spread_b (project)
+     - 10 % or less
+     - 2.82 % at slow_hot
+     - slow_cold, fast_cold
+     - open
+   * - duty_amplitude_min (project)
+     - 250 mVpp or more, 32 samples at tt
+     - 295.3 mVpp
+     -
+     - met
+   * - duty_amplitude_max (project)
+     - 450 mVpp or less, 32 samples at tt
+     - 331.2 mVpp
+     -
+     - met
+   * - startup_overshoot (project)
+     - 30 % or less
+     - 393.3 % at fast_cold (360.3 % at tt)
+     - slow_cold, slow_hot
+     - missed
+   * - startup_gate_bias (project)
+     - 5 mV or less
+     - 21.1 mV at tt
+     - slow_cold, slow_hot
+     - missed
+   * - function_amplitude_min (project)
+     - 250 mVpp or more
+     - 310.7 mVpp at tt
+     - slow_cold, slow_hot
+     - open
+   * - function_amplitude_max (project)
+     - 450 mVpp or less
+     - 336.9 mVpp at fast_hot
+     - slow_cold, slow_hot
+     - open
+
+Met means that every corner of the row gave a figure within the limit. Open means that the corners
+that gave a figure are within the limit while others gave none, and missed that at least one figure
+lies outside the limit. The range rows judge the frequency at the end of the vtune sweep, so
+range_a_low is met only at or below 0.40 GHz and range_b_high only at or above 1.00 GHz. The
+tuning-gain figures are the largest over the smallest tuning gain within each range (tune_a,
+tune_b, kvco_ratio), and the record of the sign-off gives them at tt only.
+
+The phase-noise row, once run, is an estimate from .noise of the core around the active inductor,
+since ngspice has no periodic noise analysis. It is not a measured phase noise of the running
+oscillator.
+
+The drawn core has a row of its own in the sign-off of the drawn core: the differential inductance of
+the extracted ai_load lies within 0.87 % of twice its half-circuit inductance at the worst of the
+five corners, against at most 5 % (ai_ac, sign-off of the drawn core for commit 93262d7).
+
+Plots
+-----
+
+``make plots`` writes the plots below from the records of a sign-off (build/signoff/tunko), or from a
+``signoff sim`` folder given as ``make plots RUN=FOLDER``. A corner that gave no figure is named in
+the plot, and the script prints it. The plots in this draft were made from ``signoff sim`` runs of
+tune_a, tune_b and startup at tt and of duty with 2 mismatch samples, the fewest that the tool
+runs, on commit 2850156, with the core extracted and the other blocks as schematics. At tt they give
+the same figures as the sign-off of 93262d7 (0.3532 to 0.6837 GHz in range A, 0.4363 to 1.031 GHz in
+range B, 123.6 ns of start-up). They are not the sign-off's records, and are redrawn from the next
+sign-off at all five corners and 32 samples.
+
+.. figure:: tuning.png
+   :width: 100%
+
+   Core frequency against vtune in range A (tune_a) and range B (tune_b), with the ends of each
+   range that the specification asks for.
+
+.. figure:: amplitude.png
+   :width: 100%
+
+   Differential core amplitude against vtune, with the 250 and 450 mVpp limits.
+
+.. figure:: startup.png
+   :width: 100%
+
+   Start-up in range B at vtune 0.6 V and tt: the core's differential voltage and vctl, for the
+   first start at en and a restart after 30 ns off.
+
+.. figure:: duty.png
+   :width: 100%
+
+   Duty cycle of clk in each mismatch sample, range A at vtune 0.2 V and range B at vtune 1.0 V,
+   with the 45 and 55 % limits.
+
+The model plot (model.png), the model's tuning curves against tune_a and tune_b at each corner, is
+written once the model bench runs.
