@@ -8,6 +8,8 @@ differential tank is a gyrator active inductor, an NMOS source follower whose ga
 through Rtune. A capacitively cross-coupled NMOS pair cancels the tank loss, an amplitude loop sets
 the pair's current, and a differential-to-CMOS buffer drives a divide-by-two flip-flop.
 
+The [datasheet](doc/datasheet.rst) describes the IP for a designer who uses it.
+
 ```
         vdd ──┬──────────────────────────────────────┐
               │ ai_load: followers M2p/M2n, Rtune     │
