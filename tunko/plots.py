@@ -35,8 +35,8 @@ class PlotError(ValueError):
 def read_figures(path):
     """Figures of a post.log as a dict from name to value.
 
-    Lines from the post script's own messages (post BENCH: ...) are kept
-    apart; any other line that is not name = number is an error.
+    The post script's own messages (post BENCH: ...) are skipped, and any
+    other line that is not name = number is an error.
     """
     try:
         text = Path(path).read_text()
