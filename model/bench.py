@@ -56,7 +56,7 @@ class Bench:
         lines = log.read_text(errors="replace").splitlines()
         errors = [line.strip() for line in lines
                   if line.lower().lstrip().startswith(("error", "simulation interrupted"))
-                  or "timestep too small" in line.lower()]
+                  or "timestep too small" in line.lower() or "aborted" in line.lower()]
         missing = [output for output in outputs if not (self.folder / output).exists()]
         if done.returncode or errors or missing:
             reason = errors[0] if errors else (f"no {missing[0]}" if missing
@@ -68,14 +68,17 @@ class Bench:
         result = {}
         for line in (self.folder / name).read_text().splitlines():
             fields = line.split()
-            if len(fields) != 2:
+            try:
+                result[fields[0]] = float(fields[1])
+            except (IndexError, ValueError):
+                raise MeasureError(f"{name}: unreadable line {line!r}") from None
+            if len(fields) != 2 or not np.isfinite(result[fields[0]]):
                 raise MeasureError(f"{name}: unreadable line {line!r}")
-            result[fields[0]] = float(fields[1])
         return result
 
 
 AI_LOAD = """
-.param range_level=0 vtune_level=0.6 ihalf=0.69m at_out=1 gate_ground=1e-18 out_ground=1e-18
+.param range_level=0 vtune_level=0.6 ihalf=0.69m at_out=1 gate_ground=1e-21 out_ground=1e-21
 vsupply vdd 0 {vdd}
 ven en 0 {vdd}
 vtune vtune 0 {vtune_level}
@@ -154,10 +157,10 @@ def inductor_runs(bench, ihalf):
                         DIFFERENTIAL.format(p="out_p", n="out_n", name=f"port_{tag}.txt"),
                         "alterparam gate_ground=1", "reset", SWEEP,
                         DIFFERENTIAL.format(p="out_p", n="out_n", name=f"follower_{tag}.txt"),
-                        "alterparam gate_ground=1e-18", "alterparam out_ground=1",
+                        "alterparam gate_ground=1e-21", "alterparam out_ground=1",
                         "alterparam at_out=0", "reset", SWEEP,
                         DIFFERENTIAL.format(p="xload.g_p", n="xload.g_n", name=f"gate_{tag}.txt"),
-                        "alterparam out_ground=1e-18", "alterparam at_out=1"]
+                        "alterparam out_ground=1e-21", "alterparam at_out=1"]
             outputs += [f"{run}_{tag}.txt" for run in ("port", "follower", "gate")]
     bench.simulate("inductor", bench.deck("ai_load alone", AI_LOAD, "\n".join(control)), outputs)
 
@@ -252,14 +255,16 @@ def tank_noise(bench, vtune, vctl, f_guess):
     if density["frequency"].shape != f.shape or np.any(np.abs(density["frequency"] / f - 1) > 1e-6):
         raise MeasureError("the noise and ac sweeps of the tank do not share their frequencies")
     y_diff = 1 / (z["zr"] + 1j * z["zi"])
-    s_i = density["onoise_spectrum"] ** 2 * np.abs(1 / y_diff) ** -2
+    s_i = density["onoise_spectrum"] ** 2 * np.abs(y_diff) ** 2
 
     def admittance(x):
         return np.interp(x, f, y_diff.real) + 1j * np.interp(x, f, y_diff.imag)
 
     carrier = model.phase_frequency(admittance, f[1], f[-2])
+    if not admittance(carrier).real > 0:
+        raise MeasureError("the tank of the noise run is not below its sustaining tail")
     c_diff = model.susceptance_slope(admittance, carrier) / 2
-    return float(np.interp(carrier, f, s_i)), c_diff, carrier, float(admittance(carrier).real)
+    return float(np.interp(carrier, f, s_i)), c_diff, carrier
 
 
 TRANSIENT = """
@@ -274,7 +279,7 @@ rrange range_drive range 1k
 
 
 def transient(bench):
-    control = ["save v(xdut.out_p) v(xdut.out_n)"]
+    control = []
     for level, name in enumerate(RANGES):
         control += [f"alterparam range_level={level}", "reset",
                     "save v(xdut.out_p) v(xdut.out_n)", f"tran 20p {RECORD} 0 20p",
@@ -375,7 +380,7 @@ def run():
         point = int(np.argmin([abs(row[2].frequency - 1e9) for row in curves["b"]]))
         operating = curves["b"][point][2]
         vctl = interpolate_vctl(NOISE_TAIL * operating.tail, tails, VCTL)
-        s_i, c_diff, carrier, g_net = tank_noise(bench, VTUNE[point], vctl, operating.frequency)
+        s_i, c_diff, carrier = tank_noise(bench, VTUNE[point], vctl, operating.frequency)
         report("noise_carrier_ghz", carrier / 1e9)
         report("noise_current_pa_rthz", 1e12 * np.sqrt(s_i))
         report("noise_c_diff_ff", 1e15 * c_diff)

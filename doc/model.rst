@@ -1,0 +1,132 @@
+Tank model
+==========
+
+The model predicts each range's tuning curve from small-signal runs of the blocks, and the
+model bench compares it with a transient of the whole circuit at vtune 0.6 V. The model lives in
+model/tunko_model.py, the bench that runs it in model/bench.py, and the tank less ai_load in
+model/rest_of_tank.spice. Every run goes through the header and the netlist that signoff gives
+the bench, so ai_load and negm_pair are their extracted layouts.
+
+Equations
+---------
+
+Each half of the active inductor is a follower of transconductance gm whose gate returns to vdd
+through R. C is the follower's gate-source capacitance with the gate-boost capacitor, C_g the
+capacitance from the gate node to ac ground, and gmb a conductance from the output to ac ground.
+
+.. math::
+
+   Y_{half} = \frac{(g_m + sC)(1 + sRC_g)}{1 + sR(C + C_g)} + g_{mb}
+
+The specification's closed form is the limit for C_g = 0, gmb = 0 and gm R much above one.
+
+.. math::
+
+   L_{half} = R/\omega_T, \qquad L_{diff} = 2R/\omega_T, \qquad \omega_T = g_m/C
+
+The rest of the tank adds Y_rest per half, which depends on the tail current that vctl sets. The
+oscillation sits where the susceptance turns from inductive to capacitive, and it is sustained at
+the tail current where the conductance there falls to zero.
+
+.. math::
+
+   \operatorname{Im}\left(Y_{half} + Y_{rest}\right) = 0, \qquad
+   \operatorname{Re}\left(Y_{half} + Y_{rest}\right) = 0
+
+The closed form printed beside it is f = 1/(2 pi sqrt(L_diff C_tank)), with C_tank the
+differential capacitance of the rest of the tank at the full form's frequency.
+
+Inputs
+------
+
+Every half-circuit admittance is 2/Z_d, with Z_d the differential impedance seen by a pair of
+opposite ac currents.
+
+=====================  ==========================================================================
+run                    content
+=====================  ==========================================================================
+bias                   operating points of I0, as tail_mirror's tail plus both bleed sinks at each
+                       vctl level with the outputs held, of ai_load's output level with each
+                       follower at I0/2 from an ideal sink, and of vctl's start level with en low
+                       and vctl free, in two passes that each take the other half's last result
+inductor               ai_load alone at I0/2 in both ranges at five vtune points, with three ac
+                       runs each, at the outputs, at the outputs with the gates at ac ground, and
+                       at the gates with the outputs at ac ground
+rest                   the rest of the tank with ai_load left out, the outputs held at ai_load's
+                       level through 1 H, and vctl held at 0.35 to 0.70 V in steps of 0.05 V and
+                       at its start level
+rppd                   .noise of one rppd over 4kT Re(Z) at 100 MHz
+tank                   ac and .noise of ai_load joined with the rest of the tank in range B at the
+                       vtune point nearest 1 GHz, with vctl held for 0.9 times the sustaining tail
+transient              the whole circuit as in the function bench at vtune 0.6 V in both ranges,
+                       250 ns each
+=====================  ==========================================================================
+
+The oscillator's own frequency is never an input. The rest of the tank does not depend on range or
+vtune, so one set of its runs serves both tuning curves.
+
+The fit
+-------
+
+The output admittance alone is a ratio of a second-order numerator to a first-order denominator,
+which fixes four coefficients and leaves one of the five parameters free. The fit therefore takes
+the three inductor runs together, each model being Y_half, gm + gmb + sC and 1/R + s(C + C_g), and
+weighs each run's error by its own magnitude.
+
+R is no lumped resistor. The gate node sees the rppd segments with their body capacitance and the
+triode devices, whose gates are coupled to their channels, so the gate run's resistance falls with
+frequency. In range A at vtune 0.6 V it reads 5.59 kOhm at 0.1 GHz, 5.03 kOhm at 0.45 GHz and
+4.24 kOhm at 0.9 GHz, and at vtune 0.2 V 31.1, 17.3 and 14.4 kOhm (inductor run, tt, extracted
+ai_load). In range B it moves by 1.5 % up to 0.9 GHz. This is what limits a fit over the whole
+sweep and what misleads a single reading at low frequency. The fit is therefore taken over a
+window, first from half the low end to twice the high end of the range's specified span, then
+twice over 1/1.5 to 1.5 times the model's own frequency. At tt its largest error on the output
+admittance within the window is 1.8 % in range A and 3.0 % in range B at vtune 0.6 V.
+
+gmb fits at 0.27 to 0.46 mS at vtune 0.6 V, not zero. The followers have their bulk on their
+source, so it is the follower's output conductance and the loss of the gate network that the form
+has no other place for.
+
+Start and noise estimates
+-------------------------
+
+The start estimate takes the tank at vctl's start level, before the search raises it. Where the
+conductance at the phase frequency is negative, the envelope grows at -G/(dB/dw), and the estimate
+is the time to grow from the thermal floor sqrt(2kT/C_d) to the 175 mV differential peak of the
+350 mVpp target, with C_d a quarter of dB/dw of the half circuit. Where the start level lies below
+the sustaining tail, no estimate is printed for that vtune point.
+
+ngspice has no periodic noise analysis, so phase noise is estimated from .noise of the tank held
+just below its sustaining tail. The differential noise current density at the carrier is
+S_i = S_v |Y_d|^2, with S_v and Y_d from the same deck, and
+
+.. math::
+
+   \mathcal{L}(\Delta f) = \frac{S_i}{4 C_d^2 (2\pi\Delta f)^2 V_0^2}
+
+with V_0 the 175 mV differential peak, Delta f = 1 MHz and C_d half the slope dB_d/dw, which is
+the capacitance for an LC tank. The result is scaled by the square of 1 GHz over the carrier. No
+figure is printed where an rppd gives less than 0.9 or more than 1.1 of 4kTR in .noise.
+
+Results at tt
+-------------
+
+From `signoff sim signoff/tunko.toml model --corner tt` (extracted ai_load and negm_pair, the
+other blocks as schematics).
+
+=========================================  ===========  ===========
+figure                                     range A      range B
+=========================================  ===========  ===========
+full form at vtune 0.6 V                   0.5674 GHz   0.8899 GHz
+closed form at vtune 0.6 V                 0.8372 GHz   1.354 GHz
+transient at vtune 0.6 V                   0.5608 GHz   0.8736 GHz
+error of the full form                     1.19 %       1.86 %
+sustaining tail                            0.427 mA     0.549 mA
+full form from vtune 0.2 to 1.0 V          0.368 to     0.473 to
+                                           0.693 GHz    1.052 GHz
+=========================================  ===========  ===========
+
+The phase-noise estimate is -85.2 dBc/Hz at 1 MHz from 1 GHz, with a noise current of 14.3
+pA/sqrt(Hz) across the tank at 0.981 GHz and an rppd that gives 1.00 of 4kTR. The start level
+gives 0.477 mA of tail, 1.30 times the sustaining tail at vtune 0.2 V and 0.87 times at 0.6 V, so
+the tank grows from the start level alone only at vtune 0.2 and 0.4 V (9.2 and 34.5 ns).
