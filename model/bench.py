@@ -375,7 +375,7 @@ def run():
 
     # phase noise from .noise, trusted only where an rppd makes its thermal noise
     ratio = rppd_noise_ratio(bench)
-    report("rppd_noise_ratio", ratio)
+    report("rppd_noise_ratio", ratio, 5)
     if RPPD_NOISE[0] <= ratio <= RPPD_NOISE[1]:
         point = int(np.argmin([abs(row[2].frequency - 1e9) for row in curves["b"]]))
         operating = curves["b"][point][2]

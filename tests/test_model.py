@@ -1,8 +1,10 @@
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
+from model.bench import transistor_frequency
 from model.tunko_model import (
     BOLTZMANN,
     Inductor,
@@ -167,3 +169,34 @@ def test_short_or_unsorted_sweep_fails(tmp_path):
         fit_inductor(f, port, follower[:-1], gate)
     with pytest.raises(MeasureError):
         fit_inductor(f, port, follower, gate, window=(1e9, 1.1e9))
+
+
+# transistor frequency from the transient
+
+
+def write_core(path, t, core):
+    with open(path, "w") as handle:
+        handle.write("time core\n")
+        np.savetxt(handle, np.column_stack((t, core)), fmt="%.9e")
+
+
+def test_transistor_frequency_over_a_steady_stretch(tmp_path):
+    t = np.arange(0, 100e-9, 10e-12)
+    # the first 40 ns chirp down onto 0.9 GHz, the swing still grows at the end
+    f = 0.9e9 * (1 + 0.05 * np.clip(1 - t / 40e-9, 0, None))
+    phase = 2 * np.pi * np.cumsum(f) * 10e-12
+    write_core(tmp_path / "tran_b.txt", t, (0.1 + 2e6 * t) * np.sin(phase))
+    frequency, start = transistor_frequency(SimpleNamespace(folder=tmp_path), "b")
+    assert frequency == pytest.approx(0.9e9, rel=2e-4)
+    assert 30e-9 < start < 45e-9
+
+
+def test_transistor_frequency_without_a_stretch_fails(tmp_path):
+    t = np.arange(0, 100e-9, 10e-12)
+    # 2 % drift over the record, 0.44 % over 20 cycles
+    f = 0.9e9 * (1 + 0.2 * t / 1e-6)
+    write_core(tmp_path / "tran_a.txt", t, 0.3 * np.sin(2 * np.pi * np.cumsum(f) * 10e-12))
+    with pytest.raises(MeasureError):
+        transistor_frequency(SimpleNamespace(folder=tmp_path), "a")
+    with pytest.raises(MeasureError):
+        transistor_frequency(SimpleNamespace(folder=tmp_path), "b")
