@@ -62,7 +62,8 @@ transient              the whole circuit as in the function bench at vtune 0.6 V
                        250 ns each
 =====================  ==========================================================================
 
-The oscillator's own frequency is never an input. The rest of the tank does not depend on range or
+The oscillator's own frequency is never an input. The bench writes both tuning curves, full and
+closed form, to model_curve.txt in its run folder for the datasheet's plots. The rest of the tank does not depend on range or
 vtune, so one set of its runs serves both tuning curves.
 
 The fit
@@ -130,3 +131,19 @@ The phase-noise estimate is -85.2 dBc/Hz at 1 MHz from 1 GHz, with a noise curre
 pA/sqrt(Hz) across the tank at 0.981 GHz and an rppd that gives 1.00 of 4kTR. The start level
 gives 0.477 mA of tail, 1.30 times the sustaining tail at vtune 0.2 V and 0.87 times at 0.6 V, so
 the tank grows from the start level alone only at vtune 0.2 and 0.4 V (9.2 and 34.5 ns).
+
+At the other corners (`signoff sim signoff/tunko.toml model --corner ...`, the same netlists) the
+full form's error against the transient at vtune 0.6 V and the phase-noise estimate read as
+follows. At slow_cold neither transient holds its frequency within 0.1 % for 20 cycles within
+250 ns, since the swing dies once after the search and grows again, so the bench prints no error
+figure there and says so.
+
+============  ===========  ===========  ==============
+corner        range A      range B      phase noise
+============  ===========  ===========  ==============
+tt            1.19 %       1.86 %       -85.2 dBc/Hz
+slow_hot      2.64 %       2.88 %       -84.1 dBc/Hz
+fast_cold     1.37 %       2.28 %       -85.8 dBc/Hz
+fast_hot      1.28 %       2.24 %       -84.4 dBc/Hz
+slow_cold     no figure    no figure    -85.5 dBc/Hz
+============  ===========  ===========  ==============
