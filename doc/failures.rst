@@ -728,3 +728,24 @@ triode gates and sv saved, extracted core). vctl, the tail and the gates hold wi
 120 ns. Not fixed. vp needs a defined level at vtune 0.2 V, for example a converter that is off
 there at every corner or a bleed at MD that swamps MV's current (Triode devices half on at vtune
 0.2 V at the fast corners).
+
+Model bench without a figure at slow_cold
+-----------------------------------------
+With a 250 ns transient of the whole circuit, the model bench gave no error figure at slow_cold in
+either range, since the swing dies once after the search and grows again, and no stretch of 20
+cycles held its frequency within 0.1 % before the end of the record. With no clean figure there,
+model_a could not catch the planted fault of the swapped core pins, which signoff runs only against
+a row that passes without it. The transient is now 400 ns, which gives 3.46 % in range A and 3.87 %
+in range B at slow_cold (`signoff sim signoff/tunko.toml model --corner slow_cold`, extracted core).
+
+Active inductor read at one frequency
+-------------------------------------
+ai_ac reads gm and R at 10 MHz and C and C_g at the range's frequency. R is no lumped resistor: the
+gate node sees rppd segments with their body capacitance and triode devices whose gates are coupled
+to their channels, so in range A at vtune 0.6 V its resistance falls from 5.59 kOhm at 0.1 GHz to
+4.24 kOhm at 0.9 GHz, and at vtune 0.2 V from 31.1 to 14.4 kOhm (model bench, tt, extracted
+ai_load). The single reading puts the full form 40 % off in range A at tt. The model fits gm, gmb,
+C, C_g and R together over a window around its own frequency, from three runs of each half (the
+output, the output with the gate at ac ground, the gate with the output at ac ground), and its
+largest error on the output admittance within the window is 1.8 % in range A and 3.0 % in range B
+at vtune 0.6 V. ai_ac keeps its single reading, which serves the drawn core's own row.

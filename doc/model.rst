@@ -59,7 +59,7 @@ rppd                   .noise of one rppd over 4kT Re(Z) at 100 MHz
 tank                   ac and .noise of ai_load joined with the rest of the tank in range B at the
                        vtune point nearest 1 GHz, with vctl held for 0.9 times the sustaining tail
 transient              the whole circuit as in the function bench at vtune 0.6 V in both ranges,
-                       250 ns each
+                       400 ns each
 =====================  ==========================================================================
 
 The oscillator's own frequency is never an input. The bench writes both tuning curves, full and
@@ -134,9 +134,9 @@ the tank grows from the start level alone only at vtune 0.2 and 0.4 V (9.2 and 3
 
 At the other corners (`signoff sim signoff/tunko.toml model --corner ...`, the same netlists) the
 full form's error against the transient at vtune 0.6 V and the phase-noise estimate read as
-follows. At slow_cold neither transient holds its frequency within 0.1 % for 20 cycles within
-250 ns, since the swing dies once after the search and grows again, so the bench prints no error
-figure there and says so.
+follows. These runs used 250 ns records, within which neither transient at slow_cold holds its
+frequency within 0.1 % for 20 cycles, since the swing dies once after the search and grows again.
+The record is now 400 ns, which gives 3.46 % in range A and 3.87 % in range B at slow_cold.
 
 ============  ===========  ===========  ==============
 corner        range A      range B      phase noise

@@ -23,7 +23,8 @@ OFFSET = 1e6
 NOISE_TAIL = 0.9
 # an rppd whose .noise lies outside this share of 4kTR is taken as noiseless or wrong
 RPPD_NOISE = (0.9, 1.1)
-RECORD = "250n"
+# at slow_cold the swing dies once after the search and settles only after 250 ns
+RECORD = "400n"
 
 
 class SimulationError(RuntimeError):
