@@ -6,10 +6,9 @@ Tunko is an inductor-free, two-range voltage-controlled oscillator on IHP SG13G2
 from a 1.08 to 1.32 V supply at 0 to 85 C. It starts within 150 ns of enable, gives a buffered CMOS
 clock and that clock divided by two.
 
-This is a first draft. The design is not signed off: the sign-off of the whole circuit ends in
-SIGNOFF OPEN, and the rows that are missed or have no figure at some corners stand in the project's
-pending list. The results below are those of the sign-off of commit 93262d7 and are refilled from
-each later sign-off.
+The design is not signed off. The sign-off of the whole circuit ends in SIGNOFF OPEN, and the rows
+that are missed or have no figure at some corners stand in the project's pending list. The drawn
+core ends in SIGNOFF PASS. The results below are those of the sign-off of commit 6aac348.
 
 Design
 ------
@@ -49,12 +48,13 @@ reset while en is low.
      - AC-coupled self-biased inverters, a differential pair, a restoring inverter and the clock
        driver. Schematic.
    * - divider
-     - The kit's sg13g2_dfrbp_1 as a divide-by-two, with en as its active-low reset.
+     - The kit's sg13g2_dfrbp_1 as a divide-by-two, with en as its active-low reset. The same
+       logic is written as rtl/divider.sv and taken through the kit's stock OpenROAD flow.
 
 tail_mirror, amp_loop and buffer are not drawn yet, and the benches load their nets with estimated
 wire capacitances. The core's two drawn leaves are shown below, ai_load (228.9 by 80.4 um) and negm_pair (80.1 by
 47.2 um). Both are clean in DRC and match their schematics in LVS in the sign-off of the drawn core
-for commit 93262d7.
+for commit 6aac348.
 
 .. figure:: ai_load.png
    :width: 100%
@@ -167,8 +167,12 @@ Results
 
 Every row of the specification's table and every row of the project's own follows, with its limit
 and its worst figure over the corners that gave one. All figures come from the whole sign-off of
-commit 93262d7 in its CI run on a clean clone (``signoff run signoff/tunko.toml``), with ai_load and
-negm_pair extracted from their layout and the other blocks as schematics. A corner without a figure
+commit 6aac348 on a clean clone with an empty HOME (``signoff run signoff/tunko.toml`` from
+.ci/run), with ai_load and negm_pair extracted from their layout and the other blocks as
+schematics. The transistor figures equal those of the sign-off of commit 93262d7, since the circuit
+is unchanged. model_a, model_b and phase_noise come from the model bench, whose model is fitted to
+block runs of the same netlists at each corner. The logic rows come from the divider's Icarus bench
+and its stock flow. A corner without a figure
 is a failed row in the sign-off, since no record there settled within its window (Design failures,
 Corners after the 32 um pair). The duty rows run 32 mismatch samples at tt. Rows marked stretch are
 printed and gate nothing.
@@ -179,7 +183,7 @@ printed and gate nothing.
 
    * - Row
      - Limit
-     - Worst figure, sign-off of 93262d7, extracted core
+     - Worst figure, sign-off of 6aac348, extracted core
      - Corners without a figure
      - Status
    * - function_typical
@@ -264,53 +268,53 @@ printed and gate nothing.
      - missed
    * - model_a
      - 5 % or less
-     - not yet run, the model bench is not built
-     - all
-     - not yet run
+     - 3.459 % at slow_cold (1.187 % at tt), model against the extracted core
+     -
+     - met
    * - model_b
      - 5 % or less
-     - not yet run, the model bench is not built
-     - all
-     - not yet run
+     - 3.874 % at slow_cold (1.871 % at tt), model against the extracted core
+     -
+     - met
    * - logic_bench
      - 0 failures, at tt
-     - not yet run, the divider's Icarus bench is not built
-     - tt
-     - not yet run
+     - 0 failures in 192 checks (Icarus, RTL)
+     -
+     - met
    * - logic_period
      - 0.65 ns or less, at tt
-     - not yet run, the divider's flow script is not built
-     - tt
-     - not yet run
+     - 0.57 ns (stock flow)
+     -
+     - met
    * - logic_slack_slow
      - 0 ns or more, at tt
-     - not yet run, the divider's flow script is not built
-     - tt
-     - not yet run
+     - 0.0305 ns, setup (routed, slow corner, 5 % derate)
+     -
+     - met
    * - logic_slack_fast
      - 0 ns or more, at tt
-     - not yet run, the divider's flow script is not built
-     - tt
-     - not yet run
+     - 0.1507 ns, hold (routed, fast corner, 5 % derate)
+     -
+     - met
    * - logic_route
      - 0 violations, at tt
-     - not yet run, the divider's flow script is not built
-     - tt
-     - not yet run
+     - 0 (stock flow)
+     -
+     - met
    * - phase_noise (stretch)
      - -80 dBc/Hz or less at 1 MHz from 1 GHz
-     - not yet run, the model bench is not built
-     - all
-     - not yet run
+     - -84.09 dBc/Hz at slow_hot (-85.19 dBc/Hz at tt), estimate from .noise
+     -
+     - met
    * - tuning_gain_a (stretch)
      - 3 or less
      - 2.216 at tt
-     - not recorded
+     - slow_cold, slow_hot, fast_cold
      - printed
    * - tuning_gain_b (stretch)
      - 3 or less
-     - 4.583 at tt
-     - not recorded
+     - 5.452 at slow_hot (4.583 at tt)
+     - slow_cold, fast_cold
      - printed, above its limit
    * - ratio_a (project)
      - 0.5 % or less
@@ -368,27 +372,116 @@ that gave a figure are within the limit while others gave none, and missed that 
 lies outside the limit. The range rows judge the frequency at the end of the vtune sweep, so
 range_a_low is met only at or below 0.40 GHz and range_b_high only at or above 1.00 GHz. The
 tuning-gain figures are the largest over the smallest tuning gain within each range (tune_a,
-tune_b, kvco_ratio), and the record of the sign-off gives them at tt only.
+tune_b, kvco_ratio).
 
-The phase-noise row, once run, is an estimate from .noise of the core around the active inductor,
-since ngspice has no periodic noise analysis. It is not a measured phase noise of the running
+The phase-noise row is an estimate from .noise of the core around the active inductor, since
+ngspice has no periodic noise analysis. It is not a measured phase noise of the running
 oscillator.
 
 The drawn core has a row of its own in the sign-off of the drawn core: the differential inductance of
 the extracted ai_load lies within 0.87 % of twice its half-circuit inductance at the worst of the
-five corners, against at most 5 % (ai_ac, sign-off of the drawn core for commit 93262d7).
+five corners, against at most 5 % (ai_ac, sign-off of the drawn core for commit 6aac348).
+
+Tuning model
+------------
+
+The tuning model (model/tunko_model.py, described in doc/model.rst) predicts each range's tuning
+curve from block runs at each corner, never from the oscillator's own frequency. Each half of the
+active inductor is fitted as
+
+.. math::
+
+   Y_{half} = \frac{(g_m + sC)(1 + sRC_g)}{1 + sR(C + C_g)} + g_{mb}
+
+from ac runs of ai_load alone with each follower at I0/2, at five vtune points in each range. The
+rest of the tank (the pair with its steered tail, tail_mirror's bleed sinks, amp_loop's detector
+and the buffer) comes from an ac run with ai_load left out and vctl held, and the oscillation lies
+where Im(Y_half + Y_rest) turns from inductive to capacitive at the tail where the net conductance
+there is zero. The specification's closed form L = 2Rtune/w_T with the tank capacitance reads 49 %
+high in range A and 55 % high in range B at tt, so the model's figure comes from the full form.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model A (GHz)
+     - Circuit A (GHz)
+     - Model B (GHz)
+     - Circuit B (GHz)
+     - Phase noise (dBc/Hz)
+   * - tt
+     - 0.5674
+     - 0.5608
+     - 0.8899
+     - 0.8736
+     - -85.19
+   * - slow_cold
+     - 0.4663
+     - 0.4507
+     - 0.7282
+     - 0.7010
+     - -85.48
+   * - slow_hot
+     - 0.4429
+     - 0.4315
+     - 0.6848
+     - 0.6643
+     - -84.09
+   * - fast_cold
+     - 0.6766
+     - 0.6675
+     - 1.067
+     - 1.043
+     - -85.78
+   * - fast_hot
+     - 0.6458
+     - 0.6376
+     - 1.007
+     - 0.985
+     - -84.44
+
+The frequencies are at vtune 0.6 V, the circuit's from a 400 ns transient of the whole circuit
+with the core extracted, measured over the stretch in which the frequency holds within 0.1 % for
+20 cycles (model bench, sign-off of commit 6aac348). The phase noise at 1 MHz from 1 GHz is an
+estimate from .noise of ai_load joined with the rest of the tank just below its sustaining tail,
+at the differential peak of the 350 mVpp target.
+
+Divider logic
+-------------
+
+rtl/divider.sv is the divide-by-two with en as its active-low asynchronous clear. A self-checking
+Icarus bench compares it with a separate reference model at clk periods from 0.57 to 2.5 ns, with
+en dropped and raised at and between edges, and counts any unknown output as a failure. The stock
+OpenROAD flow places and routes it on the kit's cells at a 0.57 ns clock, the fastest clk that the
+oscillator is planned to reach over the corners, with the slow and fast corners and a 5 % derate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - bench checks and failures
+     - 192 checks, 0 failures
+   * - clock period
+     - 0.57 ns
+   * - setup and hold slack, slow corner
+     - 0.0305 ns and 0.3548 ns
+   * - setup and hold slack, fast corner
+     - 0.3507 ns and 0.1507 ns
+   * - routing violations
+     - 0
+
+The flow chose sg13g2_dfrbpq_2 with an sg13g2_inv_2 in the feedback, while the circuit's benches
+simulate the kit's sg13g2_dfrbp_1. The constraints take en as a false path, since the oscillator
+starts only with en, so clk is idle when en rises.
 
 Plots
 -----
 
 ``make plots`` writes the plots below from the records of a sign-off (build/signoff/tunko), or from a
 ``signoff sim`` folder given as ``make plots RUN=FOLDER``. A corner that gave no figure is named in
-the plot, and the script prints it. The plots in this draft were made from ``signoff sim`` runs of
-tune_a, tune_b and startup at tt and of duty with 2 mismatch samples, the fewest that the tool
-runs, on commit 2850156, with the core extracted and the other blocks as schematics. At tt they give
-the same figures as the sign-off of 93262d7 (0.3532 to 0.6837 GHz in range A, 0.4363 to 1.031 GHz in
-range B, 123.6 ns of start-up). They are not the sign-off's records, and are redrawn from the next
-sign-off at all five corners and 32 samples.
+the plot, and the script prints it. The plots here were made from the records of the sign-off of
+commit 6aac348, with the core extracted and the other blocks as schematics.
 
 .. figure:: tuning.png
    :width: 100%
@@ -413,5 +506,8 @@ sign-off at all five corners and 32 samples.
    Duty cycle of clk in each mismatch sample, range A at vtune 0.2 V and range B at vtune 1.0 V,
    with the 45 and 55 % limits.
 
-The model plot (model.png), the model's tuning curves against tune_a and tune_b at each corner, is
-written once the model bench runs.
+.. figure:: model.png
+   :width: 100%
+
+   The model's tuning curves, full form and closed form, against tune_a and tune_b's points at each
+   corner.

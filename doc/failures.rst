@@ -366,6 +366,14 @@ went back to 455 ns, since a first-start window of 180 ns cannot hold a 150 ns s
 maximum step took 39 s, with the same swing within 0.1 %. The step is held by the noise source's
 breakpoints and the tank's own edges, so a coarser step saves nothing. Not fixed.
 
+The model bench and its planted fault lengthened the sign-off of commit 6aac348 to 58 min 46 s on
+8 cores (47 min of spec checks, 11 min 25 s of faults). signoff starts the benches in the order of
+the locked rows that read them, not in the order of signoff/tunko.toml, so amploop and the model
+started last, and the fault reruns the whole model bench at the five corners, four at a time. The
+bench ran its two 400 ns transients one after the other, 5 min 32 s of wall time at tt. They now
+run beside the block runs as two ngspice processes of one thread each, which takes 2 min 28 s at
+tt with the same figures (`signoff sim signoff/tunko.toml model --corner tt`).
+
 Kicks on the steering loops at en
 ---------------------------------
 With the tail and bleed switches in the sinks' sources, each source floated up while en was low and

@@ -109,41 +109,38 @@ with V_0 the 175 mV differential peak, Delta f = 1 MHz and C_d half the slope dB
 the capacitance for an LC tank. The result is scaled by the square of 1 GHz over the carrier. No
 figure is printed where an rppd gives less than 0.9 or more than 1.1 of 4kTR in .noise.
 
-Results at tt
--------------
+Results
+-------
 
-From `signoff sim signoff/tunko.toml model --corner tt` (extracted ai_load and negm_pair, the
-other blocks as schematics).
+The figures below come from the model bench in the whole sign-off of commit 6aac348 on a clean
+clone (`signoff run signoff/tunko.toml`, ai_load and negm_pair extracted, the other blocks as
+schematics, 400 ns transients). The model's full form lies within 1.19 to 3.46 % of the
+transistors in range A and 1.87 to 3.87 % in range B at every corner, against 5 %.
 
-=========================================  ===========  ===========
-figure                                     range A      range B
-=========================================  ===========  ===========
-full form at vtune 0.6 V                   0.5674 GHz   0.8899 GHz
-closed form at vtune 0.6 V                 0.8372 GHz   1.354 GHz
-transient at vtune 0.6 V                   0.5608 GHz   0.8736 GHz
-error of the full form                     1.19 %       1.86 %
-sustaining tail                            0.427 mA     0.549 mA
-full form from vtune 0.2 to 1.0 V          0.368 to     0.473 to
-                                           0.693 GHz    1.052 GHz
-=========================================  ===========  ===========
+============  =========  =========  =========  =========  ========  ========  ============
+corner        model A    circuit A  model B    circuit B  error A   error B   phase noise
+============  =========  =========  =========  =========  ========  ========  ============
+tt            0.5674     0.5608     0.8899     0.8736     1.19 %    1.87 %    -85.19
+slow_cold     0.4663     0.4507     0.7282     0.7010     3.46 %    3.87 %    -85.48
+slow_hot      0.4429     0.4315     0.6848     0.6643     2.62 %    3.08 %    -84.09
+fast_cold     0.6766     0.6675     1.067      1.043      1.37 %    2.28 %    -85.78
+fast_hot      0.6458     0.6376     1.007      0.985      1.29 %    2.23 %    -84.44
+============  =========  =========  =========  =========  ========  ========  ============
 
-The phase-noise estimate is -85.2 dBc/Hz at 1 MHz from 1 GHz, with a noise current of 14.3
-pA/sqrt(Hz) across the tank at 0.981 GHz and an rppd that gives 1.00 of 4kTR. The start level
-gives 0.477 mA of tail, 1.30 times the sustaining tail at vtune 0.2 V and 0.87 times at 0.6 V, so
-the tank grows from the start level alone only at vtune 0.2 and 0.4 V (9.2 and 34.5 ns).
+Frequencies are in GHz at vtune 0.6 V, the model's from its full form and the circuit's from the
+transient, and phase noise is in dBc/Hz at 1 MHz from 1 GHz. The model reads high at every
+corner, most at the slow corners. The closed form
+f = 1/(2 pi sqrt(L_diff C_tank)) reads 0.8372 GHz in range A and 1.354 GHz in range B at tt, 49 and
+55 % above the transistors, since it leaves out C_g and gmb.
 
-At the other corners (`signoff sim signoff/tunko.toml model --corner ...`, the same netlists) the
-full form's error against the transient at vtune 0.6 V and the phase-noise estimate read as
-follows. These runs used 250 ns records, within which neither transient at slow_cold holds its
-frequency within 0.1 % for 20 cycles, since the swing dies once after the search and grows again.
-The record is now 400 ns, which gives 3.46 % in range A and 3.87 % in range B at slow_cold.
+At tt the model's sustaining tail is 0.427 mA in range A and 0.549 mA in range B at vtune 0.6 V,
+and its curves span 0.368 to 0.693 GHz in range A and 0.473 to 1.052 GHz in range B over vtune
+0.2 to 1.0 V. The phase-noise estimate at tt takes a noise current of 14.3 pA/sqrt(Hz) across the
+tank at 0.981 GHz, and every corner's rppd gives 1.00 of 4kTR in .noise. The start level gives
+0.477 mA of tail at tt, 1.30 times the sustaining tail in range B at vtune 0.2 V and 0.87 times at
+0.6 V, so the tank grows from the start level alone only at vtune 0.2 and 0.4 V (9.2 and 34.5 ns
+from the thermal floor), and the search of amp_loop carries the rest.
 
-============  ===========  ===========  ==============
-corner        range A      range B      phase noise
-============  ===========  ===========  ==============
-tt            1.19 %       1.86 %       -85.2 dBc/Hz
-slow_hot      2.64 %       2.88 %       -84.1 dBc/Hz
-fast_cold     1.37 %       2.28 %       -85.8 dBc/Hz
-fast_hot      1.28 %       2.24 %       -84.4 dBc/Hz
-slow_cold     no figure    no figure    -85.5 dBc/Hz
-============  ===========  ===========  ==============
+Each corner of the bench takes about 5.5 CPU-minutes, most of it the two transients, which run
+beside the block runs as two ngspice processes of one thread each (2 min 28 s of wall time at tt
+with `signoff sim`).

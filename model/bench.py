@@ -2,6 +2,7 @@ import os
 import subprocess
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -31,6 +32,13 @@ class SimulationError(RuntimeError):
     """An ngspice run failed or left an output missing."""
 
 
+class Run(NamedTuple):
+    name: str
+    process: subprocess.Popen
+    log: object
+    outputs: list
+
+
 class Bench:
     def __init__(self):
         try:
@@ -46,23 +54,32 @@ class Bench:
                 ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
                 f"{control}\n.endc\n.end\n")
 
-    def simulate(self, name, text, outputs):
+    def start(self, name, text, outputs):
         for output in outputs:
             (self.folder / output).unlink(missing_ok=True)
         (self.folder / f"{name}.sp").write_text(text)
+        log = open(self.folder / f"{name}.log", "w")
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=self.folder,
+                                   stdout=log, stderr=subprocess.STDOUT)
+        return Run(name, process, log, outputs)
+
+    def finish(self, run):
+        name, outputs = run.name, run.outputs
+        returncode = run.process.wait()
+        run.log.close()
         log = self.folder / f"{name}.log"
-        with open(log, "w") as handle:
-            done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder,
-                                  stdout=handle, stderr=subprocess.STDOUT)
         lines = log.read_text(errors="replace").splitlines()
         errors = [line.strip() for line in lines
                   if line.lower().lstrip().startswith(("error", "simulation interrupted"))
                   or "timestep too small" in line.lower() or "aborted" in line.lower()]
         missing = [output for output in outputs if not (self.folder / output).exists()]
-        if done.returncode or errors or missing:
+        if returncode or errors or missing:
             reason = errors[0] if errors else (f"no {missing[0]}" if missing
-                                               else f"exit {done.returncode}")
+                                               else f"exit {returncode}")
             raise SimulationError(f"{name}: {reason}, see {log}")
+
+    def simulate(self, name, text, outputs):
+        self.finish(self.start(name, text, outputs))
 
     def values(self, name):
         """Lines of 'name value' written by echo in a deck."""
@@ -271,7 +288,7 @@ def tank_noise(bench, vtune, vctl, f_guess):
 TRANSIENT = """
 .include {root}/spice/tunko.spice
 .include {root}/benches/drive.inc
-.param range_level=0 vtune_level=0.6
+.param range_level={level} vtune_level=0.6
 vtune_src vtune_drive 0 {{vtune_level}}
 rtune vtune_drive vtune 10k
 vrange range_drive 0 {{range_level*vdd}}
@@ -279,15 +296,16 @@ rrange range_drive range 1k
 """
 
 
-def transient(bench):
-    control = []
+def start_transients(bench):
+    """Both ranges' transients, each an ngspice run of its own, started beside the block runs."""
+    runs = []
     for level, name in enumerate(RANGES):
-        control += [f"alterparam range_level={level}", "reset",
-                    "save v(xdut.out_p) v(xdut.out_n)", f"tran 20p {RECORD} 0 20p",
-                    "let core = v(xdut.out_p)-v(xdut.out_n)", f"wrdata tran_{name}.txt core"]
-    bench.simulate("transient", bench.deck("whole circuit at mid-vtune",
-                                           TRANSIENT.format(root=ROOT), "\n".join(control)),
-                   [f"tran_{name}.txt" for name in RANGES])
+        control = ["save v(xdut.out_p) v(xdut.out_n)", f"tran 20p {RECORD} 0 20p",
+                   "let core = v(xdut.out_p)-v(xdut.out_n)", f"wrdata tran_{name}.txt core"]
+        text = bench.deck(f"whole circuit at mid-vtune, range {name.upper()}",
+                          TRANSIENT.format(root=ROOT, level=level), "\n".join(control))
+        runs.append(bench.start(f"transient_{name}", text, [f"tran_{name}.txt"]))
+    return runs
 
 
 def transistor_frequency(bench, name):
@@ -312,8 +330,7 @@ def interpolate_vctl(tail, tails, levels):
     return float(np.interp(tail, tails[order], np.asarray(levels)[order]))
 
 
-def run():
-    bench = Bench()
+def run(bench, transients):
 
     # follower current and output level, iterated between the two halves
     vout, ihalf = 0.55, 0.69e-3
@@ -390,7 +407,8 @@ def run():
     else:
         note(f"no phase-noise figure, an rppd gives {ratio:.3g} of 4kTR in .noise")
 
-    transient(bench)
+    for transient in transients:
+        bench.finish(transient)
     for name in RANGES:
         f_model = curves[name][MIDDLE][2].frequency
         try:
@@ -405,11 +423,20 @@ def run():
 
 
 def main():
+    transients = []
     try:
-        run()
+        bench = Bench()
+        transients = start_transients(bench)
+        run(bench, transients)
     except (MeasureError, SimulationError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
+    finally:
+        for transient in transients:
+            if transient.process.poll() is None:
+                transient.process.kill()
+                transient.process.wait()
+            transient.log.close()
     return 0
 
 

@@ -26,9 +26,11 @@ The [datasheet](doc/datasheet.rst) describes the IP for a designer who uses it.
 
 ## Results
 
-The figures below come from the whole sign-off of commit 93262d7 in its CI run on a clean clone
-(`signoff run signoff/tunko.toml`, the core extracted from its layout, the other blocks as
-schematics, SIGNOFF OPEN). The 32 um pair with 340 fF coupling capacitors keeps k near 0.72 with
+The figures below come from the whole sign-off of commit 6aac348 by .ci/run on a clean clone with an
+empty HOME (`signoff run signoff/tunko.toml`, the core extracted from its layout, the other blocks as
+schematics, SIGNOFF OPEN). Its transistor figures equal those of the sign-off of commit 93262d7,
+since the circuit is unchanged. The tuning model meets model_a and model_b at every corner, the
+divider's logic meets its five rows, and the four planted faults of the specification are caught. The 32 um pair with 340 fF coupling capacitors keeps k near 0.72 with
 the detector on the gates, and amp_loop's search now stops for good once the swing first reads
 half its target, so the error amplifier sets the swing, 295 to 346 mVpp wherever a record settles.
 function_typical, supply_current and the four duty rows over all 32 samples are met. At tt every
@@ -37,7 +39,7 @@ settle within their records (doc/failures.rst), and the start overshoots by 330 
 the loop brings it back. Every other row stands in signoff/pending, with its figures and each
 attempt. The drawn core passes its own sign-off (signoff/core.toml, SIGNOFF PASS).
 
-| row | limit | sign-off of 93262d7, extracted core | corners without a figure |
+| row | limit | sign-off of 6aac348, extracted core | corners without a figure |
 |---|---|---|---|
 | function_typical | at most 0.5 % | 0.0039 % at tt, met | |
 | function_corners | at most 0.5 % | 0.0039 % worst, at tt | slow_cold, slow_hot |
@@ -52,14 +54,16 @@ attempt. The drawn core passes its own sign-off (signoff/core.toml, SIGNOFF PASS
 | duty_min, duty_max | 45 to 55 % in 32 samples | 48.59 to 50.62 % over all 32 samples, met | |
 | loop_overshoot | at most 25 % | 12.33 % at tt, 15.88 % at fast_cold, 13.26 % at fast_hot | slow_cold, slow_hot |
 | loop_ripple | at most 2 % | 0.1181 % at tt, 2.085 % at fast_cold and 4.063 % at fast_hot, missed | slow_cold, slow_hot |
-| model_a, model_b, phase_noise | | not built | |
-| logic rows | | not built | |
+| model_a, model_b | at most 5 % | 1.19 to 3.46 % in range A and 1.87 to 3.87 % in range B, worst at slow_cold, met (model against the extracted core) | |
+| phase_noise (stretch) | at most -80 dBc/Hz | -84.09 dBc/Hz at slow_hot, -85.19 at tt, estimate from .noise (model) | |
+| logic_bench | no failure | 0 failures in 192 checks, met (Icarus, RTL) | |
+| logic_period, logic_slack_slow, logic_slack_fast, logic_route | at most 0.65 ns, slack of 0 or more, no violation | 0.57 ns, 0.0305 ns at slow (setup), 0.1507 ns at fast (hold), 0 violations, met (stock flow, routed) | |
 | startup_overshoot, startup_gate_bias (project rows) | at most 30 %, 5 mV | 360.3 % and 21.1 mV at tt, 393.3 % and 15.43 mV at fast_cold, 333.6 % and 20.82 mV at fast_hot | slow_cold, slow_hot |
 | ratio_a, ratio_b (project rows) | at most 0.5 % | 0.0041 % at fast_hot in range A, 0.0030 % at slow_hot and fast_hot in range B | as the range rows |
 | follower_spread_a, follower_spread_b (project rows) | at most 10 % | 0.17 % at tt in range A, 2.82 % at slow_hot in range B | as the range rows |
 | duty_amplitude_min, duty_amplitude_max (project rows) | 250 to 450 mVpp in 32 samples | 295.3 to 331.2 mVpp over all 32 samples, met | |
 | function_amplitude_min, function_amplitude_max (project rows) | 250 to 450 mVpp | 310.7 to 336.9 mVpp | slow_cold, slow_hot |
-| ai_factor_of_two (signoff/core.toml) | at most 5 % | 0.87 % at worst, met at every corner (core sign-off in the CI of 93262d7, extracted ai_load) | |
+| ai_factor_of_two (signoff/core.toml) | at most 5 % | 0.87 % at worst, met at every corner (core sign-off of 6aac348 by .ci/run, extracted ai_load) | |
 
 At slow_cold the swing dies once after the search and starts again near 120 ns, and at slow_hot
 the decay from the start overshoot lasts past the end of the records, which hold 18 or 19 of the
@@ -97,6 +101,8 @@ in range B and 135 % high in range A, and the full form with the gate-node capac
 | buffer | xschem/buffer.sch | ac-coupled self-biased inverters, a differential pair, a restoring inverter and the clock driver |
 | core | spice/core.spice | ai_load and negm_pair, simulated from their extracted layout |
 | tunko | spice/tunko.spice | the top level, with the kit's sg13g2_dfrbp_1 as the divider |
+| divider | rtl/divider.sv | the divide-by-two in SystemVerilog, with en as its active-low clear, taken through the kit's stock flow |
+| model | model/tunko_model.py | the tuning model of the tank, fitted to block runs at each corner |
 
 The five schematics are written by xschem/place.py from its device tables, which hold each device's
 size and the reason for it. The estimated wire loads of the three blocks not yet drawn are in
@@ -158,7 +164,10 @@ vss). `make pictures` writes doc/ai_load.png and doc/negm_pair.png.
 | differential against half-circuit inductance (ai_factor_of_two) | ai_ac on the extracted ai_load at every corner | signoff/core.toml |
 | every row of the specification's table and the project's own rows | the benches in benches/ on the whole circuit, with the extracted core | signoff/tunko.toml |
 | measurement code | pytest with known answers, both orders of a worst and garbled input | tests/ |
-| planted faults | a missing substrate tie (drc) and a gate-boost capacitor on the wrong output (ai_factor_of_two) | signoff/core.toml, tests/faults/ |
+| model against the transistors (model_a, model_b) and the phase-noise estimate | the model bench at every corner | signoff/tunko.toml, model/ |
+| divider logic (logic_bench) | a self-checking Icarus bench against a separate reference model, with a reset test | signoff/tunko.toml, benches/divider_tb.sv |
+| divider timing and routing (logic_period, logic_slack_slow, logic_slack_fast, logic_route) | the kit's stock OpenROAD flow at 0.57 ns, slow and fast corners with a 5 % derate | signoff/tunko.toml, flow/ |
+| planted faults | a missing substrate tie (drc), a gate-boost capacitor on the wrong output (ai_factor_of_two), the core's vtune and range pins swapped at the top level (model_a) and the divider's clear inverted (logic_bench) | signoff/core.toml, signoff/tunko.toml, tests/faults/ |
 
 The specification asks for a script of the project's own that measures LU.b and the wide-line
 spacing. signoff's drc check already runs both rules from the kit's deck, and the project writes no
@@ -179,7 +188,9 @@ two commands do everything:
     make test     # installs the Python packages and runs the tests
 
 `make sim BENCH=tune_b CORNER=slow_hot` runs another bench at another corner, `make signoff` runs
-the whole sign-off, and `make crossings` runs ai_ac, function and startup at the four crossings of
+the whole sign-off, `make plots` draws the datasheet's plots from the sign-off's records
+(build/signoff/tunko, or `make plots RUN=FOLDER`), `make rtl` and `make flow` run the divider's
+Icarus bench and its stock flow as the sign-off does, and `make crossings` runs ai_ac, function and startup at the four crossings of
 the specification's ranges (doc/crossings.rst). .ci/run runs both configurations whole and prints
 the sign-off's wall time. For commit 93262d7 the sign-off took 32 min 59 s
 of wall time on 8 cores from a clean clone, and the whole of .ci/run about 33 min, over the 30
@@ -190,10 +201,13 @@ at reltol 1e-3, which moved tune_b's figures at tt by 0.1 % or less against 1e-4
 |---|---|
 | xschem | leaf schematics and their generator |
 | spice | the hand-written levels above the leaves and the wire loads |
-| benches | ngspice decks, one per bench of the specification's table, and ai_ac |
+| benches | ngspice decks, one per bench of the specification's table, ai_ac, and the divider's Icarus bench with its reference model |
 | benches/blocks | characterisation benches of amp_loop, tail_mirror and buffer alone, run by hand beside their netlists and not part of the sign-off |
-| tunko | measurement code (measure.py) and the benches' post scripts (post.py) |
-| tests | pytest cases, with their inputs in tests/cases (the three ngspice tables there are written by make_tables.cir beside them) |
+| tunko | measurement code (measure.py), the benches' post scripts (post.py), the divider's bench and flow runner (logic.py) and the datasheet's plots (plots.py) |
+| model | the tuning model, its command bench and the rest of the tank that it simulates without ai_load |
+| rtl | the divider's SystemVerilog |
+| flow | the divider's stock-flow configuration, constraints and timing script |
+| tests | pytest cases, with their inputs in tests/cases (the ngspice tables there are written by make_tables.cir and make_model_tables.cir beside them), and the planted faults in tests/faults |
 | signoff | the configuration, the locked limits and the pending list |
 | layout | the drawing script of the core's leaves, the picture script and the isolated-well test cell |
-| doc | the design review, the design failures, the crossings and the pictures of the drawn leaves |
+| doc | the datasheet and its plots, the model's description, the design review, the design failures, the crossings and the pictures of the drawn leaves |
