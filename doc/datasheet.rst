@@ -8,7 +8,7 @@ clock and that clock divided by two.
 
 The design is not signed off. The sign-off of the whole circuit ends in SIGNOFF OPEN, and the rows
 that are missed or have no figure at some corners stand in the project's pending list. The drawn
-core ends in SIGNOFF PASS. The results below are those of the sign-off of commit 6aac348.
+core ends in SIGNOFF PASS. The results below are those of the sign-off of commit 8c03e35.
 
 Design
 ------
@@ -54,7 +54,7 @@ reset while en is low.
 tail_mirror, amp_loop and buffer are not drawn yet, and the benches load their nets with estimated
 wire capacitances. The core's two drawn leaves are shown below, ai_load (228.9 by 80.4 um) and negm_pair (80.1 by
 47.2 um). Both are clean in DRC and match their schematics in LVS in the sign-off of the drawn core
-for commit 6aac348.
+for commit 8c03e35.
 
 .. figure:: ai_load.png
    :width: 100%
@@ -167,7 +167,7 @@ Results
 
 Every row of the specification's table and every row of the project's own follows, with its limit
 and its worst figure over the corners that gave one. All figures come from the whole sign-off of
-commit 6aac348 on a clean clone with an empty HOME (``signoff run signoff/tunko.toml`` from
+commit 8c03e35 on a clean clone with an empty HOME (``signoff run signoff/tunko.toml`` from
 .ci/run), with ai_load and negm_pair extracted from their layout and the other blocks as
 schematics. The transistor figures equal those of the sign-off of commit 93262d7, since the circuit
 is unchanged. model_a, model_b and phase_noise come from the model bench, whose model is fitted to
@@ -183,7 +183,7 @@ printed and gate nothing.
 
    * - Row
      - Limit
-     - Worst figure, sign-off of 6aac348, extracted core
+     - Worst figure, sign-off of 8c03e35, extracted core
      - Corners without a figure
      - Status
    * - function_typical
@@ -380,7 +380,7 @@ oscillator.
 
 The drawn core has a row of its own in the sign-off of the drawn core: the differential inductance of
 the extracted ai_load lies within 0.87 % of twice its half-circuit inductance at the worst of the
-five corners, against at most 5 % (ai_ac, sign-off of the drawn core for commit 6aac348).
+five corners, against at most 5 % (ai_ac, sign-off of the drawn core for commit 8c03e35).
 
 Tuning model
 ------------
@@ -442,7 +442,7 @@ high in range A and 55 % high in range B at tt, so the model's figure comes from
 
 The frequencies are at vtune 0.6 V, the circuit's from a 400 ns transient of the whole circuit
 with the core extracted, measured over the stretch in which the frequency holds within 0.1 % for
-20 cycles (model bench, sign-off of commit 6aac348). The phase noise at 1 MHz from 1 GHz is an
+20 cycles (model bench, sign-off of commit 8c03e35). The phase noise at 1 MHz from 1 GHz is an
 estimate from .noise of ai_load joined with the rest of the tank just below its sustaining tail,
 at the differential peak of the 350 mVpp target.
 
@@ -481,7 +481,7 @@ Plots
 ``make plots`` writes the plots below from the records of a sign-off (build/signoff/tunko), or from a
 ``signoff sim`` folder given as ``make plots RUN=FOLDER``. A corner that gave no figure is named in
 the plot, and the script prints it. The plots here were made from the records of the sign-off of
-commit 6aac348, with the core extracted and the other blocks as schematics.
+commit 8c03e35, with the core extracted and the other blocks as schematics.
 
 .. figure:: tuning.png
    :width: 100%

@@ -112,7 +112,7 @@ figure is printed where an rppd gives less than 0.9 or more than 1.1 of 4kTR in 
 Results
 -------
 
-The figures below come from the model bench in the whole sign-off of commit 6aac348 on a clean
+The figures below come from the model bench in the whole sign-off of commit 8c03e35 on a clean
 clone (`signoff run signoff/tunko.toml`, ai_load and negm_pair extracted, the other blocks as
 schematics, 400 ns transients). The model's full form lies within 1.19 to 3.46 % of the
 transistors in range A and 1.87 to 3.87 % in range B at every corner, against 5 %.

@@ -26,7 +26,7 @@ The [datasheet](doc/datasheet.rst) describes the IP for a designer who uses it.
 
 ## Results
 
-The figures below come from the whole sign-off of commit 6aac348 by .ci/run on a clean clone with an
+The figures below come from the whole sign-off of commit 8c03e35 by .ci/run on a clean clone with an
 empty HOME (`signoff run signoff/tunko.toml`, the core extracted from its layout, the other blocks as
 schematics, SIGNOFF OPEN). Its transistor figures equal those of the sign-off of commit 93262d7,
 since the circuit is unchanged. The tuning model meets model_a and model_b at every corner, the
@@ -39,7 +39,7 @@ settle within their records (doc/failures.rst), and the start overshoots by 330 
 the loop brings it back. Every other row stands in signoff/pending, with its figures and each
 attempt. The drawn core passes its own sign-off (signoff/core.toml, SIGNOFF PASS).
 
-| row | limit | sign-off of 6aac348, extracted core | corners without a figure |
+| row | limit | sign-off of 8c03e35, extracted core | corners without a figure |
 |---|---|---|---|
 | function_typical | at most 0.5 % | 0.0039 % at tt, met | |
 | function_corners | at most 0.5 % | 0.0039 % worst, at tt | slow_cold, slow_hot |
@@ -63,7 +63,7 @@ attempt. The drawn core passes its own sign-off (signoff/core.toml, SIGNOFF PASS
 | follower_spread_a, follower_spread_b (project rows) | at most 10 % | 0.17 % at tt in range A, 2.82 % at slow_hot in range B | as the range rows |
 | duty_amplitude_min, duty_amplitude_max (project rows) | 250 to 450 mVpp in 32 samples | 295.3 to 331.2 mVpp over all 32 samples, met | |
 | function_amplitude_min, function_amplitude_max (project rows) | 250 to 450 mVpp | 310.7 to 336.9 mVpp | slow_cold, slow_hot |
-| ai_factor_of_two (signoff/core.toml) | at most 5 % | 0.87 % at worst, met at every corner (core sign-off of 6aac348 by .ci/run, extracted ai_load) | |
+| ai_factor_of_two (signoff/core.toml) | at most 5 % | 0.87 % at worst, met at every corner (core sign-off of 8c03e35 by .ci/run, extracted ai_load) | |
 
 At slow_cold the swing dies once after the search and starts again near 120 ns, and at slow_hot
 the decay from the start overshoot lasts past the end of the records, which hold 18 or 19 of the
@@ -192,9 +192,12 @@ the whole sign-off, `make plots` draws the datasheet's plots from the sign-off's
 (build/signoff/tunko, or `make plots RUN=FOLDER`), `make rtl` and `make flow` run the divider's
 Icarus bench and its stock flow as the sign-off does, and `make crossings` runs ai_ac, function and startup at the four crossings of
 the specification's ranges (doc/crossings.rst). .ci/run runs both configurations whole and prints
-the sign-off's wall time. For commit 93262d7 the sign-off took 32 min 59 s
-of wall time on 8 cores from a clean clone, and the whole of .ci/run about 33 min, over the 30
-minutes that the specification aims at (signoff/pending, ci_time). The whole-circuit benches run
+the sign-off's wall time. For commit 8c03e35 the sign-off took 49 min 47 s
+of wall time on 8 cores from a clean clone (43 min 37 s of spec checks, 5 min 50 s of planted
+faults), and the whole of .ci/run about 51 min, over the 30 minutes that the specification aims at
+(signoff/pending, ci_time). The model bench and its planted fault added about 17 minutes to the
+33 minutes of commit 93262d7, since signoff starts them last and the fault reruns the model at the
+five corners. The whole-circuit benches run
 at reltol 1e-3, which moved tune_b's figures at tt by 0.1 % or less against 1e-4.
 
 | folder | content |
