@@ -22,7 +22,8 @@ run that covers it. Where that bench is not built yet, the case stands in signof
      - The full form Y_half = (gm + sC)(1 + sRC_g)/(1 + sR(C + C_g)) + gmb is used in the design
        window, the ai_ac bench and the model. The followers have their bulk on their source, which
        removes gmb, and a cap_cmim from gate to source keeps C_g/C near 0.1.
-     - ai_ac (both forms, both ports), model_a and model_b (model not built)
+     - ai_ac (both forms, both ports), model_a and model_b (the model's full form within 3.87 %
+       of the extracted core at every corner, sign-off of commit 8c03e35)
    * - R2
      - The ranges miss their ends at the corners, because a triode PMOS whose gate sees vdd - vtune
        is weak at slow_hot and half on at fast_hot.
@@ -44,7 +45,8 @@ run that covers it. Where that bench is not built yet, the case stands in signof
        carries I0/2 whatever the loop does. The first cut does not hold this yet: at tt the
        follower current moves from 0.45 to 0.74 mA over the vtune sweep, against 0.8 mA meant,
        because the steering source leaves saturation as vctl rises.
-     - tune_a and tune_b print the follower current at each vtune point
+     - tune_a and tune_b print the follower current at each vtune point, and the model fits
+       ai_load at I0/2 and the rest of the tank at the steered tail (model_a, model_b)
    * - R5
      - Recharging the mirror gate line from 20 uA takes about 26 ns at slow_cold.
      - minor
@@ -67,7 +69,8 @@ run that covers it. Where that bench is not built yet, the case stands in signof
        was to be timed at.
      - minor
      - The divider is timed at 0.65 ns.
-     - logic_period and logic_slack_slow (divider flow not built)
+     - logic_period and logic_slack_slow (0.57 ns with 0.0305 ns of slack at the slow corner,
+       divider flow, sign-off of commit 8c03e35)
    * - R9
      - A plain detector target drifts from 336 to 377 mVpp over temperature, and the rppd corners
        widen that to 316 to 399 mVpp.
@@ -79,7 +82,7 @@ run that covers it. Where that bench is not built yet, the case stands in signof
        optimistic.
      - minor
      - The phase-noise estimate takes .noise of the whole core.
-     - phase_noise (model not built)
+     - phase_noise (-84.09 dBc/Hz at worst, an estimate from .noise, sign-off of commit 8c03e35)
    * - R11
      - The CI time budget was stated too low.
      - minor
@@ -314,7 +317,8 @@ built yet.
      - minor
      - The model, the logic and the datasheet are built before the core and the start are
        rebuilt.
-     - model_a, model_b, phase_noise and the logic rows, doc/datasheet.rst
+     - model_a, model_b, phase_noise and the logic rows, met in the sign-off of commit 8c03e35,
+       and doc/datasheet.rst
    * - J1
      - A tail of 1.25 times the fast_hot sustaining current with I0/1.3 of headroom needs I0 of
        1.71 to 1.87 mA, and the supply at tt would then reach 2.26 to 2.42 mA.
