@@ -195,9 +195,11 @@ the specification's ranges (doc/crossings.rst). .ci/run runs both configurations
 the sign-off's wall time. For commit 8c03e35 the sign-off took 49 min 47 s
 of wall time on 8 cores from a clean clone (43 min 37 s of spec checks, 5 min 50 s of planted
 faults), and the whole of .ci/run about 51 min, over the 30 minutes that the specification aims at
-(signoff/pending, ci_time). The model bench and its planted fault added about 17 minutes to the
-33 minutes of commit 93262d7, since signoff starts them last and the fault reruns the model at the
-five corners. The whole-circuit benches run
+(signoff/pending, ci_time). The spec checks keep the 8 cores busy from start to end, and their runs
+add up to about 348 CPU-minutes by the run folders' file times, of which the model bench takes about
+27 and the divider's flow 1.5. The planted fault of the swapped core pins reruns the model at the
+five corners in 5 min 50 s. The same transistor benches took 32 min 59 s in the CI of commit
+93262d7, a run that was not repeated here. The whole-circuit benches run
 at reltol 1e-3, which moved tune_b's figures at tt by 0.1 % or less against 1e-4.
 
 | folder | content |
