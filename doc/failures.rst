@@ -372,7 +372,9 @@ the locked rows that read them, not in the order of signoff/tunko.toml, so amplo
 started last, and the fault reruns the whole model bench at the five corners, four at a time. The
 bench ran its two 400 ns transients one after the other, 5 min 32 s of wall time at tt. They now
 run beside the block runs as two ngspice processes of one thread each, which takes 2 min 28 s at
-tt with the same figures (`signoff sim signoff/tunko.toml model --corner tt`).
+tt with the same figures (`signoff sim signoff/tunko.toml model --corner tt`). The sign-off of
+commit 8c03e35 then took 49 min 47 s (43 min 37 s of spec checks, 5 min 50 s of faults), with the
+8 cores busy from the start of the spec checks to their end. Not fixed below the 30 minutes.
 
 Kicks on the steering loops at en
 ---------------------------------
