@@ -168,7 +168,6 @@ def amplitude(folder, spec):
 
 
 STARTUP_POINT = 1
-STARTUP_VTUNE = (0.2, 0.6, 1.0)
 
 
 def startup(folder, spec):
@@ -200,7 +199,7 @@ def startup(folder, spec):
         settle = values.get(f"{name}_{STARTUP_POINT}_ns")
         settles.append(f"{text} settles {settle:.4g} ns after en" if settle is not None
                        else f"{text}, post.log gives no settle time")
-    top.set_title(f"start-up, range B, vtune {STARTUP_VTUNE[STARTUP_POINT]:g} V, tt\n"
+    top.set_title(f"start-up, range B, vtune {post.STARTUP_VTUNE[STARTUP_POINT]:g} V, tt\n"
                   + ", ".join(settles), fontsize=9)
     missing = [] if values else ["startup's post.log at tt"]
     return figure, missing

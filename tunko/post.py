@@ -167,9 +167,12 @@ def start_figures(t, core, gate, t_enable, name):
     return 1e9 * settle, over, 1e3 * abs(early - final)
 
 
+STARTUP_VTUNE = (0.2, 0.6, 1.0)
+
+
 def startup():
     times, overshoots, gate_errors = [], [], []
-    for point, vtune in enumerate((0.2, 0.6, 1.0)):
+    for point, vtune in enumerate(STARTUP_VTUNE):
         data = table(f"startup_{point}.txt", [CORE, "gate", "v(xdut.vctl)"])
         t = data["time"]
         for name, t_enable, keep in (("first", EN_ON, t < EN_OFF),
