@@ -7,7 +7,7 @@ PYTHON ?= python3
 
 export PDK := ihp-sg13g2
 
-.PHONY: deps netlist sim test signoff crossings schematics layout pictures plots rtl flow clean
+.PHONY: deps netlist sim test signoff crossings core_hold schematics layout pictures plots rtl flow clean
 
 netlist: $(NETLISTS)
 
@@ -48,6 +48,15 @@ RUN ?= build/signoff/tunko
 
 plots: deps
 	$(PYTHON) -m tunko.plots $(RUN)
+
+# the core with its tail held, outside CI, results go to doc/operating_point.rst
+HOLD_CORNERS := tt,slow_cold,slow_hot,fast_cold,fast_hot
+HOLD_JOBS ?= 2
+
+core_hold: deps netlist layout
+	signoff sim benches/core_hold.toml core_hold --corner $(HOLD_CORNERS) -j $(HOLD_JOBS) --out build/core_hold \
+	  > build/core_hold.log 2>&1; status=$$?; $(PYTHON) -m tunko.core_hold table build/core_hold; \
+	  test $$status = 0 || { echo "signoff sim exited $$status, see build/core_hold.log"; exit 1; }
 
 # once before the corners close; results go to doc/crossings.rst
 CROSSINGS := slow_cold_high,fast_hot_low,fast_wcs,slow_bcs
