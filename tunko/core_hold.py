@@ -336,16 +336,17 @@ def hold_case(bench, name, vtune, i_sus, f_sus, run, tails):
     return figures
 
 
-def main():
+def main(vtunes=VTUNE, loads_only=False):
     bench = Bench()
     corner = os.environ.get("SIGNOFF_CORNER", "")
     results = {"corner": corner, "cases": {}, "loads": {}}
     onsets = {}
-    for vtune in VTUNE:
+    for vtune in vtunes:
         onsets[vtune] = ideal_onset(bench, f"v{vtune:g}", vtune)
-    runs = {vtune: start_hold(bench, f"v{vtune:g}", vtune, onsets[vtune][0]) for vtune in VTUNE}
-    if corner == "tt":
-        for vtune in (VTUNE[0], VTUNE[-1]):
+    runs = {} if loads_only else {vtune: start_hold(bench, f"v{vtune:g}", vtune, onsets[vtune][0])
+                                  for vtune in vtunes}
+    if corner == "tt" or loads_only:
+        for vtune in (vtunes[0], vtunes[-1]):
             loads = {}
             loads["schematic core"] = ideal_onset(bench, f"sch_v{vtune:g}", vtune, schematic=True)
             loads["extracted core"] = onsets[vtune]
@@ -354,7 +355,7 @@ def main():
                 loads[blocks[-1]] = joined_onset(bench, f"{blocks[-1]}_v{vtune:g}", vtune, blocks)
             results["loads"][f"{vtune:g}"] = {key: {"i_sus_ma": i * 1e3, "f_sus_ghz": f * 1e-9}
                                              for key, (i, f) in loads.items()}
-    for vtune in VTUNE:
+    for vtune in runs:
         run, tails = runs[vtune]
         results["cases"][f"{vtune:g}"] = hold_case(bench, f"v{vtune:g}", vtune, *onsets[vtune],
                                                    run, tails)
@@ -431,7 +432,12 @@ if __name__ == "__main__":
         if sys.argv[1:2] == ["table"]:
             print(table(sys.argv[2]))
         else:
-            main()
+            # study runs: "loads" for the load series alone, "--vtune X" for one case
+            arguments = sys.argv[1:]
+            vtunes = VTUNE
+            if "--vtune" in arguments:
+                vtunes = (float(arguments[arguments.index("--vtune") + 1]),)
+            main(vtunes, "loads" in arguments)
     except (MeasureError, RuntimeError, OSError) as error:
         print(f"core_hold: {error}", file=sys.stderr)
         sys.exit(1)
