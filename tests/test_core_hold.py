@@ -118,7 +118,17 @@ def test_rows_give_each_case_over_tt():
 
 def test_at_swing_interpolates_and_reaches_a_little_below_the_first_level():
     upward = [{"swing": s, "frequency": f} for s, f in ((0.2, 1.00), (0.4, 0.98), (0.6, 0.94))]
-    assert core_hold.at_swing(upward, "frequency", 0.5) == pytest.approx(0.96)
-    assert core_hold.at_swing(upward, "frequency", 0.15) == pytest.approx(1.005)
+    # linear in the swing's square, 0.25 and 0.0225 V2
+    assert core_hold.at_swing(upward, "frequency", 0.5) == pytest.approx(0.962)
+    assert core_hold.at_swing(upward, "frequency", 0.15) == pytest.approx(1.0029167)
     assert core_hold.at_swing(upward, "frequency", 0.05) is None
     assert core_hold.at_swing(upward, "frequency", 0.7) is None
+
+
+def test_held_refuses_an_operating_point_off_its_request():
+    requested = [1e-4, 2e-4, 3e-4]
+    assert list(core_hold.held([1.001e-4, 2e-4, 2.99e-4], requested)) == [1.001e-4, 2e-4, 2.99e-4]
+    with pytest.raises(MeasureError, match="0.2 mA carries 12.3"):
+        core_hold.held([1e-4, 12.3e-3, 3e-4], requested)
+    with pytest.raises(MeasureError):
+        core_hold.held([1e-4, 1e-4, 3e-4], requested)

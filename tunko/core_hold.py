@@ -47,7 +47,8 @@ xcore vdd 0 out_p out_n gate_p gate_n tail irep vtune range en core
 # the product's tail device, whose gate a diode unit sets so that, with its drain at the tail's
 # low-passed level, it carries I_T over the ratio, so the tail's mean current is I_T while the
 # unit stays in step with it, a copy with its gate at the diode's level for I0 and its drain at
-# the tail's level gives the largest tail current
+# the tail's level gives the largest tail current, and the clamp keeps the operating point off a
+# spurious solution with the diode's gate at minus kilovolts and the tail node at 0 V
 IDEAL = """
 .param itail=0.5m
 irep irep 0 {irep}
@@ -65,6 +66,8 @@ iset 0 dg {iset}
 fdg dg 0 vdm 1
 cdg dg 0 1p
 rdg dg 0 1g
+dclamp 0 dg dclamp
+.model dclamp d is=1e-15
 idmax vdd dmax {imax}
 xmdmax dmax dmax 0 0 sg13_lv_nmos {diode_size}
 vmax tl_max tail_max 0
@@ -179,7 +182,7 @@ def ideal_onset(bench, name, vtune, schematic=False):
         outputs.append(out)
     bench.simulate(f"{name}_ac", deck(bench, f"core_hold {name}", body, "\n".join(control),
                                       schematic), outputs + [f"{name}_op.txt"])
-    return onset(bench, name, outputs)
+    return onset(bench, name, outputs, TAILS)
 
 
 def joined_onset(bench, name, vtune, blocks):
@@ -200,9 +203,22 @@ def joined_onset(bench, name, vtune, blocks):
     return onset(bench, name, outputs)
 
 
-def onset(bench, name, outputs):
+def held(tails, requested, tolerance=0.01):
+    """the operating points' tail currents, each within tolerance of the one requested"""
+    tails = np.asarray(tails, dtype=float)
+    off = np.nonzero(np.abs(tails / np.asarray(requested) - 1) > tolerance)[0]
+    if off.size:
+        k = off[0]
+        raise MeasureError(f"the operating point at {requested[k] * 1e3:.3g} mA carries "
+                           f"{tails[k] * 1e3:.4g} mA")
+    return tails
+
+
+def onset(bench, name, outputs, requested=None):
     ops = bench.values(f"{name}_op.txt")
     tails = np.array([ops[f"tail_{k}"] for k in range(len(outputs))])
+    if requested is not None:
+        tails = held(tails, requested)
     points = [onset_point(bench.folder / out) for out in outputs]
     for out in outputs:
         (bench.folder / out).unlink()
@@ -250,14 +266,14 @@ def level_figures(t, columns, begin, end):
 
 
 def at_swing(levels, key, swing):
-    """linear interpolation of a level quantity at a swing, over the upward levels that grow,
-    reaching past the lowest level by at most half its segment since the first level may
-    already swing above 150 mVpp"""
+    """a level quantity at a swing over the upward levels that grow, linear in the swing's
+    square as the frequency pull is, reaching below the lowest level down to half its swing
+    since the first level may already swing above 150 mVpp"""
     pairs = [(level["swing"], level[key]) for level in levels if level["swing"] > 0]
     for index, ((s0, y0), (s1, y1)) in enumerate(zip(pairs, pairs[1:])):
-        reach = 0.5 * (s1 - s0) if index == 0 else 0.0
-        if s0 - reach <= swing <= s1 and s1 > s0 and None not in (y0, y1):
-            return y0 + (swing - s0) / (s1 - s0) * (y1 - y0)
+        low = s0 / 2 if index == 0 else s0
+        if low <= swing <= s1 and s1 > s0 and None not in (y0, y1):
+            return y0 + (swing ** 2 - s0 ** 2) / (s1 ** 2 - s0 ** 2) * (y1 - y0)
     return None
 
 
@@ -345,7 +361,7 @@ def main(vtunes=VTUNE, loads_only=False):
         onsets[vtune] = ideal_onset(bench, f"v{vtune:g}", vtune)
     runs = {} if loads_only else {vtune: start_hold(bench, f"v{vtune:g}", vtune, onsets[vtune][0])
                                   for vtune in vtunes}
-    if corner == "tt" or loads_only:
+    if (corner == "tt" and vtunes == VTUNE) or loads_only:
         for vtune in (vtunes[0], vtunes[-1]):
             loads = {}
             loads["schematic core"] = ideal_onset(bench, f"sch_v{vtune:g}", vtune, schematic=True)
