@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-# draws the oscillator core leaves ai_load and negm_pair with the kit's PCells, each device
-# with the sizes and nets of the schematic's netlist in build/netlist
+# draws the core leaves ai_load and negm_pair with the kit's PCells at coordinates chosen for
+# this core; only the device sizes come from the netlists in build/netlist
 import os
 import sys
 from pathlib import Path
@@ -12,120 +12,68 @@ sys.path[:0] = [str(KIT), str(KIT / "pycell4klayout-api" / "source" / "python")]
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 
 ROOT = Path(__file__).resolve().parent.parent
+NETLIST = Path(os.environ.get("TUNKO_NETLIST", ROOT / "build" / "netlist"))
 
 LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "Metal1": (8, 0),
-    "pSD": (14, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
-    "NWell": (31, 0), "nBuLay": (32, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
-    "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0),
+    "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0),
+    "nBuLay": (32, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0),
 }
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
-VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
-
-
-SCALE = {"f": 1e-9, "p": 1e-6, "n": 1e-3, "u": 1.0, "m": 1e3, "": 1e6}
-PINS = {"sg13_lv_nmos": ("d", "g", "s", "b"), "sg13_lv_pmos": ("d", "g", "s", "b"),
-        "rppd": ("p", "m", "body"), "cap_cmim": ("top", "bottom")}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+VIAS = ["Via1", "Via2", "Via3", "Via4"]
+SCALE = {"f": 1e-9, "p": 1e-6, "n": 1e-3, "u": 1.0, "m": 1e3}
 
 
 def um(value):
     """a SPICE length in um"""
     text = str(value).lower()
-    for suffix in ("f", "p", "n", "u", "m"):
-        if text.endswith(suffix):
-            return float(text[:-1]) * SCALE[suffix]
-    return float(text) * SCALE[""]
+    if text[-1] in SCALE:
+        return float(text[:-1]) * SCALE[text[-1]]
+    return float(text) * 1e6
 
 
 def grid(value):
     # a length as the PCells take it, on the 5 nm grid
-    return f"{round(um(value) / 0.005) * 0.005:.3f}".rstrip("0").rstrip(".") + "u"
+    return f"{round(value / 0.005) * 0.005:.3f}".rstrip("0").rstrip(".") + "u"
 
 
-class Device:
-    def __init__(self, name, model, nets, params):
-        self.name, self.model, self.params = name, model, params
-        self.nets = dict(zip(PINS[model], nets))
-
-    def __getattr__(self, pin):
-        try:
-            return self.__dict__["nets"][pin]
-        except KeyError:
-            raise AttributeError(pin) from None
-
-    @property
-    def size(self):
-        """(w, l, fingers) of a MOS, (w, l) of a resistor or capacitor"""
-        w, l = grid(self.params["w"]), grid(self.params["l"])
-        if self.params.get("m", "1") != "1":
-            raise SystemExit(f"{self.name}: m={self.params['m']} is not drawn, draw separate devices")
-        if self.model in ("sg13_lv_nmos", "sg13_lv_pmos"):
-            return w, l, int(self.params.get("ng", "1"))
-        return w, l
-
-
-class Schematic:
-    """the devices of a leaf's netlist from make netlist, each to be drawn exactly once"""
-
-    def __init__(self, cell):
-        path = ROOT / "build" / "netlist" / f"{cell}.spice"
-        if not path.exists():
-            raise SystemExit(f"{path} is missing, run make netlist first")
-        lines = []
-        for line in path.read_text().splitlines():
-            if line.startswith("+") and lines:
-                lines[-1] += " " + line[1:]
-            else:
-                lines.append(line)
-        self.cell = cell
-        self.devices = {}
-        inside = False
-        for line in lines:
-            words = line.split()
-            if not words or words[0].startswith("*"):
-                continue
-            if words[0].lower() == ".subckt":
-                inside = words[1] == cell
-            elif words[0].lower() == ".ends":
-                inside = False
-            elif inside and words[0][0] in "xX":
-                params = dict(word.split("=", 1) for word in words if "=" in word)
-                plain = [word for word in words[1:] if "=" not in word]
-                model = plain[-1]
-                if model not in PINS:
-                    raise SystemExit(f"{cell}: {words[0]} is a {model}, which the drawing does not know")
-                self.devices[words[0][1:]] = Device(words[0][1:], model, plain[:-1], params)
-        if not self.devices:
-            raise SystemExit(f"{path} holds no devices of {cell}")
-        self.drawn = set()
-
-    def take(self, name):
-        if name not in self.devices:
-            raise SystemExit(f"{self.cell}: the schematic has no {name}")
-        if name in self.drawn:
-            raise SystemExit(f"{self.cell}: {name} is drawn twice")
-        self.drawn.add(name)
-        return self.devices[name]
-
-    def rest(self, model):
-        """the devices of a model not yet drawn, in the netlist's order"""
-        return [self.take(name) for name, device in self.devices.items()
-                if device.model == model and name not in self.drawn]
-
-    def done(self):
-        left = [name for name in self.devices if name not in self.drawn]
-        if left:
-            raise SystemExit(f"{self.cell}: the drawing places no {', '.join(left)}")
+def sizes(cell):
+    """name -> (model, w, l, ng, nets) of each device of a leaf's netlist"""
+    path = NETLIST / f"{cell}.spice"
+    if not path.exists():
+        raise SystemExit(f"{path} is missing, run make netlist first")
+    lines, devices, inside = [], {}, False
+    for line in path.read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    for words in (line.split() for line in lines):
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1] == cell
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "xX":
+            params = dict(word.split("=", 1) for word in words if "=" in word)
+            plain = [word for word in words[1:] if "=" not in word]
+            if params.get("m", "1") != "1":
+                raise SystemExit(f"{cell}: {words[0]} has m={params['m']}, draw separate devices")
+            devices[words[0][1:]] = (plain[-1], um(params["w"]), um(params["l"]),
+                                     int(params.get("ng", "1")), plain[:-1])
+    return devices
 
 
-def pair(first, second):
-    """one size for a matched pair, which must agree"""
-    if first.size != second.size:
-        raise SystemExit(f"{first.name} {first.size} and {second.name} {second.size} differ, "
-                         "so they cannot be drawn as one matched pair")
-    return first.size
-
-
+def shapes(cell, layout, name):
+    boxes = []
+    found = cell.begin_shapes_rec(layout.layer(*LAYERS[name]))
+    while not found.at_end():
+        if not found.shape().is_text():
+            boxes.append(found.shape().dbbox().transformed(found.dtrans()))
+        found.next()
+    return boxes
 class Sheet:
     """one cell being drawn, in um"""
 
@@ -207,426 +155,444 @@ class Sheet:
         return outer
 
 
-def shapes(cell, layout, name):
-    number, datatype = LAYERS[name]
-    boxes = []
-    found = cell.begin_shapes_rec(layout.layer(number, datatype))
-    while not found.at_end():
-        if not found.shape().is_text():
-            boxes.append(found.shape().dbbox().transformed(found.dtrans()))
-        found.next()
-    return boxes
 
-
-class Leaf(Sheet):
-    """a leaf cell drawn as one row of devices over a channel of tracks, capacitors below
-
-    Each terminal drops straight down on Metal3 to its net's track on Metal4. Capacitor
-    plates rise on Metal5 to the same tracks."""
-
-    TOP = -5.0      # channel top
-    PITCH = 0.8     # track pitch
-
-    def __init__(self, layout, name):
-        super().__init__(layout, name)
-        self.cursor = 0.0
-        self.leads = []         # (net, x, y) on Metal3
-        self.cap_leads = []     # (net, x, y) on Metal5
-
-    # terminals
-    def stack(self, x, y, lower, upper="Metal3"):
-        first, last = METALS.index(lower), METALS.index(upper)
+    # wiring
+    def stack(self, x, y, low, high):
+        """pads from metal low to metal high at (x, y), with the vias between"""
+        first, last = METALS.index(low), METALS.index(high)
         for index in range(first, last + 1):
             self.box(METALS[index], x - 0.2, y - 0.2, x + 0.2, y + 0.2)
         for index in range(first, last):
             self.box(VIAS[index], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
-    def lead(self, net, x, y, metal):
-        self.stack(x, y, metal)
-        self.leads.append((net, round(x, 3), y))
+    def line(self, metal, x0, y0, x1, y1, half=0.15):
+        """a straight wire between two points, half its width about them"""
+        self.box(metal, min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
 
     # devices
-    def mos(self, kind, size, d=None, g=None, s=None, bulk=None, dummy=None, tie_down=-4.0):
-        """a multi-finger MOS at the cursor; sources join below, gates above, drains on Metal2
-
-        A dummy has all its terminals on Metal1 down to the tie at tie_down."""
-        w, l, ng = size
-        x = self.cursor + 1.25
-        device = self.layout.create_cell(kind, "SG13_dev", {"w": w, "l": l, "ng": str(ng)})
-        self.cell.insert(db.DCellInstArray(device.cell_index(), db.DCplxTrans(1.0, 0, False, x, 0)))
+    def mos(self, kind, w, l, ng, x, y, dummy=False, down=None):
+        """a MOS with its Activ's lower left at (x, y), gate bar above, sources joined below,
+        drains joined on Metal2 at mid height; a dummy is one Metal1 slab down to down"""
+        device = self.layout.create_cell(kind, "SG13_dev", {"w": grid(w), "l": grid(l), "ng": str(ng)})
+        self.cell.insert(db.DCellInstArray(device.cell_index(), db.DCplxTrans(1.0, 0, False, x, y)))
         active = max(shapes(device, self.layout, "Activ"), key=lambda b: b.area())
         width, height = active.width(), active.height()
-        strips = sorted({(round(b.left, 3), round(b.right, 3)) for b in shapes(device, self.layout, "Metal1")})
-        polys = sorted({(round(b.left, 3), round(b.right, 3)) for b in shapes(device, self.layout, "GatPoly")})
-        centres = [x + (a + b) / 2 for a, b in strips]
-        # gate bar, widened to hold a contact on a single short finger
+        strips = sorted({round((b.left + b.right) / 2, 3) for b in shapes(device, self.layout, "Metal1")})
+        polys = sorted({(b.left, b.right) for b in shapes(device, self.layout, "GatPoly")})
         left, right = x + polys[0][0], x + polys[-1][1]
         if right - left < 0.3:
-            middle = (left + right) / 2
-            left, right = middle - 0.15, middle + 0.15
-        self.box("GatPoly", left, height + 0.1, right, height + 0.475)
-        self.contacts(left + 0.07, height + 0.245, right - 0.07, height + 0.405)
+            left, right = (left + right) / 2 - 0.15, (left + right) / 2 + 0.15
+        top = y + height
+        self.box("GatPoly", left, top + 0.1, right, top + 0.475)
+        self.contacts(left + 0.07, top + 0.245, right - 0.07, top + 0.405)
         if dummy:
-            self.box("Metal1", x, tie_down, x + width, height + 0.45)
-            self.cursor = x + width + 1.25
-            return x, width, height
-        self.box("Metal1", left, height + 0.2, x + width + 0.9, height + 0.45)
-        self.lead(g, x + width + 0.7, height + 0.325, "Metal1")
-        # sources
-        for centre in centres[0::2]:
-            self.box("Metal1", centre - 0.08, -0.6, centre + 0.08, 0)
-        self.box("Metal1", x - 1.0, -0.6, centres[0::2][-1] + 0.08, -0.3)
-        self.lead(s, x - 0.7, -0.45, "Metal1")
-        # drains
-        for centre in centres[1::2]:
-            self.box("Metal1", centre - 0.13, 0, centre + 0.13, height)
-            self.box("Metal2", centre - 0.13, 0, centre + 0.13, height)
-            self.cuts("Via1", centre - 0.095, 0.1, centre + 0.095, height - 0.1, 0.19, 0.29)
-        drains = centres[1::2]
-        self.box("Metal2", drains[0] - 0.13, height / 2 - 0.2, drains[-1] + 0.13, height / 2 + 0.2)
-        self.stack(drains[0], height / 2, "Metal2")
-        self.leads.append((d, round(drains[0], 3), height / 2))
-        right_edge = x + width + 1.25
-        if kind == "pmos":
-            # n-well tie below the sources, joined to them when the source is the bulk
-            extra = 0.0 if s == bulk else 0.8
-            self.box("NWell", x - 1.3, -1.8, x + width + 1.3 + extra, height + 0.8)
-            tie = (x - 1.0, -1.45, x + width + 1.0 + extra, -1.05)
-            self.box("Activ", *tie)
-            self.box("Metal1", *tie)
-            self.contacts(tie[0] + 0.07, tie[1] + 0.07, tie[2] - 0.07, tie[3] - 0.07)
-            if s == bulk:
-                self.box("Metal1", x - 1.0, -1.45, x - 0.6, -0.3)
-            else:
-                self.lead(bulk, x + width + 1.5, -1.25, "Metal1")
-            right_edge += extra
-        elif s == bulk:
-            self.box("Metal1", x - 1.0, tie_down, x - 0.6, -0.3)
-        self.cursor = right_edge
-        return x, width, height
+            self.box("Metal1", x, down, x + width, top + 0.45)
+            return width
+        self.box("Metal1", left, top + 0.2, right, top + 0.6)
+        sources, drains = [x + c for c in strips[0::2]], [x + c for c in strips[1::2]]
+        for c in sources:
+            self.box("Metal1", c - 0.08, y - 0.3, c + 0.08, y)
+        self.box("Metal1", sources[0] - 0.08, y - 0.6, sources[-1] + 0.08, y - 0.3)
+        for c in drains:
+            self.box("Metal1", c - 0.13, y, c + 0.13, top)
+            self.box("Metal2", c - 0.13, y + 0.05, c + 0.13, top - 0.05)
+            self.cuts("Via1", c - 0.095, y + 0.1, c + 0.095, top - 0.1, 0.19, 0.29)
+        self.box("Metal2", drains[0] - 0.13, y + height / 2 - 0.2, drains[-1] + 0.13, y + height / 2 + 0.2)
+        return {"x": (left + right) / 2, "gate": top + 0.4, "source": y - 0.45, "drain": y + height / 2,
+                "left": x, "right": x + width, "top": top, "drains": drains}
 
-    def place(self, device):
-        """a MOS or resistor of the schematic, each terminal to its own net"""
-        if device.model == "rppd":
-            return self.resistor(*device.size, device.p, device.m)
-        if device.model == "cap_cmim":
-            raise SystemExit(f"{device.name}: capacitors are placed in their own rows")
-        kind = "nmos" if device.model == "sg13_lv_nmos" else "pmos"
-        return self.mos(kind, device.size, device.d, device.g, device.s, bulk=device.b)
+    def pockets(self, x0, y0, halves):
+        """NMOS with their bulk on their source, each between two dummies in its own p-well,
+        the wells side by side in one NWell ring on nBuLay; halves gives (w, l, ng) of each"""
+        found, inner = [], []
+        x = x0
+        for w, l, ng in halves:
+            d1 = x + 0.9
+            dummy = self.mos("nmos", w / ng, l, 1, d1, y0, dummy=True, down=y0 - 1.45)
+            device = self.mos("nmos", w, l, ng, d1 + dummy + 0.3, y0)
+            d2 = device["right"] + 0.3
+            self.mos("nmos", w / ng, l, 1, d2, y0, dummy=True, down=y0 - 1.45)
+            end = d2 + dummy + 0.9
+            self.ptap(d1, y0 - 1.45, d2 + dummy, y0 - 1.05)
+            self.box("Metal1", d1, y0 - 1.45, d2 + dummy, y0 - 0.3)
+            device["tie"] = y0 - 0.9
+            found.append(device)
+            inner.append((x, end))
+            x = end + 1.05
+        walls = [right + 0.525 for _, right in inner[:-1]]
+        outer = self.isolated_well(x0, y0 - 2.25, inner[-1][1], found[0]["top"] + 0.8, walls)
+        walls = [x0 - 0.525] + walls + [inner[-1][1] + 0.525]
+        # drains and ring on one Metal3 strap at mid height
+        middle = found[0]["drain"]
+        for x in walls:
+            self.stack(x, middle, "Metal1", "Metal3")
+        for device in found:
+            self.stack(device["drains"][0], middle, "Metal2", "Metal3")
+        self.line("Metal3", walls[0], middle, walls[-1], middle, 0.2)
+        return found, walls, outer
 
-    @staticmethod
-    def follower_nets(device):
-        # a pocket's device has its bulk on its source
-        if device.b != device.s:
-            raise SystemExit(f"{device.name} has its bulk on {device.b}, not on its source {device.s}")
-        return device.d, device.g, device.s
-
-    def pockets(self, size, nets):
-        """followers with their bulk on their source, one isolated p-well for each entry of nets
-
-        Every pocket holds a dummy, the device and a dummy over a p-well tie on the source."""
-        w, l, ng = size
-        finger = (f"{um(w) / ng:g}u", l, 1)
-        inner = []
-        for d, g, s in nets:
-            start = self.cursor
-            self.cursor = start + 0.9 - 1.25
-            self.mos("nmos", finger, dummy=True, tie_down=-1.45)
-            _, _, height = self.mos("nmos", size, d, g, s, bulk=s, tie_down=-1.45)
-            self.mos("nmos", finger, dummy=True, tie_down=-1.45)
-            end = self.cursor - 1.25 + 0.9
-            self.ptap(start + 0.8, -1.45, end - 0.8, -1.05)
-            inner.append((start, end))
-            self.cursor = end + 1.05
-        walls = [right + 0.525 for (_, right) in inner[:-1]]
-        x0, x1 = inner[0][0], inner[-1][1]
-        self.isolated_well(x0, -2.25, x1, height + 0.8, walls)
-        for x in [x0 - 0.525] + walls + [x1 + 0.525]:
-            self.lead("vdd", x, -2.775, "Metal1")
-        self.cursor = x1 + 1.05 + 0.4
-        return x0, x1
-
-    def resistor(self, w, length, p, m):
-        """one rppd in an even number of serial segments, both ends at the bottom"""
-        total = um(length)
-        segments = max(2, 2 * int(-(-total // 50)))
-        x = self.cursor + 1.25
-        params = {"w": w, "l": grid(f"{total / segments}u"), "b": "0", "NumberOfSegments": segments,
+    def resistor(self, w, length, x, y, most=12.0):
+        """an rppd in an even number of serial segments of at most most um, both ends below"""
+        segments = 2 * int(-(-length // (2 * most)))
+        params = {"w": grid(w), "l": grid(length / segments), "b": "0", "NumberOfSegments": segments,
                   "SegmentConnection": "Serial", "SegmentSpacing": "2u"}
         device = self.layout.create_cell("rppd", "SG13_dev", params)
-        self.cell.insert(db.DCellInstArray(device.cell_index(), db.DCplxTrans(1.0, 0, False, x, 0)))
-        ends = sorted(b.center().x for b in shapes(device, self.layout, "Metal1") if b.top < 0 and b.width() < 1)
-        self.lead(p, x + ends[0], -0.28, "Metal1")
-        self.lead(m, x + ends[-1], -0.28, "Metal1")
-        self.cursor = x + device.dbbox().right + 1.25
-        return x
-
-    def interleaved(self, units, chains):
-        """rppd units side by side, joined into chains on Metal2
-
-        units lists the chains' units from left to right. chains maps a chain to its resistor,
-        which its units divide equally, and to its link levels above and below, which keep the
-        p and n links apart."""
-        counts = {chain: units.count(chain) for chain in chains}
-        unit = {chain: (resistor.size[0], grid(f"{um(resistor.size[1]) / counts[chain]}u"))
-                for chain, (resistor, *_) in chains.items()}
-        x0 = self.cursor + 1.25
-        pitch = max(um(w) for w, _ in unit.values()) + 1.5
-        tallest = max(um(l) for _, l in unit.values())
-        places = {}
-        for index, chain in enumerate(units):
-            w, l = unit[chain]
-            x = x0 + index * pitch
-            device = self.layout.create_cell("rppd", "SG13_dev", {"w": w, "l": l, "b": "0"})
-            self.cell.insert(db.DCellInstArray(device.cell_index(), db.DCplxTrans(1.0, 0, False, x, 0)))
-            places.setdefault(chain, []).append((x + um(w) / 2, um(l)))
-        for chain, (resistor, above, below, *ends) in chains.items():
-            first, last = resistor.p, resistor.m
-            members = places[chain]
-            # a chain ends at the units' bottoms, or at their tops when asked
-            top = ends == ["top"]
-            for net, (xc, lc) in ((first, members[0]), (last, members[-1])):
-                self.lead(net, xc, lc + 0.28 if top else -0.28, "Metal1")
-            for index in range(len(members) - 1):
-                (xa, la), (xb, lb) = members[index], members[index + 1]
-                if (index % 2 == 0) != top:
-                    y = tallest + 1.2 + 0.7 * above
-                    for xc, lc in ((xa, la), (xb, lb)):
-                        self.box("Metal1", xc - 0.23, lc + 0.13, xc + 0.23, y + 0.2)
-                else:
-                    y = -1.0 - 0.7 * below
-                    for xc, _ in ((xa, la), (xb, lb)):
-                        self.box("Metal1", xc - 0.23, y - 0.2, xc + 0.23, -0.13)
-                self.box("Metal2", xa - 0.2, y - 0.2, xb + 0.2, y + 0.2)
-                for xc in (xa, xb):
-                    self.box("Via1", xc - 0.095, y - 0.095, xc + 0.095, y + 0.095)
-        self.cursor = x0 + (len(units) - 1) * pitch + um(unit[units[-1]][0]) + 1.25
-
-    def gap(self, width):
-        self.cursor += width
-
-    # capacitors
-    def capacitor(self, size, top, bottom, x, row, mirror=False, flip=False):
-        """a cap_cmim whose leads leave from the edge at row; x is its left MIM edge
-
-        The top plate's tab and the bottom plate's lead face up, or down when flipped."""
-        w, l = um(size[0]), um(size[1])
-        sign = -1 if flip else 1
-        y = row + 2.8 if flip else row - 2.8 - l
-        device = self.layout.create_cell("cmim", "SG13_dev", {"w": size[0], "l": size[1]})
         self.cell.insert(db.DCellInstArray(device.cell_index(), db.DCplxTrans(1.0, 0, False, x, y)))
-        # the PCell insets its top plate by a varying amount, so the tab starts from the plate drawn
-        plate = shapes(device, self.layout, "TopMetal1")[0].moved(x, y)
-        edge = y if flip else y + l
-        inner = plate.bottom if flip else plate.top
-        tab = (plate.left, plate.left + 2.0) if mirror else (plate.right - 2.0, plate.right)
-        middle = (tab[0] + tab[1]) / 2
-        self.box("TopMetal1", tab[0], inner - sign * 1.0, tab[1], edge + sign * 2.8)
-        self.box("Metal5", middle - 0.5, edge + sign * 1.6, middle + 0.5, edge + sign * 2.4)
-        self.box("TopVia1", middle - 0.21, edge + sign * 2.0 - 0.21, middle + 0.21, edge + sign * 2.0 + 0.21)
-        self.cap_leads.append((top, round(middle, 3), edge + sign * 2.0))
-        bottom_lead = x + w - 0.4 if mirror else x + 0.4
-        self.cap_leads.append((bottom, round(bottom_lead, 3), edge + sign * 0.4))
-        return x + w
+        ends = sorted(b.center().x for b in shapes(device, self.layout, "Metal1") if b.top < 0 and b.width() < 1)
+        box = device.dbbox().moved(x, y)
+        return (x + ends[0], y - 0.28), (x + ends[-1], y - 0.28), box
 
-    # channel
-    def finish(self, ports, order, upper=(), base=None):
-        """tracks of order in the channel below the row, top down, and of upper in a channel
-        from base up, above the row"""
-        used = {net for net, *_ in self.leads + self.cap_leads}
-        if used != set(order) | set(upper):
-            raise SystemExit(f"{self.cell.name}: track order differs from the nets drawn: "
-                             f"{sorted(used ^ (set(order) | set(upper)))}")
-        tracks = {net: self.TOP - 0.6 - index * self.PITCH for index, net in enumerate(order)}
-        tracks.update({net: base + 0.6 + index * self.PITCH for index, net in enumerate(upper)})
-        order = list(order) + list(upper)
-        spans = {}
-        drawn = []
-        # supplies and outputs carry the follower current, the rest is kept narrow
-        half = {net: 0.2 if net in ("vdd", "vss", "out_p", "out_n") else 0.1 for net in order}
-        # device leads on Metal3 and capacitor plates on Metal5, each down or up to its track
-        for metal, via, leads in (("Metal3", "Via3", self.leads), ("Metal5", "Via4", self.cap_leads)):
-            for net, x, y in leads:
-                track = tracks[net]
-                low, high = sorted((track, y))
-                self.box(metal, x - half[net], low, x + half[net], high)
-                self.box(metal, x - 0.2, track - 0.2, x + 0.2, track + 0.2)
-                self.box(via, x - 0.095, track - 0.095, x + 0.095, track + 0.095)
-                spans.setdefault(net, []).append(x)
-                drawn.append((metal, net, x, low, high))
-        # the tank and gate nets of a pair get tracks of one span, so that their loads match
-        for net in list(spans):
-            if net in ("out_p", "g_p", "gate_p") and net[:-2] + "_n" in spans:
-                both = spans[net] + spans[net[:-2] + "_n"]
-                spans[net] = spans[net] + [min(both), max(both)]
-                spans[net[:-2] + "_n"] = spans[net[:-2] + "_n"] + [min(both), max(both)]
+    def capacitor(self, side, x, y, tab_y, bottom_y, right=True):
+        """a cap_cmim with its MIM's lower left at (x, y); the top plate leaves by a TopMetal1 tab
+        at tab_y and the bottom plate by a Metal5 tab at bottom_y, both on the right (or left)
+        side, and each ends in a Metal5 pad whose centre is returned"""
+        device = self.layout.create_cell("cmim", "SG13_dev", {"w": grid(side), "l": grid(side)})
+        self.cell.insert(db.DCellInstArray(device.cell_index(), db.DCplxTrans(1.0, 0, False, x, y)))
+        sign, edge = (1, x + side) if right else (-1, x)
+        pad = edge + sign * 2.1
+        self.box("TopMetal1", edge - sign * 2.0, tab_y - 1.0, edge + sign * 3.2, tab_y + 1.0)
+        self.box("Metal5", edge + sign * 1.2, tab_y - 0.9, edge + sign * 3.0, tab_y + 0.9)
+        self.box("TopVia1", pad - 0.21, tab_y - 0.21, pad + 0.21, tab_y + 0.21)
+        self.box("Metal5", edge, bottom_y - 0.2, pad + sign * 0.2, bottom_y + 0.2)
+        return (pad, tab_y), (pad, bottom_y)
+
+    def rppd(self, w, length, x, y):
+        """a one-segment rppd standing at (x, y); returns its lower and upper pad centres"""
+        device = self.layout.create_cell("rppd", "SG13_dev", {"w": grid(w), "l": grid(length), "b": "0"})
+        self.cell.insert(db.DCellInstArray(device.cell_index(), db.DCplxTrans(1.0, 0, False, x, y)))
+        return (x + w / 2, y - 0.28), (x + w / 2, y + length + 0.28)
+
+    def block(self, x0, y0, w, length, k, pitch=1.4):
+        """2k rppd units of two sides, p n n p p n n p, from x0; each side's units in series along
+        x on Metal2 links, above at levels 1.0 (p) and 1.7 (n), below at -1.0 and -1.7;
+        returns the side's two end pads, both below"""
+        ends, length = {}, round(length / 0.005) * 0.005
+        for side, level in (("p", 1.0), ("n", 1.7)):
+            xs = [x0 + i * pitch + w / 2 for i in range(2 * k) if "pn"[(i + 1) // 2 % 2] == side]
+            for x in xs:
+                self.rppd(w, length, x - w / 2, y0)
+            for j in range(k - 1):
+                a, b = xs[j], xs[j + 1]
+                y = y0 + length + level if j % 2 == 0 else y0 - level
+                for x in (a, b):
+                    pad = y0 + length + 0.28 if j % 2 == 0 else y0 - 0.28
+                    self.line("Metal1", x, pad, x, y)
+                    self.box("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+                self.line("Metal2", a, y, b, y, 0.2)
+            ends[side] = (xs[0], xs[-1])
+        return ends
+
+    def cap_up(self, side, x, y):
+        """a cap_cmim with its MIM's lower left at (x, y), both plates led out above its top edge;
+        returns the top and bottom plates' Metal5 pads"""
+        device = self.layout.create_cell("cmim", "SG13_dev", {"w": grid(side), "l": grid(side)})
+        self.cell.insert(db.DCellInstArray(device.cell_index(), db.DCplxTrans(1.0, 0, False, x, y)))
+        top, xm, xb = y + side, x + 1.2, x + side - 0.6
+        self.box("TopMetal1", xm - 1.0, top - 2.0, xm + 1.0, top + 3.2)
+        self.box("Metal5", xm - 0.9, top + 1.2, xm + 0.9, top + 3.0)
+        self.box("TopVia1", xm - 0.21, top + 1.89, xm + 0.21, top + 2.31)
+        self.box("Metal5", xb - 0.2, top, xb + 0.2, top + 2.3)
+        return (xm, top + 2.1), (xb, top + 2.1)
+
+    def channel(self, leads, order, top, pitch=0.8):
+        """tracks of order on Metal4 below top; each lead (net, x, y, metal) rises to Metal3 and
+        runs on Metal3 to its track"""
+        tracks = {net: top - 0.6 - index * pitch for index, level in enumerate(order)
+                  for net in (level if isinstance(level, tuple) else (level,))}
+        spans, drops = {}, []
+        for net, x, y, metal in leads:
+            track = tracks[net]
+            for other, ox, low, high in drops:
+                if other != net and abs(ox - x) < 0.65 and min(y, track) < high + 0.6 and low < max(y, track) + 0.6:
+                    raise SystemExit(f"{self.cell.name}: leads of {net} and {other} meet near x {x:.2f}")
+            drops.append((net, x, min(y, track), max(y, track)))
+            if metal == "Metal5":
+                self.stack(x, y, "Metal3", "Metal5")
+            elif metal != "Metal3":
+                self.stack(x, y, metal, "Metal3")
+            self.line("Metal3", x, y, x, track)
+            self.stack(x, track, "Metal3", "Metal4")
+            spans.setdefault(net, []).append(x)
         for net, xs in spans.items():
-            # a short narrow track keeps Metal4's least area
-            xs.append(min(xs) + 0.6)
-            left = min(xs) - 0.2
-            if net in ports:
-                self.label("Metal4", left + 0.3, tracks[net], net)
-            self.box("Metal4", left, tracks[net] - half[net], max(xs) + 0.2, tracks[net] + half[net])
-        # two wires of different nets on one metal must keep 0.25 um apart
-        for index, (metal, net, x, y0, y1) in enumerate(drawn):
-            for other, onet, ox, oy0, oy1 in drawn[index + 1:]:
-                if metal == other and net != onet and abs(x - ox) < 0.65:
-                    low, high = sorted((y0, y1))
-                    olow, ohigh = sorted((oy0, oy1))
-                    if low < ohigh + 0.65 and olow < high + 0.65:
-                        raise SystemExit(f"{self.cell.name}: {metal} leads of {net} and {onet} meet near x {x}")
+            self.line("Metal4", min(xs), tracks[net], max(xs), tracks[net], 0.2)
         return tracks
 
-    def substrate_strip(self, x0, x1, both_ends=True):
-        # one p+ tie along the whole row, within LU.b's 20 um of every n+ area outside a well
-        self.ptap(x0 - 1.3, -4.3, x1 + 1.3, -3.9)
-        self.lead("vss", x0 - 1.0, -4.1, "Metal1")
-        if both_ends:
-            self.lead("vss", x1 + 1.0, -4.1, "Metal1")
+
+def same(parts, *names):
+    if len({parts[name][1:4] for name in names}) != 1:
+        raise SystemExit(f"{', '.join(names)} differ in size, so they cannot be drawn as a matched set")
+    return parts[names[0]]
 
 
-def halves(size):
-    w, l, fingers = size
-    if fingers % 2:
-        raise SystemExit(f"{size} needs an even finger count to be split for common centroid")
-    return grid(f"{um(w) / 2}u"), l, fingers // 2
-
-
-def caps_about(leaf, centre, row, left, right):
-    """capacitors mirrored about the centre line, listed from the centre outwards"""
-    edge = centre - 3.0
-    for cap in left:
-        edge -= um(cap.size[0])
-        leaf.capacitor(cap.size, cap.top, cap.bottom, edge, row, mirror=False)
-        edge -= 3.0
-    edge = centre + 3.0
-    for cap in right:
-        leaf.capacitor(cap.size, cap.top, cap.bottom, edge, row, mirror=True)
-        edge += um(cap.size[0]) + 3.0
-
-
-def caps_across(leaf, centre, below, above, lower, upper):
-    """one side's capacitors under the lower channel and the other's, their mirror image, over
-    the upper one, each row centred on the centre line"""
-    width = sum(um(cap.size[0]) for cap in lower) + 3.0 * (len(lower) - 1)
-    for row, caps, flip in ((below, lower, False), (above, upper, True)):
-        edge = centre - width / 2
-        for cap in caps:
-            leaf.capacitor(cap.size, cap.top, cap.bottom, edge, row, flip=flip)
-            edge += um(cap.size[0]) + 3.0
-
-
-def channel_bottom(nets):
-    # capacitors start below the last track
-    return Leaf.TOP - 0.6 - (nets - 1) * Leaf.PITCH - 1.2
-
-
-def ai_load(layout):
-    parts = Schematic("ai_load")
-    take = parts.take
-    leaf = Leaf(layout, "ai_load")
-    ports = ["vdd", "vss", "out_p", "out_n", "vtune", "range", "en"]
-    # the two sides are drawn alike, so their devices must agree
-    for name in ("MS", "MTA", "MTB", "RTA", "RTB"):
-        pair(parts.devices[name + "p"], parts.devices[name + "n"])
-    for name in ("MIn", "ME", "MV", "RS", "MIp", "MD", "RTAp", "RTBp", "MTAp", "MTBp", "MSp"):
-        leaf.place(take(name))
-    # the wide n-well of the pmos group grows its own nBuLay (NBL.b)
-    leaf.gap(3.0)
-    # followers A B | Rtune | B A, common centroid about the centre line
-    follower_p, follower_n = take("M2p"), take("M2n")
-    follower = halves(pair(follower_p, follower_n))
-    a_side, b_side = leaf.follower_nets(follower_p), leaf.follower_nets(follower_n)
-    leaf.pockets(follower, [a_side, b_side])
-    leaf.gap(1.0)
-    start = leaf.cursor
-    # Rtune, range-A units interleaved, range-B units at the ends and centre
-    rtune = {name: take(name) for name in ("RAp", "RAn", "RBp", "RBn")}
-    pair(rtune["RAp"], rtune["RAn"])
-    pair(rtune["RBp"], rtune["RBn"])
-    # each place doubled while a range-A unit would be taller than 25 um, the longest segment of
-    # the other resistors, since the n-side leads climb over the tallest device
-    repeat = 1
-    while um(rtune["RAp"].size[1]) / (4 * repeat) > 25.0:
-        repeat *= 2
-    pattern = ["RBp", "RAp", "RAn", "RAp", "RAn", "RBn", "RBn", "RAn", "RAp", "RAn", "RAp", "RBp"]
-    leaf.interleaved(
-        [chain for chain in pattern for _ in range(repeat)],
-        {"RAp": (rtune["RAp"], 0, 0), "RBp": (rtune["RBp"], 1, 1),
-         "RAn": (rtune["RAn"], 3, 2), "RBn": (rtune["RBn"], 4, 3, "top")})
-    centre = (start + leaf.cursor) / 2
-    leaf.gap(1.0)
-    leaf.pockets(follower, [b_side, a_side])
-    leaf.gap(3.0)
-    for name in ("MSn", "MTBn", "MTAn", "RTBn", "RTAn"):
-        leaf.place(take(name))
-    leaf.substrate_strip(0.0, leaf.cursor)
-    # p-side nets run below the row and n-side nets above it, so that no lead of one side
-    # crosses a track of the other
-    order = ["out_p", "g_p", "mid_p", "tb_p", "ta_p", "vdd", "vtune", "range", "en", "rangeb",
-             "vp", "sv", "se", "vss"]
-    upper = ["out_n", "g_n", "mid_n", "tb_n", "ta_n"]
-    base = leaf.cell.dbbox().top + 1.0
-    caps = {side: [take(f"{name}{side}{index}") for name, index in
-                   (("CA", "1"), ("CA", "2"), ("Cx", ""), ("CB", "2"), ("CB", "1"))] for side in "pn"}
-    for cap_p, cap_n in zip(caps["p"], caps["n"]):
-        pair(cap_p, cap_n)
-    caps_across(leaf, centre, channel_bottom(len(order)), base + 0.6 + (len(upper) - 1) * Leaf.PITCH + 1.2,
-                caps["p"], caps["n"])
-    parts.done()
-    leaf.finish(ports, order, upper, base)
-    return leaf
+def width_of(layout, kind, w, l, ng):
+    device = layout.create_cell(kind, "SG13_dev", {"w": grid(w), "l": grid(l), "ng": str(ng)})
+    return max(shapes(device, layout, "Activ"), key=lambda b: b.area()).width()
 
 
 def negm_pair(layout):
-    parts = Schematic("negm_pair")
-    take = parts.take
-    leaf = Leaf(layout, "negm_pair")
-    ports = ["vdd", "vss", "out_p", "out_n", "gate_p", "gate_n", "tail", "irep"]
-    gate_p, gate_n = take("RGp"), take("RGn")
-    pair(gate_p, gate_n)
-    pair_p, pair_n = take("M1p"), take("M1n")
-    coupling = [take("Ccp"), take("Ccn")]
-    pair(*coupling)
-    replica = take("M2r")
-    # the bias resistors (the divider and any other) in the netlist's order, left of the replica
-    for resistor in parts.rest("rppd"):
-        leaf.place(resistor)
-    leaf.gap(1.0)
-    leaf.pockets(replica.size, [leaf.follower_nets(replica)])
-    leaf.gap(1.0)
-    leaf.place(gate_p)
-    # pair, common centroid between dummies
-    part = halves(pair(pair_p, pair_n))
-    finger = (f"{um(part[0]) / part[2]:g}u", part[1], 1)
-    start = leaf.cursor
-    leaf.mos("nmos", finger, dummy=True)
-    for device in (pair_p, pair_n, pair_n, pair_p):
-        if device.b != "vss":
-            raise SystemExit(f"negm_pair: {device.name} has its bulk on {device.b}, drawn on vss")
-        leaf.mos("nmos", part, device.d, device.g, device.s, bulk="vss")
-    leaf.mos("nmos", finger, dummy=True)
-    centre = (start + leaf.cursor) / 2
-    leaf.place(gate_n)
-    # vss is tied at the left end only, so that its track, like vdd's, stops short of the gates'
-    leaf.substrate_strip(0.0, leaf.cursor, both_ends=False)
-    # each output two tracks from the gate it drives, the tail between the gates, the bias
-    # nets beyond out_n, where they meet it only left of the pair
-    order = ["out_p", "vss", "gate_n", "tail", "gate_p", "vdd", "out_n", "irep", "vb"]
-    # any other capacitor (a bias decoupling) goes on the left, beyond the coupling pair
-    caps_about(leaf, centre, channel_bottom(len(order)), [coupling[0]] + parts.rest("cap_cmim"), [coupling[1]])
-    parts.done()
-    leaf.finish(ports, order)
-    return leaf
+    parts = sizes("negm_pair")
+    s = Sheet(layout, "negm_pair")
+    _, w, l, ng, _ = same(parts, "M1p", "M1n")
+    if ng % 4:
+        raise SystemExit(f"M1p has {ng} fingers, a multiple of 4 is drawn as ABBA units of two")
+    wf = w / ng
+    # pair, units of two fingers ABBA ABBA .. in one row, a dummy at each end
+    row = layout.create_cell("nmos", "SG13_dev", {"w": grid(2 * w), "l": grid(l), "ng": str(2 * ng)})
+    width = max(shapes(row, layout, "Activ"), key=lambda b: b.area()).width()
+    x0 = -width / 2
+    s.cell.insert(db.DCellInstArray(row.cell_index(), db.DCplxTrans(1.0, 0, False, x0, 0)))
+    strips = sorted({round(x0 + b.center().x, 3) for b in shapes(row, layout, "Metal1")})
+    polys = sorted({(x0 + b.left, x0 + b.right) for b in shapes(row, layout, "GatPoly")})
+    if wf < 1.3:
+        raise SystemExit(f"M1p fingers of {wf:g} um leave no room for two output straps over the row")
+    y_gp, y_gn = wf + 1.0, wf + 2.4             # gate straps, Metal2
+    y_op, y_on = wf - 0.35, 0.35                # output straps over the row, Metal3
+    for i in range(ng):
+        a = "AB"[(i + 1) // 2 % 2] == "A"
+        left, right = polys[2 * i][0], polys[2 * i + 1][1]
+        middle = (left + right) / 2
+        s.box("GatPoly", left, wf + 0.1, right, wf + 0.475)
+        s.contacts(left + 0.07, wf + 0.245, right - 0.07, wf + 0.405)
+        s.box("Metal1", left, wf + 0.2, right, wf + 0.6)
+        strap = y_gp if a else y_gn
+        s.line("Metal1", middle, wf + 0.4, middle, strap, 0.13)
+        s.stack(middle, strap, "Metal1", "Metal2")
+        drain, out = strips[2 * i + 1], y_op if a else y_on
+        s.box("Metal1", drain - 0.13, out - 0.2, drain + 0.13, out + 0.2)
+        s.box("Metal2", drain - 0.15, out - 0.25, drain + 0.15, out + 0.25)
+        s.box("Via1", drain - 0.095, out - 0.095, drain + 0.095, out + 0.095)
+        s.box("Via2", drain - 0.095, out - 0.095, drain + 0.095, out + 0.095)
+    for c in strips[0::2]:
+        s.box("Metal1", c - 0.08, -0.3, c + 0.08, 0)
+    s.box("Metal1", strips[0] - 0.08, -0.8, strips[-1] + 0.08, -0.3)
+    s.label("Metal1", 0, -0.55, "tail")
+    dummy = width_of(layout, "nmos", wf, l, 1)
+    left, right = x0 - 0.3 - dummy, -x0 + 0.3 + dummy
+    for x in (left, -x0 + 0.3):
+        s.mos("nmos", wf, l, 1, x, 0, dummy=True, down=-1.5)
+    # substrate tie under the row, vss
+    s.ptap(left, -1.5, right, -1.1)
+    s.label("Metal1", left + 0.3, -1.3, "vss")
+    # gate resistors over the dummies, each from its gate strap up to vb
+    _, rw, rl, _, _ = same(parts, "RGp", "RGn")
+    xg = left + dummy / 2 - rw / 2
+    gn_low, gn_high = s.rppd(rw, rl, xg, y_gn + 0.28)
+    gp_low, gp_high = s.rppd(rw, rl, -xg - rw, y_gp + 0.28)
+    s.stack(*gn_low, "Metal1", "Metal2")
+    s.stack(*gp_low, "Metal1", "Metal2")
+    y_vb = gn_high[1] + 0.6
+    s.line("Metal1", *gn_high, gn_high[0], y_vb)
+    s.line("Metal1", *gp_high, gp_high[0], y_vb)
+    s.stack(gn_high[0], y_vb, "Metal1", "Metal2")
+    s.stack(gp_high[0], y_vb, "Metal1", "Metal2")
+    s.line("Metal2", gn_high[0], y_vb, gp_high[0], y_vb)
+    # coupling capacitors beside the row, out_p's Ccn on the left
+    side = same(parts, "Ccp", "Ccn")[1]
+    edge = left - 3.7
+    yc = (y_on + y_gn) / 2 - side / 2
+    top_n, bottom_n = s.capacitor(side, edge - side, yc, y_op, y_gn, right=True)
+    top_p, bottom_p = s.capacitor(side, -edge, yc, y_on, y_gp, right=False)
+    # straps, symmetric about the centre line
+    s.line("Metal3", top_n[0], y_op, -x0, y_op, 0.12)
+    s.line("Metal3", x0, y_on, top_p[0], y_on, 0.12)
+    s.line("Metal2", bottom_n[0], y_gn, -x0, y_gn, 0.12)
+    s.line("Metal2", x0, y_gp, bottom_p[0], y_gp, 0.12)
+    s.stack(*top_n, "Metal3", "Metal5")
+    s.stack(*top_p, "Metal3", "Metal5")
+    s.stack(*bottom_n, "Metal2", "Metal5")
+    s.stack(*bottom_p, "Metal2", "Metal5")
+    s.label("Metal3", 0, y_op, "out_p")
+    s.label("Metal3", 0, y_on, "out_n")
+    s.label("Metal2", 0, y_gp, "gate_p")
+    s.label("Metal2", 0, y_gn, "gate_n")
+    tank(s, parts, edge - side, -edge + side, yc, side)
+    # bias row above: RK, RA, RB and the replica in its own well
+    base = y_vb + 2.6
+    leads = [("vb", gn_high[0], y_vb, "Metal2")]
+    x = xg + 1.5
+    for name, a, b in (("RK", "irep", "vss"), ("RA", "vdd", "vb"), ("RB", "vb", "irep")):
+        _, rw2, rl2, _, _ = parts[name]
+        first, last, box = s.resistor(rw2, rl2, x, base + 1.0)
+        leads += [(a, *first, "Metal1"), (b, *last, "Metal1")]
+        x = box.right + 1.5
+    _, mw, ml, mng, _ = parts["M2r"]
+    found, walls, outer = s.pockets(x + 1.05, base + 3.3, [(mw, ml, mng)])
+    replica = found[0]
+    s.stack(replica["x"], replica["gate"], "Metal1", "Metal3")
+    s.line("Metal3", replica["x"], replica["gate"], replica["x"], replica["drain"])
+    leads += [("vdd", walls[0] - 0.6, replica["drain"], "Metal3"), ("irep", replica["x"], replica["tie"], "Metal1")]
+    s.line("Metal3", walls[0] - 0.6, replica["drain"], walls[0], replica["drain"])
+    s.ptap(outer.right + 1.0, base + 1.0, outer.right + 1.8, outer.top)
+    leads.append(("vss", outer.right + 1.4, base + 1.3, "Metal1"))
+    tracks = s.channel(leads, ["vb", "irep", "vdd", "vss"], base + 0.4)
+    # vss down the centre line to the tie under the pair
+    s.stack(0, -1.3, "Metal1", "Metal4")
+    s.line("Metal4", 0, -1.3, 0, tracks["vss"], 0.2)
+    s.line("Metal4", 0, tracks["vss"], x, tracks["vss"], 0.2)
+    for net in ("irep", "vdd"):
+        s.label("Metal4", next(x for name, x, *_ in leads if name == net), tracks[net], net)
+    return s
+
+
+def tank(s, parts, left, right, yc, side):
+    """optional tank capacitors Ct*p and Ct*n from out_p and out_n to vss, outside the coupling pair"""
+    extra = sorted(name for name, part in parts.items() if part[0] == "cap_cmim" and name not in ("Ccp", "Ccn"))
+    if not extra:
+        return
+    raise SystemExit(f"negm_pair: tank capacitors {extra} are not drawn yet")
+
+
+def ai_load(layout):
+    parts = sizes("ai_load")
+    s = Sheet(layout, "ai_load")
+    _, w, l, ng, _ = same(parts, "M2p", "M2n")
+    if ng % 2:
+        raise SystemExit(f"M2p has {ng} fingers, an even count is split in halves for common centroid")
+    half = (w / 2, l, ng // 2)
+    d = width_of(layout, "nmos", w / ng, l, 1)
+    pocket = 0.9 + d + 0.3 + width_of(layout, "nmos", *half) + 0.3 + d + 0.9
+    x0 = -(4 * pocket + 3 * 1.05) / 2
+    # followers A B B A in four isolated p-wells, drains and rings on vdd at mid height
+    found, walls, outer = s.pockets(x0, 0, [half] * 4)
+    top = found[0]["top"]
+    y_op, y_on = -3.9, -4.9                         # output straps below, Metal3
+    y_gp, y_gn = top + 2.5, top + 3.7               # gate straps above, Metal3
+    for device, side in zip(found, "pnnp"):
+        out, gate = (y_op, y_gp) if side == "p" else (y_on, y_gn)
+        s.stack(device["x"], device["tie"], "Metal1", "Metal2")
+        s.line("Metal2", device["x"], device["tie"], device["x"], out)
+        s.stack(device["x"], out, "Metal2", "Metal3")
+        s.stack(device["x"], device["gate"], "Metal1", "Metal2")
+        s.line("Metal2", device["x"], device["gate"], device["x"], gate)
+        s.stack(device["x"], gate, "Metal2", "Metal3")
+    # gate-source capacitors beside the row, the p side's on the left
+    side = same(parts, "Cxp", "Cxn")[1]
+    edge = outer.left - 3.7
+    yc = (y_on + y_gn) / 2 - side / 2
+    gate_p, out_p = s.capacitor(side, edge - side, yc, y_gp, y_op, right=True)
+    gate_n, out_n = s.capacitor(side, -edge, yc, y_gn, y_on, right=False)
+    for (x, y), net in ((gate_p, "g_p"), (out_p, "out_p"), (gate_n, "g_n"), (out_n, "out_n")):
+        s.stack(x, y, "Metal3", "Metal5")
+        end = outer.right if x < 0 else outer.left
+        s.line("Metal3", x, y, end, y, 0.12)
+    s.label("Metal3", 0, y_op, "out_p")
+    s.label("Metal3", 0, y_on, "out_n")
+    # Rtune: range-B units above the gate straps, range-A units above them, each block p n n p ..
+    pitch = 1.4
+    _, rw, ra, _, _ = same(parts, "RAp", "RAn")
+    rb = same(parts, "RBp", "RBn")[2]
+    kb, ka = max(2, 2 * int(-(-rb // 24))), max(2, 2 * int(-(-ra // 24)))
+    if ka <= kb:
+        raise SystemExit("RA must be drawn in more units than RB")
+    y_b = y_gn + 3.2
+    y_m = y_b - 2.4                                 # mid_p and mid_n, Metal2
+    b = s.block(-(2 * kb - 1) * pitch / 2 - rw / 2, y_b, rw, rb / kb, kb, pitch)
+    y_v = y_b + round(rb / kb / 0.005) * 0.005 + 2.5                       # vdd, Metal3
+    y_a = y_v + 2.3
+    xa = -(2 * ka - 1) * pitch / 2 - rw / 2
+    a = s.block(xa, y_a, rw, ra / ka, ka, pitch)
+    for x, strap in ((b["p"][1], y_gp), (b["n"][0], y_gn)):
+        s.line("Metal1", x, y_b - 0.28, x, strap)
+        s.stack(x, strap, "Metal1", "Metal3")
+    xm, xo = outer.left - 0.2, outer.left - 0.9
+    for x, y, end in ((b["p"][0], y_b, xo), (a["p"][0], y_a, xo), (b["n"][1], y_b, -xo), (a["n"][1], y_a, -xo)):
+        s.line("Metal1", x, y - 0.28, x, y_m)
+        s.stack(x, y_m, "Metal1", "Metal2")
+        s.line("Metal2", x, y_m, end, y_m)
+    for x in (a["p"][1], a["n"][0]):
+        s.line("Metal1", x, y_a - 0.28, x, y_v)
+        s.stack(x, y_v, "Metal1", "Metal3")
+    s.line("Metal3", xm, y_v, -xm, y_v, 0.2)
+    for x in (walls[0], walls[-1]):
+        s.stack(x, found[0]["drain"], "Metal3", "Metal4")
+        s.line("Metal4", x, found[0]["drain"], x, y_v, 0.2)
+        s.stack(x, y_v, "Metal3", "Metal4")
+    # tuning devices, bias and their capacitors on either side, nets on one channel
+    order = ["vp", "rangeb", "vdd", ("mid_p", "mid_n"), ("ta_p", "ta_n"), ("tb_p", "tb_n"),
+             ("g_p", "g_n"), "vtune", "range", "en", "sv", "se", "vss"]
+    leads = [("vdd", xm, y_v, "Metal3"), ("vdd", -xm, y_v, "Metal3")]
+    rows = {}
+    for sign, k in ((-1, "p"), (1, "n")):
+        names = [f"MTB{k}", f"MTA{k}", f"MS{k}", f"RTB{k}", f"RTA{k}"]
+        if k == "p":
+            names += ["MIp", "MIn", "MD", "MV", "RS", "ME"]
+        rows[k] = (names, [f"CB{k}2", f"CB{k}1", f"CA{k}2", f"CA{k}1"])
+        # mid, g and vdd of the channel down to the straps
+        pad = gate_p if k == "p" else gate_n
+        leads += [(f"mid_{k}", sign * -xo, y_m, "Metal2"), (f"g_{k}", *pad, "Metal3")]
+    x_start = -outer.left + 2.5
+    y_caps = yc + side + 2.5
+    top_channel = y_caps + max(parts[name][1] for name in rows["p"][1]) + 3.5 + (len(order) - 1) * 0.8
+    y_row = top_channel + 2.2
+    for sign, k in ((-1, "p"), (1, "n")):
+        names, caps = rows[k]
+        x = x_start
+        for name in names:
+            leads_here, width = device_at(s, parts, name, sign, x, y_row)
+            leads += leads_here
+            x += width + 0.8
+        x = x_start
+        taken = [lead[1] for lead in leads]
+        for name in caps:
+            _, cw, _, _, nets = parts[name]
+            # clear of the leads that come down from the row above
+            while True:
+                left = sign * x if sign > 0 else -x - cw
+                if all(abs(left + dx - other) > 0.7 for dx in (1.2, cw - 0.6) for other in taken):
+                    break
+                x += 0.35
+            pad_t, pad_b = s.cap_up(cw, left, y_caps)
+            leads += [(nets[0], *pad_t, "Metal5"), (nets[1], *pad_b, "Metal5")]
+            x += cw + 2.6
+    tracks = s.channel(leads, order, top_channel)
+    for net in ("vdd", "vss", "vtune", "range", "en"):
+        s.label("Metal4", next(x for name, x, *_ in leads if name == net), tracks[net], net)
+    return s
+
+
+def device_at(s, parts, name, sign, x, y):
+    """a MOS or rppd of the side rows at distance x from the centre line, sign -1 on the left;
+    returns its leads and width"""
+    model, w, l, ng, nets = parts[name]
+    if model == "rppd":
+        segments = 2 * int(-(-l // 48))
+        width = (segments - 1) * 2.5 + 0.9
+        left = sign * x if sign > 0 else -x - width
+        first, last, _ = s.resistor(w, l, left + 0.2, y + 1.0, most=24)
+        return [(nets[0], *first, "Metal1"), (nets[1], *last, "Metal1")], width
+    kind = "pmos" if model == "sg13_lv_pmos" else "nmos"
+    dev_w = width_of(s.layout, kind, w, l, ng)
+    tie = nets[3] != nets[2]
+    width = dev_w + 2.4 + (0.8 if tie else 0)
+    left = sign * x if sign > 0 else -x - width
+    device = s.mos(kind, w, l, ng, left + 1.2, y)
+    # source bar out to the left, gate bar out to the right, a well or substrate tie below
+    s.box("Metal1", left + 0.3, y - 0.6, left + 1.3, y - 0.3)
+    s.box("Metal1", device["x"], device["top"] + 0.2, device["right"] + 0.9, device["top"] + 0.6)
+    s.box("Activ", left + 0.3, y - 1.45, left + width - 0.3, y - 1.05)
+    s.box("Metal1", left + 0.3, y - 1.45, left + width - 0.3, y - 1.05)
+    s.contacts(left + 0.37, y - 1.38, left + width - 0.37, y - 1.12)
+    if kind == "pmos":
+        s.box("NWell", left, y - 1.8, left + width, device["top"] + 0.8)
+    else:
+        s.box("pSD", left + 0.2, y - 1.55, left + width - 0.2, y - 0.95)
+    leads = [(nets[0], device["drains"][0], device["drain"], "Metal2"),
+             (nets[1], device["right"] + 0.7, device["gate"], "Metal1")]
+    if tie:
+        leads += [(nets[2], left + 0.5, y - 0.45, "Metal1"), (nets[3], left + width - 0.5, y - 1.25, "Metal1")]
+    else:
+        s.box("Metal1", left + 0.3, y - 1.45, left + 0.7, y - 0.3)
+        leads.append((nets[2], left + 0.5, y - 1.25, "Metal1"))
+    return leads, width
 
 
 if __name__ == "__main__":
     out = ROOT / "build" / "layout"
     out.mkdir(parents=True, exist_ok=True)
-    for draw in (ai_load, negm_pair):
+    for draw in [globals()[name] for name in sys.argv[1:]] or (ai_load, negm_pair):
         layout = db.Layout()
         layout.dbu = 0.001
-        leaf = draw(layout)
-        box = leaf.cell.dbbox()
-        layout.write(str(out / f"{leaf.cell.name}.gds"))
-        print(f"{leaf.cell.name}: {box.width():.1f} x {box.height():.1f} um")
+        sheet = draw(layout)
+        box = sheet.cell.dbbox()
+        layout.write(str(out / f"{sheet.cell.name}.gds"))
+        print(f"{sheet.cell.name}: {box.width():.1f} x {box.height():.1f} um")
