@@ -170,7 +170,7 @@ class Sheet:
         self.box(metal, min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
 
     # devices
-    def mos(self, kind, w, l, ng, x, y, dummy=False, down=None):
+    def mos(self, kind, w, l, ng, x, y, dummy=False, down=None, pads=False):
         """a MOS with its Activ's lower left at (x, y), gate bar above, sources joined below,
         drains joined on Metal2 at mid height; a dummy is one Metal1 slab down to down"""
         device = self.layout.create_cell(kind, "SG13_dev", {"w": grid(w), "l": grid(l), "ng": str(ng)})
@@ -194,10 +194,19 @@ class Sheet:
             self.box("Metal1", c - 0.08, y - 0.3, c + 0.08, y)
         self.box("Metal1", sources[0] - 0.08, y - 0.6, sources[-1] + 0.08, y - 0.3)
         for c in drains:
+            if pads:
+                # each drain straight up to Metal3 at mid height
+                self.box("Metal1", c - 0.13, y + height / 2 - 0.2, c + 0.13, y + height / 2 + 0.2)
+                self.box("Metal2", c - 0.15, y + height / 2 - 0.25, c + 0.15, y + height / 2 + 0.25)
+                self.box("Metal3", c - 0.15, y + height / 2 - 0.25, c + 0.15, y + height / 2 + 0.25)
+                for via in ("Via1", "Via2"):
+                    self.box(via, c - 0.095, y + height / 2 - 0.095, c + 0.095, y + height / 2 + 0.095)
+                continue
             self.box("Metal1", c - 0.13, y, c + 0.13, top)
             self.box("Metal2", c - 0.13, y + 0.05, c + 0.13, top - 0.05)
             self.cuts("Via1", c - 0.095, y + 0.1, c + 0.095, top - 0.1, 0.19, 0.29)
-        self.box("Metal2", drains[0] - 0.13, y + height / 2 - 0.2, drains[-1] + 0.13, y + height / 2 + 0.2)
+        if not pads:
+            self.box("Metal2", drains[0] - 0.13, y + height / 2 - 0.2, drains[-1] + 0.13, y + height / 2 + 0.2)
         return {"x": (left + right) / 2, "gate": top + 0.4, "source": y - 0.45, "drain": y + height / 2,
                 "left": x, "right": x + width, "top": top, "drains": drains}
 
@@ -207,12 +216,12 @@ class Sheet:
         found, inner = [], []
         x = x0
         for w, l, ng in halves:
-            d1 = x + 0.9
+            d1 = x + 0.6
             dummy = self.mos("nmos", w / ng, l, 1, d1, y0, dummy=True, down=y0 - 1.45)
-            device = self.mos("nmos", w, l, ng, d1 + dummy + 0.3, y0)
+            device = self.mos("nmos", w, l, ng, d1 + dummy + 0.3, y0, pads=True)
             d2 = device["right"] + 0.3
             self.mos("nmos", w / ng, l, 1, d2, y0, dummy=True, down=y0 - 1.45)
-            end = d2 + dummy + 0.9
+            end = d2 + dummy + 0.6
             self.ptap(d1, y0 - 1.45, d2 + dummy, y0 - 1.05)
             self.box("Metal1", d1, y0 - 1.45, d2 + dummy, y0 - 0.3)
             device["tie"] = y0 - 0.9
@@ -226,8 +235,6 @@ class Sheet:
         middle = found[0]["drain"]
         for x in walls:
             self.stack(x, middle, "Metal1", "Metal3")
-        for device in found:
-            self.stack(device["drains"][0], middle, "Metal2", "Metal3")
         self.line("Metal3", walls[0], middle, walls[-1], middle, 0.2)
         return found, walls, outer
 
@@ -264,10 +271,10 @@ class Sheet:
 
     def block(self, x0, y0, w, length, k, pitch=1.4):
         """2k rppd units of two sides, p n n p p n n p, from x0; each side's units in series along
-        x on Metal2 links, above at levels 1.0 (p) and 1.7 (n), below at -1.0 and -1.7;
+        x on Metal2 links, above at levels 1.0 (p) and 2.4 (n), below at -1.0 and -2.4;
         returns the side's two end pads, both below"""
         ends, length = {}, round(length / 0.005) * 0.005
-        for side, level in (("p", 1.0), ("n", 1.7)):
+        for side, level in (("p", 1.0), ("n", 2.4)):
             xs = [x0 + i * pitch + w / 2 for i in range(2 * k) if "pn"[(i + 1) // 2 % 2] == side]
             for x in xs:
                 self.rppd(w, length, x - w / 2, y0)
@@ -282,17 +289,17 @@ class Sheet:
             ends[side] = (xs[0], xs[-1])
         return ends
 
-    def cap_up(self, side, x, y):
-        """a cap_cmim with its MIM's lower left at (x, y), both plates led out above its top edge;
+    def cap_down(self, side, x, y):
+        """a cap_cmim with its MIM's lower left at (x, y), both plates led out below its bottom edge;
         returns the top and bottom plates' Metal5 pads"""
         device = self.layout.create_cell("cmim", "SG13_dev", {"w": grid(side), "l": grid(side)})
         self.cell.insert(db.DCellInstArray(device.cell_index(), db.DCplxTrans(1.0, 0, False, x, y)))
-        top, xm, xb = y + side, x + 1.2, x + side - 0.6
-        self.box("TopMetal1", xm - 1.0, top - 2.0, xm + 1.0, top + 3.2)
-        self.box("Metal5", xm - 0.9, top + 1.2, xm + 0.9, top + 3.0)
-        self.box("TopVia1", xm - 0.21, top + 1.89, xm + 0.21, top + 2.31)
-        self.box("Metal5", xb - 0.2, top, xb + 0.2, top + 2.3)
-        return (xm, top + 2.1), (xb, top + 2.1)
+        xm, xb = x + 1.2, x + side - 0.6
+        self.box("TopMetal1", xm - 1.0, y - 3.2, xm + 1.0, y + 2.0)
+        self.box("Metal5", xm - 0.9, y - 3.0, xm + 0.9, y - 1.2)
+        self.box("TopVia1", xm - 0.21, y - 2.31, xm + 0.21, y - 1.89)
+        self.box("Metal5", xb - 0.2, y - 2.3, xb + 0.2, y)
+        return (xm, y - 2.1), (xb, y - 2.1)
 
     def channel(self, leads, order, top, pitch=0.8):
         """tracks of order on Metal4 below top; each lead (net, x, y, metal) rises to Metal3 and
@@ -450,13 +457,13 @@ def ai_load(layout):
         raise SystemExit(f"M2p has {ng} fingers, an even count is split in halves for common centroid")
     half = (w / 2, l, ng // 2)
     d = width_of(layout, "nmos", w / ng, l, 1)
-    pocket = 0.9 + d + 0.3 + width_of(layout, "nmos", *half) + 0.3 + d + 0.9
+    pocket = 0.6 + d + 0.3 + width_of(layout, "nmos", *half) + 0.3 + d + 0.6
     x0 = -(4 * pocket + 3 * 1.05) / 2
     # followers A B B A in four isolated p-wells, drains and rings on vdd at mid height
     found, walls, outer = s.pockets(x0, 0, [half] * 4)
     top = found[0]["top"]
-    y_op, y_on = -3.9, -4.9                         # output straps below, Metal3
-    y_gp, y_gn = top + 2.5, top + 3.7               # gate straps above, Metal3
+    y_op, y_on = -3.9, -6.1                         # output straps below, Metal3
+    y_gp, y_gn = top + 2.5, top + 4.7               # gate straps above, Metal3
     for device, side in zip(found, "pnnp"):
         out, gate = (y_op, y_gp) if side == "p" else (y_on, y_gn)
         s.stack(device["x"], device["tie"], "Metal1", "Metal2")
@@ -473,7 +480,7 @@ def ai_load(layout):
     gate_n, out_n = s.capacitor(side, -edge, yc, y_gn, y_on, right=False)
     for (x, y), net in ((gate_p, "g_p"), (out_p, "out_p"), (gate_n, "g_n"), (out_n, "out_n")):
         s.stack(x, y, "Metal3", "Metal5")
-        end = outer.right if x < 0 else outer.left
+        end = found[3]["x"] if x < 0 else found[0]["x"]
         s.line("Metal3", x, y, end, y, 0.12)
     s.label("Metal3", 0, y_op, "out_p")
     s.label("Metal3", 0, y_on, "out_n")
@@ -484,11 +491,11 @@ def ai_load(layout):
     kb, ka = max(2, 2 * int(-(-rb // 24))), max(2, 2 * int(-(-ra // 24)))
     if ka <= kb:
         raise SystemExit("RA must be drawn in more units than RB")
-    y_b = y_gn + 3.2
-    y_m = y_b - 2.4                                 # mid_p and mid_n, Metal2
+    y_b = y_gn + 3.9
+    y_m = y_b - 3.1                                 # mid_p and mid_n, Metal2
     b = s.block(-(2 * kb - 1) * pitch / 2 - rw / 2, y_b, rw, rb / kb, kb, pitch)
-    y_v = y_b + round(rb / kb / 0.005) * 0.005 + 2.5                       # vdd, Metal3
-    y_a = y_v + 2.3
+    y_v = y_b + round(rb / kb / 0.005) * 0.005 + 3.2                       # vdd, Metal3
+    y_a = y_v + 3.0
     xa = -(2 * ka - 1) * pitch / 2 - rw / 2
     a = s.block(xa, y_a, rw, ra / ka, ka, pitch)
     for x, strap in ((b["p"][1], y_gp), (b["n"][0], y_gn)):
@@ -503,13 +510,12 @@ def ai_load(layout):
         s.line("Metal1", x, y_a - 0.28, x, y_v)
         s.stack(x, y_v, "Metal1", "Metal3")
     s.line("Metal3", xm, y_v, -xm, y_v, 0.2)
-    for x in (walls[0], walls[-1]):
-        s.stack(x, found[0]["drain"], "Metal3", "Metal4")
-        s.line("Metal4", x, found[0]["drain"], x, y_v, 0.2)
-        s.stack(x, y_v, "Metal3", "Metal4")
+    s.stack(0, found[0]["drain"], "Metal3", "Metal5")
+    s.line("Metal5", 0, found[0]["drain"], 0, y_v, 0.2)
+    s.stack(0, y_v, "Metal3", "Metal5")
     # tuning devices, bias and their capacitors on either side, nets on one channel
-    order = ["vp", "rangeb", "vdd", ("mid_p", "mid_n"), ("ta_p", "ta_n"), ("tb_p", "tb_n"),
-             ("g_p", "g_n"), "vtune", "range", "en", "sv", "se", "vss"]
+    order = ["vp", "rangeb", "vtune", "range", "en", "sv", "se", "vss", "vdd", ("ta_p", "ta_n"),
+             ("tb_p", "tb_n"), ("mid_p", "mid_n"), ("g_p", "g_n")]
     leads = [("vdd", xm, y_v, "Metal3"), ("vdd", -xm, y_v, "Metal3")]
     rows = {}
     for sign, k in ((-1, "p"), (1, "n")):
@@ -521,9 +527,9 @@ def ai_load(layout):
         pad = gate_p if k == "p" else gate_n
         leads += [(f"mid_{k}", sign * -xo, y_m, "Metal2"), (f"g_{k}", *pad, "Metal3")]
     x_start = -outer.left + 2.5
-    y_caps = yc + side + 2.5
-    top_channel = y_caps + max(parts[name][1] for name in rows["p"][1]) + 3.5 + (len(order) - 1) * 0.8
+    top_channel = yc + side + 1.6 + 0.6 + (len(order) - 1) * 0.8
     y_row = top_channel + 2.2
+    y_caps = y_row + max(parts[name][1] / parts[name][3] for name in rows["p"][0] if name[0] == "M") + 4.0
     for sign, k in ((-1, "p"), (1, "n")):
         names, caps = rows[k]
         x = x_start
@@ -541,7 +547,7 @@ def ai_load(layout):
                 if all(abs(left + dx - other) > 0.7 for dx in (1.2, cw - 0.6) for other in taken):
                     break
                 x += 0.35
-            pad_t, pad_b = s.cap_up(cw, left, y_caps)
+            pad_t, pad_b = s.cap_down(cw, left, y_caps)
             leads += [(nets[0], *pad_t, "Metal5"), (nets[1], *pad_b, "Metal5")]
             x += cw + 2.6
     tracks = s.channel(leads, order, top_channel)
