@@ -442,11 +442,32 @@ def negm_pair(layout):
 
 
 def tank(s, parts, left, right, yc, side):
-    """optional tank capacitors Ct*p and Ct*n from out_p and out_n to vss, outside the coupling pair"""
+    """optional tank capacitors from out_p and out_n (top plate) to vss, outside the coupling pair,
+    their top plates bridged on TopMetal1 to the coupling capacitors' and their bottom plates
+    to the substrate tie under the pair"""
     extra = sorted(name for name, part in parts.items() if part[0] == "cap_cmim" and name not in ("Ccp", "Ccn"))
-    if not extra:
-        return
-    raise SystemExit(f"negm_pair: tank capacitors {extra} are not drawn yet")
+    pairs = [(name, name[:-1] + "n") for name in extra if name.endswith("p")]
+    if len(extra) != 2 * len(pairs) or any(b not in extra for _, b in pairs):
+        raise SystemExit(f"negm_pair: tank capacitors {extra} must come in pairs ending p and n")
+    low = yc - 2.0
+    for name_p, name_n in pairs:
+        size = same(parts, name_p, name_n)[1]
+        if parts[name_p][4] != ["out_p", "vss"] or parts[name_n][4] != ["out_n", "vss"]:
+            raise SystemExit(f"negm_pair: {name_p} and {name_n} are drawn from out_p and out_n to vss")
+        left, right = left - 3.0 - size, right + 3.0
+        bridge = yc + min(size, side) / 2
+        s.box("TopMetal1", left + size - 1.0, bridge - 1.0, left + size + 4.0, bridge + 1.0)
+        s.box("TopMetal1", right - 4.0, bridge - 1.0, right + 1.0, bridge + 1.0)
+        for x in (left, right):
+            s.pcell("cmim", {"w": grid(size), "l": grid(size)}, x, yc)
+            middle = x + size / 2
+            s.box("Metal5", middle - 0.2, low, middle + 0.2, yc)
+            s.stack(middle, low, "Metal2", "Metal5")
+        s.line("Metal2", left + size / 2, low, right + size / 2, low)
+        right += size
+    if pairs:
+        s.stack(0, low, "Metal1", "Metal2")
+        s.line("Metal1", 0, low, 0, -1.3)
 
 
 def ai_load(layout):
@@ -478,10 +499,12 @@ def ai_load(layout):
     yc = (y_on + y_gn) / 2 - side / 2
     gate_p, out_p = s.capacitor(side, edge - side, yc, y_gp, y_op, right=True)
     gate_n, out_n = s.capacitor(side, -edge, yc, y_gn, y_on, right=False)
-    for (x, y), net in ((gate_p, "g_p"), (out_p, "out_p"), (gate_n, "g_n"), (out_n, "out_n")):
-        s.stack(x, y, "Metal3", "Metal5")
-        end = found[3]["x"] if x < 0 else found[0]["x"]
-        s.line("Metal3", x, y, end, y, 0.12)
+    for pad in (gate_p, out_p, gate_n, out_n):
+        s.stack(*pad, "Metal3", "Metal5")
+    s.line("Metal3", gate_p[0], y_gp, found[3]["x"], y_gp, 0.12)
+    s.line("Metal3", found[0]["x"], y_gn, gate_n[0], y_gn, 0.12)
+    s.line("Metal3", out_p[0], y_op, found[3]["x"], y_op, 0.12)
+    s.line("Metal3", found[0]["x"], y_on, out_n[0], y_on, 0.12)
     s.label("Metal3", 0, y_op, "out_p")
     s.label("Metal3", 0, y_on, "out_n")
     # Rtune: range-B units above the gate straps, range-A units above them, each block p n n p ..
@@ -593,7 +616,7 @@ def device_at(s, parts, name, sign, x, y):
 
 
 if __name__ == "__main__":
-    out = ROOT / "build" / "layout"
+    out = Path(os.environ.get("TUNKO_LAYOUT", ROOT / "build" / "layout"))
     out.mkdir(parents=True, exist_ok=True)
     for draw in [globals()[name] for name in sys.argv[1:]] or (ai_load, negm_pair):
         layout = db.Layout()
