@@ -759,3 +759,32 @@ C, C_g and R together over a window around its own frequency, from three runs of
 output, the output with the gate at ac ground, the gate with the output at ac ground), and its
 largest error on the output admittance within the window is 1.8 % in range A and 3.0 % in range B
 at vtune 0.6 V. ai_ac keeps its single reading, which serves the drawn core's own row.
+
+Coupling between the sides in the compact ai_load
+-------------------------------------------------
+The first compact ai_load, with out_p and out_n 1.0 um apart below the follower row, g_p and g_n
+1.2 um apart above it and the drains joined on Metal2 over the sources, missed ai_factor_of_two
+with 5.77 % at tt (ai_ac, tt, extracted core). It carried 2.1 fF from out_p to out_n and 1.6 fF
+from g_p to g_n, which a differential drive doubles and a half-circuit drive does not see. Each
+side's straps now lie 2.2 um from the other side's, the drains rise straight to Metal3, and the
+Rtune links of the two sides run 1.4 um apart, which gives 0.80 and 0.66 fF and 3.54 % (same run).
+
+Wiring of the compact core above 10 fF a net
+--------------------------------------------
+The compact core puts 13.7 to 14.3 fF on each output and 19.4 to 20.0 fF on each follower gate in
+ai_load, and 10.5 to 10.6 fF on each output and 11.2 to 11.7 fF on each pair gate in negm_pair
+(`signoff extract signoff/core.toml`, then layout/wiring.py). The first drawing gave 27.7, 32.9,
+13.6 and 15.9 fF. Much of what is left comes with the devices: in negm_pair 3.8 fF from each output
+to the tail is the pair's own finger metal, and about 3.4 fF on each gate is the bottom plate of its
+coupling capacitor, since Ccp and Ccn have their top plates on the outputs. In ai_load each output
+carries 6.0 fF to vdd from the follower's drains, well ring and the vdd strap over its pocket, and
+each follower gate reaches MTB and CB2 through a channel 12 to 18 um above its strap. Not fixed.
+
+Extraction shift of the compact core
+------------------------------------
+The compact core alone, with a 0.9 mA ideal tail, ideal bleed sinks of (I0 - I_T)/2 with I0 of
+1.38 mA and a 100 uA replica sink, range B, oscillates 18.0 % lower at vtune 0.2 V and 17.2 % lower
+at vtune 1.0 V than its schematic (0.5276 against 0.6437 GHz and 1.3025 against 1.5723 GHz at
+swings of 0.86 to 1.6 Vpp, study deck in the build folder, tt, last 10 cycles of 150 ns). The plan
+leaves 5 %. At vtune 1.0 V the extracted ai_load alone gives 1.3887 GHz (11.7 % lower) and the
+extracted negm_pair alone 1.4571 GHz (7.3 % lower). Not fixed.

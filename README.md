@@ -111,44 +111,53 @@ spice/wires/.
 ## Layout
 
 The core's two leaves are drawn by layout/core.py with the kit's KLayout PCells, and `make layout`
-writes build/layout/ai_load.gds and build/layout/negm_pair.gds. Each leaf is one row of devices with
-channels of Metal4 tracks, one track for each net. Every device terminal runs straight on Metal3 to
-its track, and every capacitor plate straight on Metal5. Ports are labelled on their tracks. The
-drawing takes every device's size and nets from the schematic's netlist (build/netlist/CELL.spice),
-and stops with a message where the netlist holds a device that it does not place, lacks one that it
-does, gives the two halves of a matched pair different sizes, or gives a split device an odd finger
-count.
+writes build/layout/ai_load.gds and build/layout/negm_pair.gds. Each device sits at coordinates
+chosen for this core, placed from its PCell's own extent, and the RF nets are drawn as straps chosen
+by hand. The script takes only the sizes from the schematic's netlist (build/netlist/CELL.spice), so
+a wider pair, larger capacitors or wider followers move the devices around them. It stops with a
+message where the two halves of a matched set differ in size, where the followers have an odd finger
+count or the pair a finger count that is no multiple of 4, or where tank capacitors do not come as a
+pair from out_p and out_n to vss. TUNKO_NETLIST and TUNKO_LAYOUT name other folders for a trial.
 
-The followers M2p and M2n are split in halves, A B on one side of the Rtune block and B A on the
-other, and each half sits with a dummy on either side in its own isolated p-well (nBuLay under an
-NWell ring tied to vdd, a p+ tie on the source). The replica M2r in negm_pair has its bulk on its
-source too, so it has such a well of its own. The pair M1p and M1n is drawn A B B A between two
-dummies. The range-A units of Rtune are interleaved and the range-B units sit at the ends and the
-centre of one block, and the capacitors of the two sides are mirrored about the centre line. In
-ai_load the p-side nets run in a channel below the row and the n-side nets in one above it, so no
-lead of one side crosses a track of the other. A substrate strip runs under each row, within LU.b's
-20 um of every n+ area outside a well. The resistors are drawn as serial segments of 50 um or less,
-so the extracted netlist holds one pair of end resistances per segment, about 1 % more than the
-schematic's resistance.
+In ai_load the followers M2p and M2n are split in halves, drawn A B B A in four isolated p-wells
+(nBuLay under one NWell ring tied to vdd, a p+ tie on the source in each well), each half between two
+dummies, with the drains on a Metal3 vdd strap at mid height. out_p and out_n run on Metal3 below the
+row and g_p and g_n above it, 2.2 um apart, each from its gate-source capacitor Cxp or Cxn beside the
+row to the far half of its follower, so the two sides are mirror images about the centre line. The
+range-B units of Rtune stand just above the gate straps and the range-A units above them, each block
+p n n p p n n p, so both blocks are common-centroid. The tuning devices, the bias, their capacitors
+and the long bias resistors sit beside them on either side, their nets on one channel of Metal4
+tracks above Cxp and Cxn. In negm_pair the pair M1p and M1n is one row of two-finger units, A B B A
+repeated, between two dummies over a substrate tie. Its drains meet out_p and out_n on Metal3 over
+the row, its gates meet gate_p and gate_n on Metal2 just above it, and Ccn and Ccp sit at the two
+ends, with optional tank capacitors beyond them. The gate resistors stand over the dummies, and the
+bias divider and the replica M2r, in its own isolated well, form a row above.
 
-| cell | size | area | drc | lvs | wiring (pex) |
-|---|---|---|---|---|---|
-| ai_load | 228.9 x 80.4 um | 18393 um² | clean | matched | 432.1 fF |
-| negm_pair | 80.1 x 47.2 um | 3783 um² | clean | matched | 87.8 fF |
+| cell | size | drc | lvs | out_p | out_n | gate net p | gate net n |
+|---|---|---|---|---|---|---|---|
+| ai_load (g_p, g_n) | 164.5 x 53.0 um | clean | matched | 13.70 fF | 14.32 fF | 19.35 fF | 20.00 fF |
+| negm_pair (gate_p, gate_n) | 57.4 x 38.1 um | clean | matched | 10.58 fF | 10.50 fF | 11.24 fF | 11.65 fF |
 
-These come from the CI run of commit 93262d7 (`make netlist layout`, then `signoff run
-signoff/core.toml`, which ends in SIGNOFF PASS with drc, lvs, pex, both planted faults and
-ai_factor_of_two), after negm_pair's pair was narrowed to 32 um and its coupling capacitors grew to
-15 um. On the extracted ai_load the differential inductance is within 0.20 to 0.87 % of
-twice the half-circuit inductance over the five corners (worst at slow_cold), against at most 5 %.
-ai_ac probes the follower's gate as xload.g_p, and the extracted netlist keeps that name.
+The wiring figures are the extracted layout of commit 8b457c1 (`signoff extract signoff/core.toml`,
+then `python3 layout/wiring.py`), the parasitic capacitance that the layout adds to each net. drc
+and lvs come from `signoff run signoff/core.toml --only drc,lvs,pex` on the same layout. Each output
+thus carries about 24 fF of wiring over both cells, against 43 fF on the first drawing, and each
+follower gate 19 to 20 fF against 33 fF. The 10 fF a net of the plan is not met (doc/failures.rst,
+Wiring of the compact core above 10 fF a net). A trial netlist with a 64 um pair of 32 fingers,
+22 um coupling capacitors, 36 um followers and 12 um tank capacitors drew clean and matched.
 
-The extracted loads are much larger than the wire loads estimated before the core was drawn: about
-43 fF on each output against 8 fF, 19 fF on each pair gate against 3 fF, 31 fF on the tail against
-10 fF, and about 30 fF on each follower gate. At tt the extracted core oscillates 13 % lower in
-range A and 18 % lower in range B than the schematic with no wire loads (function at tt, an earlier
-commit, records of 600 ns that settled), against the 5 % that the plan
-leaves. Lumped loads of the extracted size on the schematic's ports account for 10 to 11 % of it.
+| extraction shift, core alone, tt, range B | schematic | extracted | shift |
+|---|---|---|---|
+| vtune 0.2 V | 0.6437 GHz | 0.5276 GHz | -18.0 % |
+| vtune 1.0 V | 1.5723 GHz | 1.3025 GHz | -17.2 % |
+
+These are the frequencies of the core alone from the extracted layout of commit 8b457c1 and from
+its schematic, with a 0.9 mA ideal tail, ideal bleed sinks and a 100 uA replica sink (a study deck in
+the build folder, tt, the last 10 cycles of 150 ns). The first drawing gave -23.8 and -22.2 % in the
+same deck. The plan leaves 5 %, so the shift is not met (doc/failures.rst, Extraction shift of the
+compact core). ai_factor_of_two reads 3.54 % at tt on the extracted ai_load (`signoff sim
+signoff/core.toml ai_ac --corner tt`), against at most 5 %. ai_ac probes the follower's gate as
+xload.g_p, and the extracted netlist keeps that name.
 
 layout/test/iso_nmos.py draws the one-device cell that tried the isolated p-well first, with its
 schematic in layout/test/iso_nmos.spice. Magic extracts its NMOS with the bulk on the source and no
