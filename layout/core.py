@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-# draws the core leaves ai_load and negm_pair with the kit's PCells at coordinates chosen for
-# this core; only the device sizes come from the netlists in build/netlist
+# core leaves ai_load and negm_pair from the kit's PCells at coordinates chosen for this core,
+# with only the device sizes taken from build/netlist
 import os
 import sys
 from pathlib import Path
