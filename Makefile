@@ -24,7 +24,7 @@ schematics:
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 LAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-# sizes and nets come from the netlists
+# sizes come from the netlists
 layout: build/netlist/ai_load.spice build/netlist/negm_pair.spice
 	$(LAYOUT_ENV) $(LAYOUT_PYTHON) layout/core.py
 
