@@ -155,8 +155,11 @@ These are the frequencies of the core alone from the extracted layout of commit 
 its schematic, with a 0.9 mA ideal tail, ideal bleed sinks and a 100 uA replica sink (a study deck in
 the build folder, tt, the last 10 cycles of 150 ns). The first drawing gave -23.8 and -22.2 % in the
 same deck. The plan leaves 5 %, so the shift is not met (doc/failures.rst, Extraction shift of the
-compact core). ai_factor_of_two reads 3.54 % at tt on the extracted ai_load (`signoff sim
-signoff/core.toml ai_ac --corner tt`), against at most 5 %. ai_ac probes the follower's gate as
+compact core). In the whole circuit, tune_b at tt gives 0.4588 GHz at vtune 0.2 V and 1.088 GHz at
+1.0 V on this layout, against 0.4363 and 1.031 GHz on the first drawing (`signoff sim
+signoff/tunko.toml tune_b --corner tt`, the other blocks as schematics). ai_factor_of_two reads 2.91
+to 4.24 % over the five corners on the extracted ai_load, worst at slow_hot (`signoff sim
+signoff/core.toml ai_ac` at each corner), against at most 5 %. ai_ac probes the follower's gate as
 xload.g_p, and the extracted netlist keeps that name.
 
 layout/test/iso_nmos.py draws the one-device cell that tried the isolated p-well first, with its
