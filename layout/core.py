@@ -542,15 +542,15 @@ def ai_load(layout):
     leads = [("vdd", xm, y_v, "Metal3"), ("vdd", -xm, y_v, "Metal3")]
     rows = {}
     for sign, k in ((-1, "p"), (1, "n")):
-        names = [f"MTB{k}", f"MTA{k}", f"MS{k}", f"RTB{k}", f"RTA{k}"]
+        names = [f"MTA{k}", f"MS{k}", f"RTB{k}", f"RTA{k}"]
         if k == "p":
             names += ["MIp", "MIn", "MD", "MV", "RS", "ME"]
-        rows[k] = (names, [f"CB{k}2", f"CB{k}1", f"CA{k}2", f"CA{k}1"])
-        # mid, g and vdd of the channel down to the straps
-        pad = gate_p if k == "p" else gate_n
-        leads += [(f"mid_{k}", sign * -xo, y_m, "Metal2"), (f"g_{k}", *pad, "Metal3")]
+        rows[k] = (names, [f"CB{k}1", f"CA{k}2", f"CA{k}1"])
+        leads.append((f"mid_{k}", sign * -xo, y_m, "Metal2"))
     x_start = -outer.left + 2.5
     top_channel = yc + side + 1.6 + 0.6 + (len(order) - 1) * 0.8
+    for sign, k, strap in ((-1, "p", y_gp), (1, "n", y_gn)):
+        leads += triode(s, parts, k, sign, y_m, strap, top_channel - 0.6 - 8 * 0.8)
     y_row = top_channel + 2.2
     y_caps = y_row + max(parts[name][1] / parts[name][3] for name in rows["p"][0] if name[0] == "M") + 4.0
     for sign, k in ((-1, "p"), (1, "n")):
@@ -577,6 +577,43 @@ def ai_load(layout):
     for net in ("vdd", "vss", "vtune", "range", "en"):
         s.label("Metal4", next(x for name, x, *_ in leads if name == net), tracks[net], net)
     return s
+
+
+def triode(s, parts, k, sign, y_m, strap, y_vdd):
+    """MTB and CB2 of side k beside its follower-gate strap, above the mid line; returns the
+    lead of tb to the channel"""
+    _, w, l, ng, _ = parts[f"MTB{k}"]
+    dev_w = width_of(s.layout, "pmos", w, l, ng)
+    x = 5.5 - dev_w if sign > 0 else -5.5
+    y = y_m + 1.1
+    device = s.mos("pmos", w, l, ng, x, y)
+    wide = (1.4, 0.5) if sign < 0 else (0.5, 1.4)
+    s.box("NWell", x - wide[0], y - 0.9, x + dev_w + wide[1], device["top"] + 0.8)
+    tie = x - 0.8 if sign < 0 else x + dev_w + 0.8
+    s.box("Activ", tie - 0.2, y, tie + 0.2, device["top"])
+    s.box("Metal1", tie - 0.2, y, tie + 0.2, device["top"])
+    s.contacts(tie - 0.13, y + 0.07, tie + 0.13, device["top"] - 0.07)
+    s.stack(tie, y_vdd, "Metal1", "Metal4")
+    # source down to the mid line, drain and top plate down to the strap on Metal4
+    source = device["x"]
+    s.line("Metal1", source, y - 0.45, source, y_m)
+    s.box("Via1", source - 0.095, y_m - 0.095, source + 0.095, y_m + 0.095)
+    drop = sign * 7.4
+    _, cw, _, _, _ = parts[f"CB{k}2"]
+    left = -9.5 - cw if sign < 0 else 9.5
+    top, bottom = s.capacitor(cw, left, y_m + 0.9, y_m + 1.7, y_m + 5.7, right=sign < 0)
+    s.line("Metal2", drop, device["drain"], device["drains"][-1 if sign > 0 else 0], device["drain"], 0.2)
+    s.stack(drop, device["drain"], "Metal2", "Metal4")
+    s.stack(*top, "Metal4", "Metal5")
+    s.line("Metal4", drop, device["drain"], drop, strap)
+    s.stack(drop, strap, "Metal3", "Metal4")
+    # tb on Metal2 from the gate and the bottom plate out to the channel
+    s.line("Metal1", device["x"], device["top"] + 0.4, device["x"], bottom[1])
+    s.box("Via1", device["x"] - 0.095, bottom[1] - 0.095, device["x"] + 0.095, bottom[1] + 0.095)
+    s.stack(*bottom, "Metal2", "Metal5")
+    out = sign * 17.6
+    s.line("Metal2", out, bottom[1], device["x"], bottom[1])
+    return [(f"tb_{k}", out, bottom[1], "Metal2")]
 
 
 def device_at(s, parts, name, sign, x, y):
