@@ -125,9 +125,11 @@ dummies, with the drains on a Metal3 vdd strap at mid height. out_p and out_n ru
 row and g_p and g_n above it, 2.2 um apart, each from its gate-source capacitor Cxp or Cxn beside the
 row to the far half of its follower, so the two sides are mirror images about the centre line. The
 range-B units of Rtune stand just above the gate straps and the range-A units above them, each block
-p n n p p n n p, so both blocks are common-centroid. The tuning devices, the bias, their capacitors
-and the long bias resistors sit beside them on either side, their nets on one channel of Metal4
-tracks above Cxp and Cxn. In negm_pair the pair M1p and M1n is one row of two-finger units, A B B A
+p n n p p n n p, so both blocks are common-centroid. Each side's range-B triode device MTB and its
+capacitor CB2 sit just above the gate straps, between the well ring and the Rtune units, with the
+drain and the top plate dropped to the gate strap on Metal4. The other tuning devices, the bias,
+their capacitors and the long bias resistors sit beside them on either side, their nets on one
+channel of Metal4 tracks above Cxp and Cxn. In negm_pair the pair M1p and M1n is one row of two-finger units, A B B A
 repeated, between two dummies over a substrate tie. Its drains meet out_p and out_n on Metal3 over
 the row, its gates meet gate_p and gate_n on Metal2 just above it, and Ccn and Ccp sit at the two
 ends, with optional tank capacitors beyond them. The gate resistors stand over the dummies, and the
@@ -135,31 +137,60 @@ bias divider and the replica M2r, in its own isolated well, form a row above.
 
 | cell | size | drc | lvs | out_p | out_n | gate net p | gate net n |
 |---|---|---|---|---|---|---|---|
-| ai_load (g_p, g_n) | 164.5 x 53.0 um | clean | matched | 13.70 fF | 14.32 fF | 19.35 fF | 20.00 fF |
+| ai_load (g_p, g_n) | 152.9 x 53.0 um | clean | matched | 13.63 fF | 14.18 fF | 14.08 fF | 14.65 fF |
 | negm_pair (gate_p, gate_n) | 57.4 x 38.1 um | clean | matched | 10.58 fF | 10.50 fF | 11.24 fF | 11.65 fF |
 
-The wiring figures are the extracted layout of commit 8b457c1 (`signoff extract signoff/core.toml`,
-then `python3 layout/wiring.py`), the parasitic capacitance that the layout adds to each net. drc
-and lvs come from `signoff run signoff/core.toml --only drc,lvs,pex` on the same layout. Each output
-thus carries about 24 fF of wiring over both cells, against 43 fF on the first drawing, and each
-follower gate 19 to 20 fF against 33 fF. The 10 fF a net of the plan is not met (doc/failures.rst,
-Wiring of the compact core above 10 fF a net). A trial netlist with a 64 um pair of 32 fingers,
-22 um coupling capacitors, 36 um followers and 12 um tank capacitors drew clean and matched.
+The wiring figures come from the extracted layout of commit abe2044 (`signoff extract
+signoff/core.toml`, then `python3 layout/wiring.py`), the parasitic capacitance that the layout adds
+to each net. drc and lvs come from `signoff run signoff/core.toml --only drc,lvs,pex` on the same
+layout. Moving MTB and CB2 out of the channel took each follower gate from 19.4 to 20.0 fF down to
+14.1 to 14.7 fF. The 10 fF a net of the plan is still not met.
 
-| extraction shift, core alone, tt, range B | schematic | extracted | shift |
-|---|---|---|---|
-| vtune 0.2 V | 0.6437 GHz | 0.5276 GHz | -18.0 % |
-| vtune 1.0 V | 1.5723 GHz | 1.3025 GHz | -17.2 % |
+| net, extracted layout of abe2044 | largest parts of its wiring |
+|---|---|
+| out_p in ai_load | 6.04 fF to vdd, 3.53 fF to vss, 2.91 fF to g_p, 0.80 fF to out_n |
+| g_p in ai_load | 4.87 fF to vss, 2.91 fF to out_p, 2.51 fF to vdd, 1.55 fF to mid_p, 1.04 fF to tb_p, 0.80 fF to g_n |
+| out_p in negm_pair | 3.81 fF to tail, 3.31 fF to vss, 1.72 fF to gate_n, 0.92 fF to gate_p, 0.81 fF to out_n |
+| gate_p in negm_pair | 6.45 fF to vss, 1.74 fF to out_n, 1.61 fF to gate_n, 0.92 fF to out_p |
 
-These are the frequencies of the core alone from the extracted layout of commit 8b457c1 and from
-its schematic, with a 0.9 mA ideal tail, ideal bleed sinks and a 100 uA replica sink (a study deck in
-the build folder, tt, the last 10 cycles of 150 ns). The first drawing gave -23.8 and -22.2 % in the
-same deck. The plan leaves 5 %, so the shift is not met (doc/failures.rst, Extraction shift of the
-compact core). In the whole circuit, tune_b at tt gives 0.4588 GHz at vtune 0.2 V and 1.088 GHz at
-1.0 V on this layout, against 0.4363 and 1.031 GHz on the first drawing (`signoff sim
-signoff/tunko.toml tune_b --corner tt`, the other blocks as schematics). ai_factor_of_two reads 2.91
-to 4.24 % over the five corners on the extracted ai_load, worst at slow_hot (`signoff sim
-signoff/core.toml ai_ac` at each corner), against at most 5 %. ai_ac probes the follower's gate as
+What is left is mostly the devices' own metal. On each output of ai_load, the follower's drain
+fingers lie beside its source fingers over their whole height, and the well ring's ties run 0.9 um
+from the dummies, which together give the 6 fF to vdd. Untied walls between the pockets took 0.4
+to 0.7 fF off it but raised out_p to out_n from 0.80 to 0.96 fF, since the ties also screen one
+side's pocket from the other's, so the walls keep their ties. Cxp's bottom plate over the substrate
+gives most of the 3.5 fF to vss. Each follower gate strap runs 29.5 um from its capacitor to the far
+half of its follower, which the A B B A order needs. In negm_pair the pair's finger metal carries
+3.8 fF from each output to the tail, and the bottom plate of each coupling capacitor lies on a pair
+gate.
+
+| core alone, tt, range B, vtune 1.0 V | frequency | against the schematic |
+|---|---|---|
+| schematic | 1.5723 GHz | |
+| extracted devices, no C elements | 1.5841 GHz | +0.75 % |
+| schematic with the RF nets' wiring | 1.3474 GHz | -14.3 % |
+| schematic with every C element | 1.3156 GHz | -16.3 % |
+| extracted | 1.3156 GHz | -16.3 % |
+
+These runs take the extracted netlists of commit abe2044 and the deck of the first pass, a 0.9 mA
+ideal tail, ideal bleed sinks and a 100 uA replica sink, the last 10 cycles of 150 ns (ngspice on
+study decks in the build folder, with the models and options that `signoff sim` writes for tt). The
+schematic with the RF nets' wiring is the schematic with every extracted capacitor that touches
+out_p, out_n, g_p, g_n, gate_p or gate_n put back between the same nets, a net that only the layout
+has taken as vss, so it holds the figures of the table above. The schematic with every C element
+puts back the capacitors of all other nets as well, chiefly the Rtune and triode nodes mid, tb and
+ta. The extracted devices alone take Magic's netlist without its C elements, so they differ from the
+schematic only in the junction areas and perimeters that Magic measures. Magic's rules for the kit
+compute no well junction capacitance, so the isolated p-wells of the followers load out_p and out_n
+in neither netlist.
+
+The extraction shift is therefore all wiring capacitance. The device parasitics raise the frequency
+by 0.75 %, since the drawn junctions are smaller than the kit model's default estimate, and the RF
+nets' wiring costs 14.3 % and the wiring of the other nets 2.0 % more. Against the schematic with
+its estimated wire loads, formed from the RF nets' wiring as above, the extracted core runs 2.4 %
+lower, within the 5 % of the plan. Against the bare schematic the shift is 16.3 %, against 17.2 % on
+the first pass, and it stays over 5 % for as long as each output carries about 24 fF of wiring over
+both cells and each follower gate 14 fF. ai_factor_of_two reads 3.35 % at tt on this layout
+(`signoff sim signoff/core.toml ai_ac --corner tt -j 1`). ai_ac probes the follower's gate as
 xload.g_p, and the extracted netlist keeps that name.
 
 layout/test/iso_nmos.py draws the one-device cell that tried the isolated p-well first, with its
