@@ -125,10 +125,9 @@ def test_at_swing_interpolates_and_reaches_a_little_below_the_first_level():
     assert core_hold.at_swing(upward, "frequency", 0.7) is None
 
 
-def test_held_refuses_an_operating_point_off_its_request():
-    requested = [1e-4, 2e-4, 3e-4]
-    assert list(core_hold.held([1.001e-4, 2e-4, 2.99e-4], requested)) == [1.001e-4, 2e-4, 2.99e-4]
-    with pytest.raises(MeasureError, match="0.2 mA carries 12.3"):
-        core_hold.held([1e-4, 12.3e-3, 3e-4], requested)
-    with pytest.raises(MeasureError):
-        core_hold.held([1e-4, 1e-4, 3e-4], requested)
+def test_held_keeps_the_points_below_the_first_one_off_its_request():
+    requested = [1e-4, 2e-4, 3e-4, 4e-4]
+    assert list(core_hold.held([1.001e-4, 2e-4, 2.99e-4, 4e-4], requested)) == \
+        [1.001e-4, 2e-4, 2.99e-4, 4e-4]
+    assert list(core_hold.held([1e-4, 2e-4, 2.5e-4, 4e-4], requested)) == [1e-4, 2e-4]
+    assert core_hold.held([12.3e-3, 2e-4, 3e-4, 4e-4], requested).size == 0

@@ -47,8 +47,9 @@ xcore vdd 0 out_p out_n gate_p gate_n tail irep vtune range en core
 # the product's tail device, whose gate a diode unit sets so that, with its drain at the tail's
 # low-passed level, it carries I_T over the ratio, so the tail's mean current is I_T while the
 # unit stays in step with it, a copy with its gate at the diode's level for I0 and its drain at
-# the tail's level gives the largest tail current, and the clamp keeps the operating point off a
-# spurious solution with the diode's gate at minus kilovolts and the tail node at 0 V
+# the tail's level gives the largest tail current; the clamps keep the diode's gate between 0 V
+# and vdd, as the real mirror's is, and so keep the operating point off spurious solutions at
+# kilovolts
 IDEAL = """
 .param itail=0.5m
 irep irep 0 {irep}
@@ -67,6 +68,8 @@ fdg dg 0 vdm 1
 cdg dg 0 1p
 rdg dg 0 1g
 dclamp 0 dg dclamp
+dclamp_top dg dg_top dclamp
+vdg_top dg_top 0 {{vdd}}
 .model dclamp d is=1e-15
 idmax vdd dmax {imax}
 xmdmax dmax dmax 0 0 sg13_lv_nmos {diode_size}
@@ -204,25 +207,30 @@ def joined_onset(bench, name, vtune, blocks):
 
 
 def held(tails, requested, tolerance=0.01):
-    """the operating points' tail currents, each within tolerance of the one requested"""
+    """the leading operating points whose tail current lies within tolerance of the one
+    requested, those above being beyond what the tail device gives"""
     tails = np.asarray(tails, dtype=float)
-    off = np.nonzero(np.abs(tails / np.asarray(requested) - 1) > tolerance)[0]
-    if off.size:
-        k = off[0]
-        raise MeasureError(f"the operating point at {requested[k] * 1e3:.3g} mA carries "
-                           f"{tails[k] * 1e3:.4g} mA")
-    return tails
+    off = np.nonzero(np.abs(tails / np.asarray(requested[:tails.size]) - 1) > tolerance)[0]
+    return tails[:off[0]] if off.size else tails
 
 
 def onset(bench, name, outputs, requested=None):
     ops = bench.values(f"{name}_op.txt")
     tails = np.array([ops[f"tail_{k}"] for k in range(len(outputs))])
-    if requested is not None:
-        tails = held(tails, requested)
     points = [onset_point(bench.folder / out) for out in outputs]
     for out in outputs:
         (bench.folder / out).unlink()
-    return sustaining(tails, points)
+    if requested is None:
+        return sustaining(tails, points)
+    given = held(tails, requested)
+    try:
+        return sustaining(given, points[:given.size])
+    except MeasureError:
+        if given.size == tails.size:
+            raise
+        raise MeasureError(f"{name}: the tail device gives no more than "
+                           f"{given[-1] * 1e3 if given.size else 0:.3g} mA, "
+                           "and the core does not sustain below it") from None
 
 
 def staircase(levels, value):
