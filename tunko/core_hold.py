@@ -24,8 +24,8 @@ DOWNWARD = (1.75, 1.56, 1.42, 1.3, 1.2, 1.12, 1.05, 0.9)
 DWELL = 180e-9
 WINDOW = 60e-9
 EDGE = 2e-9
-# I0 of the drawn core, twice the 0.69 mA follower current at tt
-I0 = 1.38e-3
+# I0 of the corrected core, twice the 0.775 mA follower current at tt
+I0 = 1.55e-3
 IREP = 100e-6
 TARGET = 0.35
 SPAN = (0.15, 0.60)
@@ -47,7 +47,8 @@ xcore vdd 0 out_p out_n gate_p gate_n tail irep vtune range en core
 # the product's tail device, whose gate a diode unit sets so that, with its drain at the tail's
 # low-passed level, it carries I_T over the ratio, so the tail's mean current is I_T while the
 # unit stays in step with it, a copy with its gate at the diode's level for I0 and its drain at
-# the tail's level gives the largest tail current
+# the tail's level gives the largest tail current, and the clamp keeps the operating point off a
+# spurious solution with the diode's gate at minus kilovolts and the tail node at 0 V
 IDEAL = """
 .param itail=0.5m
 irep irep 0 {irep}
@@ -65,6 +66,8 @@ iset 0 dg {iset}
 fdg dg 0 vdm 1
 cdg dg 0 1p
 rdg dg 0 1g
+dclamp 0 dg dclamp
+.model dclamp d is=1e-15
 idmax vdd dmax {imax}
 xmdmax dmax dmax 0 0 sg13_lv_nmos {diode_size}
 vmax tl_max tail_max 0
