@@ -12,14 +12,14 @@ C {iopin.sym} -400 -110 0 0 {name=p3 lab=out_n}
 C {ipin.sym} -400 -80 0 0 {name=p4 lab=vtune}
 C {ipin.sym} -400 -50 0 0 {name=p5 lab=range}
 C {ipin.sym} -400 -20 0 0 {name=p6 lab=en}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M2p l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {follower at I0/2, 0.69 mA at tt, bulk on source} 40 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M2p l=0.13u w=36u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {follower Vgs 0.60 V or less at slow_cold, I0/2 of 0.775 mA, bulk on source} 40 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=g_p}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=out_p}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=out_p}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M2n l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {follower at I0/2, 0.69 mA at tt, bulk on source} 340 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M2n l=0.13u w=36u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {follower Vgs 0.60 V or less at slow_cold, I0/2 of 0.775 mA, bulk on source} 340 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=g_n}
 C {lab_pin.sym} 320 30 0 1 {name=l7 lab=out_n}

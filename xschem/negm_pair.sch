@@ -25,12 +25,12 @@ C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=out_n}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=gate_n}
 C {lab_pin.sym} 320 30 0 1 {name=l7 lab=tail}
 C {lab_pin.sym} 320 0 0 1 {name=l8 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=Ccp model=cap_cmim w=15u l=15u m=1 spiceprefix=X}
-T {340 fF, k near 0.72 with the detector on the gates} 640 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=Ccp model=cap_cmim w=22u l=22u m=1 spiceprefix=X}
+T {730 fF, coupling ratio k 0.7 or more with the detector, 0.9 on the core alone} 640 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 -30 0 1 {name=l9 lab=out_n}
 C {lab_pin.sym} 600 30 0 1 {name=l10 lab=gate_p}
-C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=Ccn model=cap_cmim w=15u l=15u m=1 spiceprefix=X}
-T {340 fF, k near 0.72 with the detector on the gates} 940 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=Ccn model=cap_cmim w=22u l=22u m=1 spiceprefix=X}
+T {730 fF, coupling ratio k 0.7 or more with the detector, 0.9 on the core alone} 940 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 900 -30 0 1 {name=l11 lab=out_p}
 C {lab_pin.sym} 900 30 0 1 {name=l12 lab=gate_n}
 C {sg13g2_pr/rppd.sym} 0 220 0 0 {name=RGp w=0.5u l=11.6u model=rppd body=vss spiceprefix=X b=0 m=1}

@@ -49,8 +49,8 @@ AI_LOAD = (
     [("vdd", "iopin"), ("vss", "iopin"), ("out_p", "iopin"), ("out_n", "iopin"),
      ("vtune", "ipin"), ("range", "ipin"), ("en", "ipin")],
     [
-        mos("M2p", "n", "vdd", "g_p", "out_p", "out_p", "24u", "0.13u", 12, "follower at I0/2, 0.69 mA at tt, bulk on source"),
-        mos("M2n", "n", "vdd", "g_n", "out_n", "out_n", "24u", "0.13u", 12, "follower at I0/2, 0.69 mA at tt, bulk on source"),
+        mos("M2p", "n", "vdd", "g_p", "out_p", "out_p", "36u", "0.13u", 18, "follower Vgs 0.60 V or less at slow_cold, I0/2 of 0.775 mA, bulk on source"),
+        mos("M2n", "n", "vdd", "g_n", "out_n", "out_n", "36u", "0.13u", 18, "follower Vgs 0.60 V or less at slow_cold, I0/2 of 0.775 mA, bulk on source"),
         cmim("Cxp", "g_p", "out_p", "13u", "13u", "250 fF gate boost keeps C_g/C low"),
         cmim("Cxn", "g_n", "out_n", "13u", "13u", "250 fF gate boost keeps C_g/C low"),
         rppd("RAp", "vdd", "mid_p", "vss", "0.5u", "128u", "range-A segment, 67 kOhm, bottom of range A"),
@@ -90,8 +90,8 @@ NEGM_PAIR = (
     [
         mos("M1p", "n", "out_p", "gate_p", "tail", "vss", "32u", "0.13u", 16, "32 um, less gate load, so k rises and range B keeps its top"),
         mos("M1n", "n", "out_n", "gate_n", "tail", "vss", "32u", "0.13u", 16, "32 um, less gate load, so k rises and range B keeps its top"),
-        cmim("Ccp", "out_n", "gate_p", "15u", "15u", "340 fF, k near 0.72 with the detector on the gates"),
-        cmim("Ccn", "out_p", "gate_n", "15u", "15u", "340 fF, k near 0.72 with the detector on the gates"),
+        cmim("Ccp", "out_n", "gate_p", "22u", "22u", "730 fF, coupling ratio k 0.7 or more with the detector, 0.9 on the core alone"),
+        cmim("Ccn", "out_p", "gate_n", "22u", "22u", "730 fF, coupling ratio k 0.7 or more with the detector, 0.9 on the core alone"),
         rppd("RGp", "gate_p", "vb", "vss", "0.5u", "11.6u", "6 kOhm, the gates settle after the kick at en"),
         rppd("RGn", "gate_n", "vb", "vss", "0.5u", "11.6u", "6 kOhm, the gates settle after the kick at en"),
         mos("M2r", "n", "vdd", "vdd", "irep", "irep", "3u", "0.13u", 2, "follower replica at one eighth"),
