@@ -269,20 +269,20 @@ built yet.
      - serious
      - A tail at the target of 1.25 times the sustaining one or more, with a slope
        d ln(swing)/d ln(tail) of 2.5 or less, reached in the core before the control is rebuilt.
-     - core_hold (not built yet), then startup and startup_overshoot
+     - core_hold (doc/operating_point.rst), then startup and startup_overshoot
    * - H2
      - The tail current at the target spans 3.2 to 1 over vtune and corner, and at fast_hot and
        vtune 1.0 V the sustaining current is 1.15 mA against an I0 of 1.38 mA.
      - serious
      - The largest tail at the target is I0/1.3 or less, and the start level follows vtune, range
        and the tank's loss to within 10 % of the final tail.
-     - core_hold (not built yet), startup
+     - core_hold (doc/operating_point.rst), startup
    * - H3
      - A hard onset at the top of range B. Withdrawn by K1, which found no jump once vctl was held
        long enough.
      - withdrawn
      - The check stays in core_hold at the five corners.
-     - core_hold (not built yet), make crossings
+     - core_hold (doc/operating_point.rst), make crossings
    * - H4
      - Near the sustaining level the swing needs 40 to 60 ns to grow out of the noise, so a search
        that waits for the detector always passes that level first.
@@ -325,7 +325,7 @@ built yet.
      - serious
      - A sustaining tail of 0.95 mA or less at fast_hot and vtune 1.0 V, so I0 near 1.55 mA
        serves and tt draws about 2.1 mA.
-     - core_hold at fast_hot (not built yet), supply_current
+     - core_hold at fast_hot (doc/operating_point.rst), supply_current
    * - J2
      - A step released at en is gone before the tail arrives, since the tank with no loss
        cancelled forgets it within a few nanoseconds.
@@ -338,20 +338,20 @@ built yet.
      - serious
      - The corner term of the start level comes from MOS replicas of the loss, fitted against
        core_hold's factors.
-     - core_hold's factor table (not built yet), startup
+     - core_hold's factor table (doc/operating_point.rst), startup
    * - J4
      - A compact layout returns under half of the 36 % raise that the top of range B needs.
      - serious
      - The raise is budgeted by item, and the sustaining line of J1 is checked with the top
        raised.
-     - core_hold at fast_hot (not built yet), the range rows
+     - core_hold at fast_hot (doc/operating_point.rst), the range rows
    * - J5
      - At slow_cold the outputs sit at 0.39 V, so the tail device runs in triode and gives at most
        0.68 mA against a target of 0.65 mA.
      - serious
      - The output common mode back at 0.48 V, and the tail device's largest current at 1.3 times
        the target or more.
-     - core_hold at slow_cold (not built yet)
+     - core_hold at slow_cold (doc/operating_point.rst)
    * - J6
      - The start arithmetic took 0.77 of the final swing for a tail 10 % low, where a square-root
        onset gives 0.71, and range A's top at tt was set from range B's corner ratio.
@@ -363,28 +363,28 @@ built yet.
        or hysteresis at tt. The jump seen earlier came from steps of 40 ns.
      - finding
      - H3 is withdrawn as a hard onset.
-     - core_hold at the five corners (not built yet)
+     - core_hold at the five corners (doc/operating_point.rst)
    * - K2
      - A 64 um pair meets the compression ratio at tt and slow_cold but gives 1.20 at fast_hot, at
        25 % of frequency.
      - finding
      - fast_hot at the top of range B decides the pair's width.
-     - core_hold (not built yet)
+     - core_hold (doc/operating_point.rst)
    * - K3
      - At the top of range B extraction takes 26 % of the frequency and the joined blocks' loads a
        further 22 %.
      - finding
      - Extraction and the other loads get their own budgets before Rtune is lowered.
-     - core_hold with each block added in turn (not built yet), function
+     - core_hold with each block added in turn (doc/operating_point.rst), function
    * - K4
      - The buffer costs 4.4 %, amp_loop 7.4 % and tail_mirror's sinks 12.4 % of the frequency at the
        top of range B, and the detector adds 114 uA to the sustaining tail.
      - finding
      - The joined blocks' loads belong in the loss budget.
-     - core_hold with each block added in turn (not built yet), the model's rest-of-tank run
+     - core_hold with each block added in turn (doc/operating_point.rst), the model's rest-of-tank run
    * - K5
      - At slow_cold the tail device in triode lets the mean tail current rise from 0.63 to 0.77 mA
        as the swing grows to 626 mVpp.
      - serious
      - J5's headroom lines keep the tail device in saturation.
-     - core_hold at slow_cold (not built yet)
+     - core_hold at slow_cold (doc/operating_point.rst)
