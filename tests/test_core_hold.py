@@ -59,6 +59,19 @@ def levels(tails, swings):
     return [{"level": t, "tail": t, "swing": s} for t, s in zip(tails, swings)]
 
 
+def test_on_grid_drops_an_operating_point_off_its_level_in_either_order():
+    expected = np.array([0.4e-3, 0.45e-3, 0.5e-3])
+    points = [(1.40e9, 2.6e-4), (2.24e9, -2.9e-3), (1.41e9, -7e-5)]
+    for order in (slice(None), slice(None, None, -1)):
+        tails, kept = core_hold.on_grid(np.array([0.4e-3, 4.993e-3, 0.5e-3])[order],
+                                        points[order], expected[order])
+        assert list(tails) == list(np.array([0.4e-3, 0.5e-3])[order])
+        assert kept == [points[order][0], points[order][2]]
+    tails, kept = core_hold.on_grid(np.array([0.4e-3, 4.993e-3, 0.5e-3]), points, expected)
+    assert core_hold.sustaining(tails, kept)[0] == pytest.approx(
+        0.4e-3 + 2.6e-4 / (2.6e-4 + 7e-5) * 0.1e-3)
+
+
 def test_compression_of_a_square_law_core():
     # swing squared linear in the tail above 1, 0.35 V at 1.25, slope 1.25 / (2 * 0.25)
     tails = np.array(core_hold.UPWARD)

@@ -141,6 +141,13 @@ def onset_point(path):
             float(y.real[k] + share * (y.real[k + 1] - y.real[k])))
 
 
+def on_grid(tails, points, expected, tolerance=0.02):
+    """the points whose operating point carries the tail that was set, since at a few grid
+    points the op lands on another dc solution (4.99 mA for 0.45 mA at I0 of 1.55 mA)"""
+    keep = np.abs(np.asarray(tails) - expected) <= tolerance * np.asarray(expected)
+    return np.asarray(tails)[keep], [point for point, kept in zip(points, keep) if kept]
+
+
 def sustaining(tails, points):
     """tail current and frequency where the conductance at the turn first falls through zero"""
     for k in range(len(tails) - 1):
@@ -179,7 +186,7 @@ def ideal_onset(bench, name, vtune, schematic=False):
         outputs.append(out)
     bench.simulate(f"{name}_ac", deck(bench, f"core_hold {name}", body, "\n".join(control),
                                       schematic), outputs + [f"{name}_op.txt"])
-    return onset(bench, name, outputs)
+    return onset(bench, name, outputs, TAILS)
 
 
 def joined_onset(bench, name, vtune, blocks):
@@ -200,12 +207,14 @@ def joined_onset(bench, name, vtune, blocks):
     return onset(bench, name, outputs)
 
 
-def onset(bench, name, outputs):
+def onset(bench, name, outputs, expected=None):
     ops = bench.values(f"{name}_op.txt")
     tails = np.array([ops[f"tail_{k}"] for k in range(len(outputs))])
     points = [onset_point(bench.folder / out) for out in outputs]
     for out in outputs:
         (bench.folder / out).unlink()
+    if expected is not None:
+        tails, points = on_grid(tails, points, expected)
     return sustaining(tails, points)
 
 
