@@ -24,8 +24,8 @@ DOWNWARD = (1.75, 1.56, 1.42, 1.3, 1.2, 1.12, 1.05, 0.9)
 DWELL = 180e-9
 WINDOW = 60e-9
 EDGE = 2e-9
-# I0 of the drawn core, twice the 0.69 mA follower current at tt
-I0 = 1.38e-3
+# I0 of tail_mirror at tt, twice the 0.775 mA follower current of the supply table
+I0 = 1.55e-3
 IREP = 100e-6
 TARGET = 0.35
 SPAN = (0.15, 0.60)

@@ -34,14 +34,14 @@ C {lab_pin.sym} 620 30 0 1 {name=l9 lab=pmos_gate}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=pmos_gate}
 C {lab_pin.sym} 620 -30 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 620 0 0 1 {name=l12 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MPS l=1u w=24u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {I0/64 into the steering node} 940 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MPS l=1u w=27.4u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {I0/64 into the steering node, I0 of 1.55 mA at tt by the supply table} 940 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 30 0 1 {name=l13 lab=bleed_sum}
 C {lab_pin.sym} 880 0 0 0 {name=l14 lab=pmos_gate}
 C {lab_pin.sym} 920 -30 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 920 0 0 1 {name=l16 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 220 0 0 {name=MPW l=1u w=24u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {I0/64 into the tail subtraction} 40 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 220 0 0 {name=MPW l=1u w=27.4u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {I0/64 into the tail subtraction, as MPS} 40 160 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 250 0 1 {name=l17 lab=tail_sum}
 C {lab_pin.sym} -20 220 0 0 {name=l18 lab=pmos_gate}
 C {lab_pin.sym} 20 190 0 1 {name=l19 lab=vdd}
