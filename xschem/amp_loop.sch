@@ -126,12 +126,12 @@ C {lab_pin.sym} 20 1070 0 1 {name=l69 lab=low}
 C {lab_pin.sym} -20 1100 0 0 {name=l70 lab=sd}
 C {lab_pin.sym} 20 1130 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 20 1100 0 1 {name=l72 lab=vss}
-C {sg13g2_pr/rppd.sym} 300 1100 0 0 {name=RMp w=0.5u l=64u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {gate average, 33 kOhm} 340 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 300 1100 0 0 {name=RMp w=0.5u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {gate average, 33 kOhm, rhigh keeps its body off the gate, load budget of the detector} 340 1040 0 0 0.2 0.2 {}
 C {lab_pin.sym} 300 1070 0 1 {name=l73 lab=gate_p}
 C {lab_pin.sym} 300 1130 0 1 {name=l74 lab=middle}
-C {sg13g2_pr/rppd.sym} 600 1100 0 0 {name=RMn w=0.5u l=64u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {gate average, 33 kOhm} 640 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 600 1100 0 0 {name=RMn w=0.5u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {gate average, 33 kOhm, rhigh keeps its body off the gate, load budget of the detector} 640 1040 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 1070 0 1 {name=l75 lab=gate_n}
 C {lab_pin.sym} 600 1130 0 1 {name=l76 lab=middle}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 1100 0 0 {name=MR1 l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}

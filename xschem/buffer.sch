@@ -68,12 +68,12 @@ C {sg13g2_pr/cap_cmim.sym} 300 440 0 0 {name=C2 model=cap_cmim w=6u l=6u m=1 spi
 T {54 fF, input under 15 fF} 340 380 0 0 0.2 0.2 {}
 C {lab_pin.sym} 300 410 0 1 {name=l35 lab=out_n}
 C {lab_pin.sym} 300 470 0 1 {name=l36 lab=coupled_n}
-C {sg13g2_pr/rppd.sym} 600 440 0 0 {name=R1 w=0.5u l=100u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {52 kOhm, corner well below 330 MHz} 640 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 600 440 0 0 {name=R1 w=0.5u l=16u model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {52 kOhm, corner well below 330 MHz, rhigh keeps its body off C1, load budget of the buffer} 640 380 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 410 0 1 {name=l37 lab=coupled_p}
 C {lab_pin.sym} 600 470 0 1 {name=l38 lab=middle_p}
-C {sg13g2_pr/rppd.sym} 900 440 0 0 {name=R2 w=0.5u l=100u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {52 kOhm, corner well below 330 MHz} 940 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 900 440 0 0 {name=R2 w=0.5u l=16u model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {52 kOhm, corner well below 330 MHz, rhigh keeps its body off C2, load budget of the buffer} 940 380 0 0 0.2 0.2 {}
 C {lab_pin.sym} 900 410 0 1 {name=l39 lab=coupled_n}
 C {lab_pin.sym} 900 470 0 1 {name=l40 lab=middle_n}
 C {sg13g2_pr/rppd.sym} 0 660 0 0 {name=R3 w=0.5u l=100u model=rppd body=vss spiceprefix=X b=0 m=1}

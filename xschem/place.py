@@ -6,6 +6,7 @@ from pathlib import Path
 NMOS = ("sg13g2_pr/sg13_lv_nmos.sym", {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)})
 PMOS = ("sg13g2_pr/sg13_lv_pmos.sym", {"S": (20, -30), "G": (-20, 0), "D": (20, 30), "B": (20, 0)})
 RPPD = ("sg13g2_pr/rppd.sym", {"P": (0, -30), "M": (0, 30)})
+RHIGH = ("sg13g2_pr/rhigh.sym", {"P": (0, -30), "M": (0, 30)})
 CMIM = ("sg13g2_pr/cap_cmim.sym", {"c0": (0, -30), "c1": (0, 30)})
 
 HEAD = "v {xschem version=3.4.8RC file_version=1.3}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
@@ -20,6 +21,11 @@ def mos(name, kind, d, g, s, b, w, l, ng, why):
 def rppd(name, p, m, body, w, l, why):
     attrs = f"name={name} w={w} l={l} model=rppd body={body} spiceprefix=X b=0 m=1"
     return RPPD, {"P": p, "M": m}, attrs, why
+
+
+def rhigh(name, p, m, body, w, l, why):
+    attrs = f"name={name} w={w} l={l} model=rhigh body={body} spiceprefix=X b=0 m=1"
+    return RHIGH, {"P": p, "M": m}, attrs, why
 
 
 def cmim(name, top, bottom, w, l, why):
@@ -121,9 +127,9 @@ TAIL_MIRROR = (
         cmim("CB", "bleed_sum", "vss", "13u", "13u", "0.25 pF dominant pole, a vctl step settles in 11 ns"),
         mos("MSB", "n", "vdd", "bleed_sum", "bleed_gate", "bleed_gate", "16u", "0.5u", 8, "follower lifts the steering node, bulk on source"),
         mos("MKB", "n", "bleed_gate", "iref", "vss", "vss", "8u", "4u", 4, "20 uA follower sink"),
-        mos("MCD", "n", "bleed_sum", "cascode_gate", "bleed_drain", "vss", "2u", "0.5u", 1, "cascode of the bleed diode"),
+        mos("MCD", "n", "bleed_sum", "cascode_gate", "bleed_drain", "vss", "0.5u", "0.13u", 1, "cascode of the bleed diode, unit of MCBp, load budget"),
         mos("MDB", "n", "bleed_drain", "bleed_gate", "vss", "vss", "4u", "0.3u", 2, "bleed diode, I0/64 less the tail"),
-        mos("MCW", "n", "tail_sum", "cascode_gate", "copy_drain", "vss", "2u", "0.5u", 1, "cascode of the bleed copy"),
+        mos("MCW", "n", "tail_sum", "cascode_gate", "copy_drain", "vss", "0.5u", "0.13u", 1, "cascode of the bleed copy, unit of MCBp, load budget"),
         mos("MNW", "n", "copy_drain", "bleed_gate", "vss", "vss", "4u", "0.3u", 2, "copies the bleed for the subtraction"),
         cmim("CT", "tail_sum", "vss", "13u", "13u", "0.25 pF dominant pole, a vctl step settles in 11 ns"),
         mos("MST", "n", "vdd", "tail_sum", "tail_gate", "tail_gate", "16u", "0.5u", 8, "follower lifts the subtraction node, bulk on source"),
@@ -134,7 +140,7 @@ TAIL_MIRROR = (
         mos("MA2", "p", "sense_out", "tail_drain", "sense_source", "sense_source", "4u", "1u", 2, "sense pair, diode side"),
         mos("MA3", "n", "sense_mirror", "sense_mirror", "vss", "vss", "2u", "2u", 1, "sense load"),
         mos("MA4", "n", "sense_out", "sense_mirror", "vss", "vss", "2u", "2u", 1, "sense load"),
-        mos("MVC", "n", "cascode_gate", "cascode_gate", "cascode_foot", "vss", "1u", "0.5u", 1, "cascode replica at half current"),
+        mos("MVC", "n", "cascode_gate", "cascode_gate", "cascode_foot", "vss", "0.25u", "0.13u", 1, "cascode replica at half current, length of MCBp, load budget"),
         rppd("RVC", "cascode_foot", "vss", "vss", "0.5u", "42u", "22 kOhm puts the bleed drains near 0.22 V"),
         cmim("CV", "cascode_gate", "vss", "36u", "36u", "2 pF takes the cascodes' kick at en"),
         mos("MIP", "p", "off", "en", "vdd", "vdd", "0.5u", "0.13u", 1, "enable inverter"),
@@ -154,11 +160,11 @@ TAIL_MIRROR = (
         mos("MKP", "n", "bleed_copy", "iref", "vss", "vss", "8u", "4u", 4, "20 uA, copy of MKB"),
         mos("EPP", "n", "bleed_copy", "en", "bleed_sink", "vss", "4u", "0.13u", 2, "pass switch, its charge returns to the follower"),
         mos("EGP", "n", "bleed_sink", "off", "vss", "vss", "1u", "0.13u", 1, "holds the sinks off while en is low"),
-        mos("MCBp", "n", "bleed_p", "cascode_gate", "bleed_p_drain", "vss", "64u", "0.5u", 32, "bleed cascode, 32 units of MCD"),
+        mos("MCBp", "n", "bleed_p", "cascode_gate", "bleed_p_drain", "vss", "16u", "0.13u", 8, "bleed cascode, 32 units of MCD, 17 fF on the output, load budget of the bleed sinks"),
         mos("MBp", "n", "bleed_p_drain", "bleed_sink", "vss", "vss", "128u", "0.3u", 64, "bleed sink, 32 units of MDB"),
         mos("ESp", "n", "bleed_p_drain", "off", "standby_p", "vss", "1u", "0.13u", 1, "standby sink on while en is low"),
         mos("MWp", "n", "standby_p", "bias_gate", "vss", "vss", "12u", "4u", 6, "30 uA keeps the follower and Cx biased"),
-        mos("MCBn", "n", "bleed_n", "cascode_gate", "bleed_n_drain", "vss", "64u", "0.5u", 32, "bleed cascode, 32 units of MCD"),
+        mos("MCBn", "n", "bleed_n", "cascode_gate", "bleed_n_drain", "vss", "16u", "0.13u", 8, "bleed cascode, 32 units of MCD, 17 fF on the output, load budget of the bleed sinks"),
         mos("MBn", "n", "bleed_n_drain", "bleed_sink", "vss", "vss", "128u", "0.3u", 64, "bleed sink, 32 units of MDB"),
         mos("ESn", "n", "bleed_n_drain", "off", "standby_n", "vss", "1u", "0.13u", 1, "standby sink on while en is low"),
         mos("MWn", "n", "standby_n", "bias_gate", "vss", "vss", "12u", "4u", 6, "30 uA keeps the follower and Cx biased"),
@@ -196,8 +202,8 @@ AMP_LOOP = (
         rppd("RTa", "peak", "half", "vss", "0.5u", "3.2u", "1.7 kOhm, search threshold half the target"),
         rppd("RTb", "half", "low", "vss", "0.5u", "3.2u", "1.7 kOhm, with RTa a 15 mV target, whose swing holds above the fold"),
         mos("MSd", "n", "low", "sd", "vss", "vss", "4u", "25u", 1, "release 4.5 uA, 100 um2, 4 mV/ns with the pair gate"),
-        rppd("RMp", "gate_p", "middle", "vss", "0.5u", "64u", "gate average, 33 kOhm"),
-        rppd("RMn", "gate_n", "middle", "vss", "0.5u", "64u", "gate average, 33 kOhm"),
+        rhigh("RMp", "gate_p", "middle", "vss", "0.5u", "10u", "gate average, 33 kOhm, rhigh keeps its body off the gate, load budget of the detector"),
+        rhigh("RMn", "gate_n", "middle", "vss", "0.5u", "10u", "gate average, 33 kOhm, rhigh keeps its body off the gate, load budget of the detector"),
         mos("MR1", "n", "vdd", "middle", "reference", "vss", "16u", "1u", 2, "reference, unit of the detector"),
         mos("MR2", "n", "vdd", "middle", "reference", "vss", "16u", "1u", 2, "reference, unit of the detector"),
         mos("MR3", "n", "vdd", "middle", "reference", "vss", "16u", "1u", 2, "reference, unit of the detector"),
@@ -262,8 +268,8 @@ BUFFER = (
         mos("M8", "p", "enable_bar", "en", "vdd", "vdd", "0.6u", "0.13u", 1, "enable inverter, minimum"),
         cmim("C1", "out_p", "coupled_p", "6u", "6u", "54 fF, input under 15 fF"),
         cmim("C2", "out_n", "coupled_n", "6u", "6u", "54 fF, input under 15 fF"),
-        rppd("R1", "coupled_p", "middle_p", "vss", "0.5u", "100u", "52 kOhm, corner well below 330 MHz"),
-        rppd("R2", "coupled_n", "middle_n", "vss", "0.5u", "100u", "52 kOhm, corner well below 330 MHz"),
+        rhigh("R1", "coupled_p", "middle_p", "vss", "0.5u", "16u", "52 kOhm, corner well below 330 MHz, rhigh keeps its body off C1, load budget of the buffer"),
+        rhigh("R2", "coupled_n", "middle_n", "vss", "0.5u", "16u", "52 kOhm, corner well below 330 MHz, rhigh keeps its body off C2, load budget of the buffer"),
         rppd("R3", "middle_p", "amplified_p", "vss", "0.5u", "100u", "52 kOhm, light output load"),
         rppd("R4", "middle_n", "amplified_n", "vss", "0.5u", "100u", "52 kOhm, light output load"),
         cmim("C3", "middle_p", "vss", "10u", "10u", "150 fF, grounds the feedback midpoint"),

@@ -102,8 +102,8 @@ C {lab_pin.sym} 620 630 0 1 {name=l53 lab=bleed_gate}
 C {lab_pin.sym} 580 660 0 0 {name=l54 lab=iref}
 C {lab_pin.sym} 620 690 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 620 660 0 1 {name=l56 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 660 0 0 {name=MCD l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {cascode of the bleed diode} 940 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 660 0 0 {name=MCD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cascode of the bleed diode, unit of MCBp, load budget} 940 600 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 630 0 1 {name=l57 lab=bleed_sum}
 C {lab_pin.sym} 880 660 0 0 {name=l58 lab=cascode_gate}
 C {lab_pin.sym} 920 690 0 1 {name=l59 lab=bleed_drain}
@@ -114,8 +114,8 @@ C {lab_pin.sym} 20 850 0 1 {name=l61 lab=bleed_drain}
 C {lab_pin.sym} -20 880 0 0 {name=l62 lab=bleed_gate}
 C {lab_pin.sym} 20 910 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 20 880 0 1 {name=l64 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 880 0 0 {name=MCW l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {cascode of the bleed copy} 340 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 880 0 0 {name=MCW l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cascode of the bleed copy, unit of MCBp, load budget} 340 820 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 850 0 1 {name=l65 lab=tail_sum}
 C {lab_pin.sym} 280 880 0 0 {name=l66 lab=cascode_gate}
 C {lab_pin.sym} 320 910 0 1 {name=l67 lab=copy_drain}
@@ -178,8 +178,8 @@ C {lab_pin.sym} 920 1290 0 1 {name=l103 lab=sense_out}
 C {lab_pin.sym} 880 1320 0 0 {name=l104 lab=sense_mirror}
 C {lab_pin.sym} 920 1350 0 1 {name=l105 lab=vss}
 C {lab_pin.sym} 920 1320 0 1 {name=l106 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1540 0 0 {name=MVC l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {cascode replica at half current} 40 1480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1540 0 0 {name=MVC l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cascode replica at half current, length of MCBp, load budget} 40 1480 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 1510 0 1 {name=l107 lab=cascode_gate}
 C {lab_pin.sym} -20 1540 0 0 {name=l108 lab=cascode_gate}
 C {lab_pin.sym} 20 1570 0 1 {name=l109 lab=cascode_foot}
@@ -290,8 +290,8 @@ C {lab_pin.sym} 920 2390 0 1 {name=l175 lab=bleed_sink}
 C {lab_pin.sym} 880 2420 0 0 {name=l176 lab=off}
 C {lab_pin.sym} 920 2450 0 1 {name=l177 lab=vss}
 C {lab_pin.sym} 920 2420 0 1 {name=l178 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2640 0 0 {name=MCBp l=0.5u w=64u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {bleed cascode, 32 units of MCD} 40 2580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2640 0 0 {name=MCBp l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bleed cascode, 32 units of MCD, 17 fF on the output, load budget of the bleed sinks} 40 2580 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 2610 0 1 {name=l179 lab=bleed_p}
 C {lab_pin.sym} -20 2640 0 0 {name=l180 lab=cascode_gate}
 C {lab_pin.sym} 20 2670 0 1 {name=l181 lab=bleed_p_drain}
@@ -314,8 +314,8 @@ C {lab_pin.sym} 920 2610 0 1 {name=l191 lab=standby_p}
 C {lab_pin.sym} 880 2640 0 0 {name=l192 lab=bias_gate}
 C {lab_pin.sym} 920 2670 0 1 {name=l193 lab=vss}
 C {lab_pin.sym} 920 2640 0 1 {name=l194 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2860 0 0 {name=MCBn l=0.5u w=64u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {bleed cascode, 32 units of MCD} 40 2800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2860 0 0 {name=MCBn l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bleed cascode, 32 units of MCD, 17 fF on the output, load budget of the bleed sinks} 40 2800 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 2830 0 1 {name=l195 lab=bleed_n}
 C {lab_pin.sym} -20 2860 0 0 {name=l196 lab=cascode_gate}
 C {lab_pin.sym} 20 2890 0 1 {name=l197 lab=bleed_n_drain}
