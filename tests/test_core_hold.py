@@ -59,6 +59,16 @@ def levels(tails, swings):
     return [{"level": t, "tail": t, "swing": s} for t, s in zip(tails, swings)]
 
 
+def test_a_point_off_its_level_below_the_zero_cuts_the_grid_there():
+    # a spurious 5 mA operating point between 0.4 and 0.5 mA is never read through
+    requested = np.array([0.4e-3, 0.45e-3, 0.5e-3])
+    given = core_hold.held(np.array([0.4e-3, 4.993e-3, 0.5e-3]), requested)
+    assert list(given) == [0.4e-3]
+    points = [(1.40e9, 2.6e-4), (2.24e9, -2.9e-3), (1.41e9, -7e-5)]
+    with pytest.raises(MeasureError):
+        core_hold.sustaining(given, points[:given.size])
+
+
 def test_compression_of_a_square_law_core():
     # swing squared linear in the tail above 1, 0.35 V at 1.25, slope 1.25 / (2 * 0.25)
     tails = np.array(core_hold.UPWARD)
