@@ -6,9 +6,9 @@ vtune vtune 0 0.6
 vrange range 0 {range_level*vdd}
 xload vdd 0 out_p out_n vtune range en ai_load
 
-* follower bias at I0/2, about 0.69 mA at tt with the steered I0 of 1.38 mA
-ibias_p out_p 0 0.69m
-ibias_n out_n 0 0.69m
+* follower bias at I0/2, about 0.775 mA at tt with the steered I0 of 1.55 mA
+ibias_p out_p 0 0.775m
+ibias_n out_n 0 0.775m
 
 * test currents and the ac shorts used to take gm, C, C_g and R apart
 itest_p 0 out_p dc 0 ac {1-at_gate}

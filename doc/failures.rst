@@ -771,20 +771,67 @@ Rtune links of the two sides run 1.4 um apart, which gives 0.80 and 0.66 fF and 
 
 Wiring of the compact core above 10 fF a net
 --------------------------------------------
-The compact core puts 13.7 to 14.3 fF on each output and 19.4 to 20.0 fF on each follower gate in
+The compact core puts 13.6 to 14.2 fF on each output and 14.1 to 14.7 fF on each follower gate in
 ai_load, and 10.5 to 10.6 fF on each output and 11.2 to 11.7 fF on each pair gate in negm_pair
-(`signoff extract signoff/core.toml`, then layout/wiring.py). The first drawing gave 27.7, 32.9,
-13.6 and 15.9 fF. Much of what is left comes with the devices: in negm_pair 3.8 fF from each output
-to the tail is the pair's own finger metal, and about 3.4 fF on each gate is the bottom plate of its
-coupling capacitor, since Ccp and Ccn have their top plates on the outputs. In ai_load each output
-carries 6.0 fF to vdd from the follower's drains, well ring and the vdd strap over its pocket, and
-each follower gate reaches MTB and CB2 through a channel 12 to 18 um above its strap. Not fixed.
+(commit abe2044, `signoff extract signoff/core.toml`, then layout/wiring.py). The first compact
+drawing gave 13.7 to 14.3 and 19.4 to 20.0 fF in ai_load, and moving MTB and CB2 beside the gate
+straps took each follower gate down by 5 fF. Much of what is left comes with the devices: in
+negm_pair 3.8 fF from each output to the tail is the pair's own finger metal, and about 3.4 fF on
+each gate is the bottom plate of its coupling capacitor, since Ccp and Ccn have their top plates on
+the outputs. In ai_load each output carries 6.0 fF to vdd from the follower's drains beside its
+sources and the well ring's ties, and each follower gate strap runs 29.5 um to the far half of its
+follower, which the A B B A order needs. Not fixed.
+
+Untied well walls in ai_load
+----------------------------
+Leaving the inner walls of the follower wells untied took 0.4 to 0.7 fF off each output's wiring
+to vdd, but raised out_p to out_n from 0.80 to 0.96 fF, since the wall ties also screen one side's
+pocket from the other's, and a differential drive doubles that coupling. The walls keep their ties.
 
 Extraction shift of the compact core
 ------------------------------------
-The compact core alone, with a 0.9 mA ideal tail, ideal bleed sinks of (I0 - I_T)/2 with I0 of
-1.38 mA and a 100 uA replica sink, range B, oscillates 18.0 % lower at vtune 0.2 V and 17.2 % lower
-at vtune 1.0 V than its schematic (0.5276 against 0.6437 GHz and 1.3025 against 1.5723 GHz at
-swings of 0.86 to 1.6 Vpp, study deck in the build folder, tt, last 10 cycles of 150 ns). The plan
-leaves 5 %. At vtune 1.0 V the extracted ai_load alone gives 1.3887 GHz (11.7 % lower) and the
-extracted negm_pair alone 1.4571 GHz (7.3 % lower). Not fixed.
+The compact core alone, with a 0.9 mA ideal tail, ideal bleed sinks and a 100 uA replica sink,
+range B, vtune 1.0 V, oscillates 16.3 % lower than its schematic at tt (1.3156 against 1.5723 GHz,
+study deck in the build folder, commit abe2044). The first compact drawing gave 18.0 % at vtune
+0.2 V and 17.2 % at 1.0 V. The junctions that Magic measures raise the frequency by 0.75 %, the RF
+nets' wiring costs 14.3 % and the wiring of mid, tb and ta 2.0 %, so the shift is wiring. The plan
+leaves 5 %. Not fixed (signoff/pending, core_wiring).
+
+Spurious operating points of core_hold's ideal tail
+---------------------------------------------------
+The ideal tail sets its diode unit's gate by an F-source integrator, which in dc has more than one
+solution. At some tail levels the operating point landed with the gate at kilovolts and about 5 mA
+in the tail, at 0.75 and 0.8 mA at tt and at most levels at slow_cold, so the first runs of the
+sustaining search read 0.85 and 2.83 mA at fast_cold (core_hold, fast_cold, drawn core). Diodes now
+hold the gate between 0 V and vdd as the real mirror's is, and the search uses only the levels
+below the first one whose tail lies more than 1 % off its request, failing where the core does not
+sustain below it.
+
+Pair too lightly compressed at the target
+-----------------------------------------
+The drawn core's tail at 350 mVpp is only 1.15 to 1.21 times its sustaining tail at tt, with
+slopes d ln(swing)/d ln(tail) of 2.9 to 4.1 (core_hold, drawn core, doc/operating_point.rst). At
+fast_hot and vtune 1.0 V each pair device sits at an overdrive near 0.18 V while its gates swing
+about 142 mV differential peak at the target, so the large-signal transconductance falls only about
+5 %. Wider followers and coupling capacitors (attempt 1) gave 1.12 at fast_hot and 1.17 at tt, and
+a 64 um pair (attempt 2) 1.14 and 1.21, at 19 % of frequency. Not fixed (signoff/pending,
+core_operating_point).
+
+Short bleed cascode beside long replicas
+----------------------------------------
+With the bleed cascodes MCBp and MCBn cut from 64/0.5 um to 16/0.13 um for the output load, their
+Vgs rose by about 0.2 V against the 0.5 um units and replica, so the bleed drains fell to 0.127 V,
+MBp left saturation and the bleed fell from 0.296 to 0.238 mA (tail_mirror, tt). The units MCD and
+MCW and the replica MVC now have the cascode's length. At slow_cold the old cascode ran in triode
+and loaded each output with 88 to 105 fF, the new one with 25 to 27 fF. A 12 um cascode would save
+3 fF more but leaves MBp 24 mV of margin at slow_cold, so 16 um stays.
+
+Detector load against its offset budget
+---------------------------------------
+The detector followers MDp and MDn put 44.7 fF on each pair gate, since their common source is an
+ac ground for the differential signal and their whole gate capacitance loads the gate. That lowers
+k and costs 6.1 to 7.3 % of frequency and 134 uA of sustaining tail at the top of range B (core_hold
+load series, tt). The plan's offset arithmetic (not simulated) already sums to about 0.89 mV against
+0.8 mV with 16 um2 followers, and the loading at a given offset in mVpp is the same at any node the
+detector reads, so the detector keeps its size and the whole circuit keeps 0.858 of the extracted
+core's frequency against 0.90. Not fixed (signoff/pending, core_loads).

@@ -96,7 +96,7 @@ class Bench:
 
 
 AI_LOAD = """
-.param range_level=0 vtune_level=0.6 ihalf=0.69m at_out=1 gate_ground=1e-21 out_ground=1e-21
+.param range_level=0 vtune_level=0.6 ihalf=0.775m at_out=1 gate_ground=1e-21 out_ground=1e-21
 vsupply vdd 0 {vdd}
 ven en 0 {vdd}
 vtune vtune 0 {vtune_level}
@@ -333,7 +333,7 @@ def interpolate_vctl(tail, tails, levels):
 def run(bench, transients):
 
     # follower current and output level, iterated between the two halves
-    vout, ihalf = 0.55, 0.69e-3
+    vout, ihalf = 0.55, 0.775e-3
     for _ in range(2):
         vout_next, i0, tails, vstart = bias_levels(bench, vout, ihalf)
         middle = float(np.interp(0.5, VCTL, i0))

@@ -95,7 +95,7 @@ in range B and 135 % high in range A, and the full form with the gate-node capac
 | block | file | content |
 |---|---|---|
 | ai_load | xschem/ai_load.sch | followers with their bulk on their source, gate-source capacitors, Rtune in a range-A and a range-B rppd segment, a range switch on the vdd end, triode PMOS devices held at their channel midpoint, the vdd-referenced gate drive |
-| negm_pair | xschem/negm_pair.sch | pair M1p/M1n of 32 um, 340 fF coupling capacitors that keep k near 0.72 with the detector on the gates, 6 kOhm gate bias resistors and a bias from a replica follower that stays on while en is low |
+| negm_pair | xschem/negm_pair.sch | pair M1p/M1n of 32 um, 730 fF coupling capacitors (22 um sides), 6 kOhm gate bias resistors and a bias from a replica follower that stays on while en is low |
 | tail_mirror | xschem/tail_mirror.sch | reference diode kept on while en is low, a ground-referenced NMOS transconductor that turns vctl into the tail current, clipped at I0/64 per unit, the bleed formed as I0 less the tail by subtraction at a mirror, copies of the diode loops' followers that drive the sinks through pass switches, the tail started about 4 ns after the bleed, 30 uA per bleed side while en is low, bias outputs switched by en on their own diode |
 | amp_loop | xschem/amp_loop.sch | follower peak detector on the pair's gates, a matched reference on their average, a PMOS-input five-transistor amplifier driving vctl, a start level near 0.46 V held on vctl while en is low, a two-stage search comparator whose 4.5 uA search current stops for good, through a latch, once the swing first reads half its target after the release, a 1.1 uA restart current while the swing reads below half, a timer that holds detector and reference equal until the gate bias has settled |
 | buffer | xschem/buffer.sch | ac-coupled self-biased inverters, a differential pair, a restoring inverter and the clock driver |
@@ -235,7 +235,8 @@ two commands do everything:
 the whole sign-off, `make plots` draws the datasheet's plots from the sign-off's records
 (build/signoff/tunko, or `make plots RUN=FOLDER`), `make rtl` and `make flow` run the divider's
 Icarus bench and its stock flow as the sign-off does, and `make crossings` runs ai_ac, function and startup at the four crossings of
-the specification's ranges (doc/crossings.rst). .ci/run runs both configurations whole and prints
+the specification's ranges (doc/crossings.rst). `make core_hold` runs the core alone with its tail held at the five corners, outside CI, and
+prints the operating-point table of doc/operating_point.rst. .ci/run runs both configurations whole and prints
 the sign-off's wall time. For commit 8c03e35 the sign-off took 49 min 47 s
 of wall time on 8 cores from a clean clone (43 min 37 s of spec checks, 5 min 50 s of planted
 faults), and the whole of .ci/run about 51 min, over the 30 minutes that the specification aims at
@@ -250,13 +251,13 @@ at reltol 1e-3, which moved tune_b's figures at tt by 0.1 % or less against 1e-4
 |---|---|
 | xschem | leaf schematics and their generator |
 | spice | the hand-written levels above the leaves and the wire loads |
-| benches | ngspice decks, one per bench of the specification's table, ai_ac, and the divider's Icarus bench with its reference model |
+| benches | ngspice decks, one per bench of the specification's table, ai_ac, the configuration of core_hold, and the divider's Icarus bench with its reference model |
 | benches/blocks | characterisation benches of amp_loop, tail_mirror and buffer alone, run by hand beside their netlists and not part of the sign-off |
-| tunko | measurement code (measure.py), the benches' post scripts (post.py), the divider's bench and flow runner (logic.py) and the datasheet's plots (plots.py) |
+| tunko | measurement code (measure.py), the benches' post scripts (post.py), the core with its tail held (core_hold.py), the divider's bench and flow runner (logic.py) and the datasheet's plots (plots.py) |
 | model | the tuning model, its command bench and the rest of the tank that it simulates without ai_load |
 | rtl | the divider's SystemVerilog |
 | flow | the divider's stock-flow configuration, constraints and timing script |
 | tests | pytest cases, with their inputs in tests/cases (the ngspice tables there are written by make_tables.cir and make_model_tables.cir beside them), and the planted faults in tests/faults |
 | signoff | the configuration, the locked limits and the pending list |
 | layout | the drawing script of the core's leaves, the picture script and the isolated-well test cell |
-| doc | the datasheet and its plots, the model's description, the design review, the design failures, the crossings and the pictures of the drawn leaves |
+| doc | the datasheet and its plots, the model's description, the core's operating point, the design review, the design failures, the crossings and the pictures of the drawn leaves |
