@@ -250,9 +250,9 @@ Review of the drawn core
 
 The drawn core was read as netlists and start records against the project's own measurements. The
 H rows come from that reading, the J rows from a reading of the corrected plan, and the K rows from
-a study of the core alone with an ideal tail and ideal bleed sinks. The core and the start are
-rebuilt after the model, the logic and the datasheet, so most rows are covered by benches not
-built yet.
+a study of the core alone with an ideal tail and ideal bleed sinks. core_hold now measures the
+operating-point rows at the five corners (doc/operating_point.rst), and the start rows wait for the
+start to be rebuilt on the corrected core.
 
 .. list-table::
    :header-rows: 1

@@ -252,7 +252,7 @@ hysteresis, and the mean tail current holds within 0.2 %. Every line missed stan
 signoff/pending (core_operating_point) with these figures.
 
 The whole circuit on the corrected core (`signoff sim signoff/tunko.toml tune_b tune_a --corner
-tt,slow_hot`, extracted core) tunes range B from 0.4782 to 1.233 GHz at tt and from 0.4142 to
+tt,slow_hot` on commit 0aaf0b1, extracted core) tunes range B from 0.4782 to 1.233 GHz at tt and from 0.4142 to
 1.009 GHz at slow_hot, so range_b_high is met at slow_hot for the first time (0.7751 GHz in the
 sign-off of commit 8c03e35). Range A runs from 0.3708 to 0.7805 GHz at tt, and its record at
 slow_hot does not settle (19 of the 20 cycles). The swing at tt is 262.7 to 268.1 mVpp in range B

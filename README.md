@@ -188,10 +188,11 @@ by 0.75 %, since the drawn junctions are smaller than the kit model's default es
 nets' wiring costs 14.3 % and the wiring of the other nets 2.0 % more. The schematic with the RF
 nets' wiring put back is not an estimate made before the drawing, so it only shows that the other
 nets' wiring and the junctions cost 2.4 % together. Against the bare schematic the shift is
-16.3 %, against 17.2 % on the first pass, which misses the plan's 5 % (signoff/pending, core:extraction),
+16.3 %, against 17.2 % on the first pass, which misses the plan's 5 % (signoff/pending, core_wiring),
 and it stays over 5 % for as long as each output carries about 24 fF of wiring over both cells and
-each follower gate 14 fF. ai_factor_of_two reads 3.35 % at tt on this layout
-(`signoff sim signoff/core.toml ai_ac --corner tt -j 1`). ai_ac probes the follower's gate as
+each follower gate 14 fF. ai_factor_of_two reads 2.95 to 4.08 % over the five
+corners, worst at slow_hot, on this layout with the followers at 0.775 mA (`signoff sim
+signoff/core.toml ai_ac` at the five corners on commit 0aaf0b1). ai_ac probes the follower's gate as
 xload.g_p, and the extracted netlist keeps that name.
 
 layout/test/iso_nmos.py draws the one-device cell that tried the isolated p-well first, with its
