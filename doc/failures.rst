@@ -835,3 +835,11 @@ load series, tt). The plan's offset arithmetic (not simulated) already sums to a
 0.8 mV with 16 um2 followers, and the loading at a given offset in mVpp is the same at any node the
 detector reads, so the detector keeps its size and the whole circuit keeps 0.858 of the extracted
 core's frequency against 0.90. Not fixed (signoff/pending, core_loads).
+
+Duty sample that does not settle on the corrected core
+------------------------------------------------------
+In the sign-off of commit 375c67d by .ci/run on a clean clone, sample 27 of the 32 duty samples at
+tt gives no figure, since its record does not settle (no cycle within tolerance of the last 20),
+while the drawn core met the duty rows over all 32 samples. The corrected core's swing at tt sits
+near 265 mVpp against about 310 mVpp before, and tune_b, tune_a and function at fast_cold and
+slow_cold do not settle either in the same run. Not fixed (signoff/pending, the duty rows).
