@@ -370,7 +370,7 @@ def main(vtunes=VTUNE, loads_only=False):
     runs = {} if loads_only else {vtune: start_hold(bench, f"v{vtune:g}", vtune, onsets[vtune][0])
                                   for vtune in vtunes}
     if (corner == "tt" and vtunes == VTUNE) or loads_only:
-        for vtune in (vtunes[0], vtunes[-1]):
+        for vtune in dict.fromkeys((vtunes[0], vtunes[-1])):
             loads = {}
             loads["schematic core"] = ideal_onset(bench, f"sch_v{vtune:g}", vtune, schematic=True)
             loads["extracted core"] = onsets[vtune]
