@@ -843,3 +843,13 @@ tt gives no figure, since its record does not settle (no cycle within tolerance 
 while the drawn core met the duty rows over all 32 samples. The corrected core's swing at tt sits
 near 265 mVpp against about 310 mVpp before, and tune_b, tune_a and function at fast_cold and
 slow_cold do not settle either in the same run. Not fixed (signoff/pending, the duty rows).
+
+Layout runs side by side
+------------------------
+The sign-off of commit 3b06294 by the project's CI ended SIGNOFF FAIL in core.toml, since the
+build of the planted fault gate_boost_on_wrong_output failed. On two cores the two fault builds
+draw the layout at the same time, and the kit's PCell library writes a preprocessed module to a
+fixed name in the temp folder and deletes it after loading, so one run found the other's file
+gone. It was reproduced with `signoff run signoff/core.toml --only faults` under `taskset -c 0,1`,
+where one or the other build failed in two of four runs. layout/core.py now gives the kit a temp
+folder of its own, and five runs in a row passed with both faults caught.

@@ -1,14 +1,20 @@
 #!/usr/bin/env python3
 # core leaves ai_load and negm_pair from the kit's PCells at coordinates chosen for this core,
 # with only the device sizes taken from build/netlist
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
 
 KIT = Path(os.environ["KLAYOUT_PATH"]) / "python"
 sys.path[:0] = [str(KIT), str(KIT / "pycell4klayout-api" / "source" / "python")]
+# the kit writes and deletes fixed names in the temp folder, so runs side by side collide
+tempfile.tempdir = tempfile.mkdtemp(prefix="tunko-layout-")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 
 ROOT = Path(__file__).resolve().parent.parent
