@@ -842,7 +842,14 @@ In the sign-off of commit 375c67d by .ci/run on a clean clone, sample 27 of the 
 tt gives no figure, since its record does not settle (no cycle within tolerance of the last 20),
 while the drawn core met the duty rows over all 32 samples. The corrected core's swing at tt sits
 near 265 mVpp against about 310 mVpp before, and tune_b, tune_a and function at fast_cold and
-slow_cold do not settle either in the same run. Not fixed (signoff/pending, the duty rows).
+slow_cold do not settle either in the same run. A copy of the sample's deck with amp_loop's
+nodes saved (range B, tt, seed 27) shows a relaxation cycle of about 60 ns. The loop comes to
+rest with half 6.3 to 6.9 mV above the reference (the 7.6 mV across RTb less the amplifier's
+offset), and this sample's search comparator reads less than half the target below about 6.4 mV.
+So the restart current fires while the loop holds the swing, lifts vctl from 0.501 to 0.518 V and
+the swing from 250 to 380 mVpp, and the loop pulls it down again. The comparator's pair of 4/1 um leaves its offset within a few millivolts of the margin
+that RTa gives, on any core. Not fixed, since this issue leaves amp_loop as it is and the next
+one removes the search comparator (signoff/pending, the duty rows).
 
 Layout runs side by side
 ------------------------

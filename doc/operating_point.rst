@@ -350,6 +350,33 @@ each output for the detector, about 7 % at the top of range B, which leaves the 
 the buffer about 3 % together, so the 10 % split and the offset line conflict. The whole circuit
 keeps 0.844 of the extracted core's frequency against 0.90 (signoff/pending, core_loads).
 
+Two smaller detectors were run as studies, each with the reference units MR1 to MR4 at the
+followers' size, in the load series at tt and vtune 1.0 V on the extracted core of commit 5af2f3f.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - Detector followers
+     - Detector's cost
+     - Whole over extracted
+     - Offset area against the plan
+   * - 16/1 um, as built
+     - 9.2 %
+     - 0.844
+     - as planned
+   * - 8/1 um
+     - 6.5 %
+     - 0.868
+     - half
+   * - 4/1 um
+     - 4.4 %
+     - 0.886
+     - a quarter
+
+The cost falls more slowly than the area, so about 2.3 % of it does not come from the followers'
+gates, and even a quarter of the area leaves the whole circuit under 0.90. Neither study is kept.
+
 Range B's top
 -------------
 

@@ -72,14 +72,14 @@ C {lab_pin.sym} 920 470 0 1 {name=l33 lab=mid_n}
 C {lab_pin.sym} 880 440 0 0 {name=l34 lab=ta_n}
 C {lab_pin.sym} 920 410 0 1 {name=l35 lab=vdd}
 C {lab_pin.sym} 920 440 0 1 {name=l36 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 660 0 0 {name=MTBp l=0.13u w=9u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {triode, sets the top of each range} 40 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 660 0 0 {name=MTBp l=0.13u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {triode, 12 um lifts range B's top} 40 600 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 690 0 1 {name=l37 lab=g_p}
 C {lab_pin.sym} -20 660 0 0 {name=l38 lab=tb_p}
 C {lab_pin.sym} 20 630 0 1 {name=l39 lab=mid_p}
 C {lab_pin.sym} 20 660 0 1 {name=l40 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 660 0 0 {name=MTBn l=0.13u w=9u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {triode, sets the top of each range} 340 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 660 0 0 {name=MTBn l=0.13u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {triode, 12 um lifts range B's top} 340 600 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 690 0 1 {name=l41 lab=g_n}
 C {lab_pin.sym} 280 660 0 0 {name=l42 lab=tb_n}
 C {lab_pin.sym} 320 630 0 1 {name=l43 lab=mid_n}
