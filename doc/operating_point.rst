@@ -261,7 +261,7 @@ detector reads the pair's gates, whose share of the output swing rose with the l
 capacitors. The supply current at tt is 2.146 mA at most. Against the plan's tt ends, range B's
 low end of 0.53 GHz or less and range A's high end of 0.73 GHz or more are met, and range B's
 high end of 1.40 GHz or more (1.233) and range A's low end of 0.30 GHz or less (0.3708) are not
-(signoff/pending, tt_ends). Rtune and the triode devices were not re-centred.
+(signoff/pending, tt_ends). The triode devices' change that followed is under Range B's top.
 
 Loads on the tank
 -----------------
@@ -413,5 +413,50 @@ The rest, 1.14, would come from the extraction held to the plan's 5 % (1.21 alon
 10 % (1.07), neither reached, or from a lower Rtune, which raises the loss: the sustaining tail of
 the whole circuit at tt and vtune 1.0 V is 0.645 mA, and at fast_hot core_hold's line of 0.95 mA
 with the top raised is checked in the table above. The triode drive's corner ratio was not changed.
-Rtune and the triode devices were not re-centred here, since the raise is not yet in hand and a
-lower Rtune only moves the miss into the sustaining line.
+Rtune and the triode devices were then tried one at a time against the plan's tt ends, each with
+tune_a and tune_b at tt on the extracted core (`signoff sim` in a study worktree, except the first,
+which lengthened the range-A units in the extracted netlist of the sign-off of commit 375c67d and
+ran its tune_a deck by ngspice).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Change
+     - Range A at tt
+     - Range B at tt
+     - Kept
+   * - none (commit 0aaf0b1)
+     - 0.3708 to 0.7805 GHz
+     - 0.4782 to 1.233 GHz
+     -
+   * - RA from 128 to 256 um
+     - 0.3703 to 0.7789 GHz
+     - not run
+     - no
+   * - RB from 20 to 14 um
+     - 0.3916 to 0.783 GHz
+     - 0.5457 to 1.244 GHz
+     - no
+   * - MTB from 9 to 15 um, 5 fingers
+     - 0.3681 to 0.7863 GHz
+     - 0.4744 to 1.352 GHz
+     - no, not DRC clean
+   * - MTB from 9 to 12 um, 3 fingers
+     - 0.3695 to 0.7852 GHz
+     - 0.476 to 1.304 GHz
+     - yes, commit c4dca01
+
+Range B's top follows the triode device MTB and hardly RB, and its bottom follows RB. Range A's
+bottom hardly moves with RA. By the follower's admittance, once the gate resistance is large the
+gate follows the output through Cgs over Cgs and the gate node's capacitance, so the inductance
+stops growing with the resistance, and range A's bottom wants more tank capacitance in range A
+rather than a longer RA. MTB of 12 um also lifts range B's top at slow_hot from 1.009 to 1.074 GHz
+(same benches). Wider MTB breaks the SalBlock spacing at the centre line in the present drawing.
+
+With MTB of 12 um, core_hold at fast_hot and vtune 1.0 V (`python3 -m tunko.core_hold --vtune 1.0`
+through `signoff sim`, extracted core) gives a sustaining tail of 0.794 mA against the 0.95 mA
+line, at 1.677 GHz, a ratio of 1.115, a slope of 5.03 and a frequency change of 5.1 %, against
+0.698 mA, 1.12, 4.85 and 4.4 % before. The other cases of the table above were not run again with
+it. Range B's top stays 7 % under the plan's tt end and range A's bottom 23 % over it
+(signoff/pending, tt_ends).

@@ -137,28 +137,30 @@ bias divider and the replica M2r, in its own isolated well, form a row above.
 
 | cell | size | drc | lvs | out_p | out_n | gate net p | gate net n |
 |---|---|---|---|---|---|---|---|
-| ai_load (g_p, g_n) | 152.9 x 53.0 um | clean | matched | 13.63 fF | 14.18 fF | 14.08 fF | 14.65 fF |
-| negm_pair (gate_p, gate_n) | 57.4 x 38.1 um | clean | matched | 10.58 fF | 10.50 fF | 11.24 fF | 11.65 fF |
+| ai_load (g_p, g_n) | 159.0 x 53.0 um | clean | matched | 16.70 fF | 17.45 fF | 16.39 fF | 17.18 fF |
+| negm_pair (gate_p, gate_n) | 71.4 x 41.6 um | clean | matched | 11.72 fF | 11.65 fF | 14.25 fF | 14.61 fF |
 
-The wiring figures come from the extracted layout of commit abe2044 (`signoff extract
+The wiring figures come from the extracted layout of commit c4dca01 (`signoff extract
 signoff/core.toml`, then `python3 layout/wiring.py`), the parasitic capacitance that the layout adds
-to each net. drc and lvs come from `signoff run signoff/core.toml --only drc,lvs,pex` on the same
-layout. Moving MTB and CB2 out of the channel took each follower gate from 19.4 to 20.0 fF down to
-14.1 to 14.7 fF. The 10 fF a net of the plan is still not met.
+to each net, and the sizes from `make layout`. drc and lvs come from `signoff run signoff/core.toml`
+on the same layout. The compact drawing of commit abe2044, with followers of 24 um and coupling
+capacitors of 15 um sides, gave 13.63 to 14.65 fF in ai_load and 10.50 to 11.65 fF in negm_pair.
+The corrected core's followers of 36 um, coupling capacitors of 22 um sides and triode devices of
+12 um bring 2 to 3 fF more to each net. The 10 fF a net of the plan is not met.
 
-| net, extracted layout of abe2044 | largest parts of its wiring |
+| net, extracted layout of c4dca01 | largest parts of its wiring |
 |---|---|
-| out_p in ai_load | 6.04 fF to vdd, 3.53 fF to vss, 2.91 fF to g_p, 0.80 fF to out_n |
-| g_p in ai_load | 4.87 fF to vss, 2.91 fF to out_p, 2.51 fF to vdd, 1.55 fF to mid_p, 1.04 fF to tb_p, 0.80 fF to g_n |
-| out_p in negm_pair | 3.81 fF to tail, 3.31 fF to vss, 1.72 fF to gate_n, 0.92 fF to gate_p, 0.81 fF to out_n |
-| gate_p in negm_pair | 6.45 fF to vss, 1.74 fF to out_n, 1.61 fF to gate_n, 0.92 fF to out_p |
+| out_p in ai_load | 8.18 fF to vdd, 3.74 fF to g_p, 3.56 fF to vss, 0.88 fF to out_n |
+| g_p in ai_load | 5.10 fF to vss, 3.74 fF to out_p, 3.21 fF to vdd, 1.93 fF to mid_p, 1.10 fF to tb_p, 0.88 fF to g_n |
+| out_p in negm_pair | 4.22 fF to vss, 3.81 fF to tail, 1.94 fF to gate_n, 0.92 fF to gate_p, 0.81 fF to out_n |
+| gate_p in negm_pair | 9.20 fF to vss, 1.97 fF to out_n, 1.61 fF to gate_n, 0.92 fF to out_p, 0.46 fF to tail |
 
 What is left is mostly the devices' own metal. On each output of ai_load, the follower's drain
 fingers lie beside its source fingers over their whole height, and the well ring's ties run 0.9 um
-from the dummies, which together give the 6 fF to vdd. Untied walls between the pockets took 0.4
+from the dummies, which together give the 8 fF to vdd. Untied walls between the pockets took 0.4
 to 0.7 fF off it but raised out_p to out_n from 0.80 to 0.96 fF, since the ties also screen one
 side's pocket from the other's, so the walls keep their ties. Cxp's bottom plate over the substrate
-gives most of the 3.5 fF to vss. Each follower gate strap runs 29.5 um from its capacitor to the far
+gives most of the 3.6 fF to vss. Each follower gate strap runs 29.5 um from its capacitor to the far
 half of its follower, which the A B B A order needs. In negm_pair the pair's finger metal carries
 3.8 fF from each output to the tail, and the bottom plate of each coupling capacitor lies on a pair
 gate.
@@ -171,7 +173,8 @@ gate.
 | schematic with every C element | 1.3156 GHz | -16.3 % |
 | extracted | 1.3156 GHz | -16.3 % |
 
-These runs take the extracted netlists of commit abe2044 and the deck of the first pass, a 0.9 mA
+These runs take the extracted netlists of commit abe2044 (followers of 24 um, coupling capacitors of
+15 um sides) and the deck of the first pass, a 0.9 mA
 ideal tail, ideal bleed sinks and a 100 uA replica sink, the last 10 cycles of 150 ns (ngspice on
 study decks in the build folder, with the models and options that `signoff sim` writes for tt). The
 schematic with the RF nets' wiring is the schematic with every extracted capacitor that touches
