@@ -8,7 +8,11 @@ clock and that clock divided by two.
 
 The design is not signed off. The sign-off of the whole circuit ends in SIGNOFF OPEN, and the rows
 that are missed or have no figure at some corners stand in the project's pending list. The drawn
-core ends in SIGNOFF PASS. The results below are those of the sign-off of commit 8c03e35.
+core ends in SIGNOFF PASS. The results below are those of the sign-off of commit 8c03e35, on the
+drawn core. The core has since been corrected (wider followers and coupling capacitors, I0 of
+1.55 mA, range-B triode devices of 12 um, a compact layout), and the README's Results give the
+sign-off of commit c4dca01 on it. This datasheet is redone once the start and the loop are
+rebuilt on the corrected core.
 
 Design
 ------

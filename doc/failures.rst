@@ -860,3 +860,14 @@ fixed name in the temp folder and deletes it after loading, so one run found the
 gone. It was reproduced with `signoff run signoff/core.toml --only faults` under `taskset -c 0,1`,
 where one or the other build failed in two of four runs. layout/core.py now gives the kit a temp
 folder of its own, and five runs in a row passed with both faults caught.
+
+Range B at slow_cold with the wider triode devices
+--------------------------------------------------
+With MTBp and MTBn at 12 um (commit c4dca01), tune_b at slow_cold gives no figure in the sign-off
+of that commit by .ci/run, where the 9 um devices had given 0.43 to 1.081 GHz. At vtune 0.6 and
+0.8 V the swing starts 100 to 200 ns late and rings between 208 and 465 mVpp, and at vtune 1.0 V
+it still creeps from 243 to 254 mVpp at the end of the 300 ns record. The swing hunts near the
+level where the duty sample above restarted its search, but amp_loop's nodes were not saved in
+this run, so the search comparator is the likely cause and not a confirmed one. The wider devices lift range B's top at slow_hot from 1.009 to 1.074 GHz and at fast_hot
+from 1.337 to 1.403 GHz in the same run, so they stay, and the loop's restarts are left to the
+rebuilt loop of the next issue (signoff/pending, the range B rows).

@@ -26,52 +26,53 @@ The [datasheet](doc/datasheet.rst) describes the IP for a designer who uses it.
 
 ## Results
 
-The figures below come from the whole sign-off of commit 8c03e35 by .ci/run on a clean clone with an
-empty HOME (`signoff run signoff/tunko.toml`, the core extracted from its layout, the other blocks as
-schematics, SIGNOFF OPEN). Its transistor figures equal those of the sign-off of commit 93262d7,
-since the circuit is unchanged. The tuning model meets model_a and model_b at every corner, the
-divider's logic meets its five rows, and the four planted faults of the specification are caught. The 32 um pair with 340 fF coupling capacitors keeps k near 0.72 with
-the detector on the gates, and amp_loop's search now stops for good once the swing first reads
-half its target, so the error amplifier sets the swing, 295 to 346 mVpp wherever a record settles.
-function_typical, supply_current and the four duty rows over all 32 samples are met. At tt every
-transistor row of the specification's table is met, and range B starts at fast_hot. The slow corners do not
-settle within their records (doc/failures.rst), and the start overshoots by 330 to 390 % before
-the loop brings it back. Every other row stands in signoff/pending, with its figures and each
-attempt. The drawn core passes its own sign-off (signoff/core.toml, SIGNOFF PASS).
+The figures below come from the whole sign-off of commit c4dca01 by .ci/run on a clean clone with
+an empty HOME (`signoff run signoff/tunko.toml`, the core extracted from its layout, the other
+blocks as schematics, SIGNOFF OPEN). The core is the corrected one of issue 13: followers of 36 um,
+coupling capacitors of 22 um sides, the 32 um pair, I0 of 1.55 mA, lighter bleed cascodes, range-B
+triode devices of 12 um and the compact layout. amp_loop and tail_mirror are those of the drawn
+core's last start attempt. The tuning model meets model_a and model_b at every corner, the
+divider's logic meets its five rows, and the planted faults of both configurations are caught.
+function_typical and supply_current are met. Against the drawn core's sign-off (commit 8c03e35),
+range B's top at slow_hot rose from 0.7751 to 1.074 GHz, so range_b_high is met wherever a record
+settles, and the swing fell from about 310 to 253 to 288 mVpp, since the detector reads the pair's
+gates, which carry a larger share of the swing with the larger coupling capacitors. The loop sits
+close to where its search comparator trips, so duty sample 27 runs a relaxation cycle and gives no
+figure, and slow_cold settles in none of tune_a, tune_b, function, startup and amploop. The start
+still overshoots by 219 to 423 %. Every row not met stands in signoff/pending, with its figures
+and each attempt. The core passes its own sign-off (signoff/core.toml, SIGNOFF PASS).
 
-| row | limit | sign-off of 8c03e35, extracted core | corners without a figure |
+| row | limit | sign-off of c4dca01, extracted core | corners without a figure |
 |---|---|---|---|
-| function_typical | at most 0.5 % | 0.0039 % at tt, met | |
-| function_corners | at most 0.5 % | 0.0039 % worst, at tt | slow_cold, slow_hot |
-| range_a_low | at most 0.40 GHz | 0.3532 GHz at tt, 0.4562 GHz at fast_hot, missed | slow_cold, slow_hot, fast_cold |
-| range_a_high | at least 0.50 GHz | 0.6837 GHz at tt, 0.757 GHz at fast_hot | slow_cold, slow_hot, fast_cold |
-| range_b_low | at most 0.80 GHz | 0.4363 GHz at tt, 0.3512 GHz at slow_hot, 0.6253 GHz at fast_hot | slow_cold, fast_cold |
-| range_b_high | at least 1.00 GHz | 1.031 GHz at tt, 1.128 GHz at fast_hot, 0.7751 GHz at slow_hot, missed | slow_cold, fast_cold |
-| amplitude_a_min, amplitude_a_max | 250 to 450 mVpp | 312.8 to 317.5 mVpp at tt, 337.6 to 346.2 mVpp at fast_hot | slow_cold, slow_hot, fast_cold |
-| amplitude_b_min, amplitude_b_max | 250 to 450 mVpp | 307.3 to 316.7 mVpp at tt, 304.6 to 311.5 at slow_hot, 332.2 to 345.2 at fast_hot | slow_cold, fast_cold |
-| startup | at most 150 ns | 123.6 ns at tt, 143.6 ns at fast_hot, 158.1 ns at fast_cold, missed | slow_cold, slow_hot |
-| supply_current | at most 2.2 mA | 1.939 mA at tt, met | |
-| duty_min, duty_max | 45 to 55 % in 32 samples | 48.59 to 50.62 % over all 32 samples, met | |
-| loop_overshoot | at most 25 % | 12.33 % at tt, 15.88 % at fast_cold, 13.26 % at fast_hot | slow_cold, slow_hot |
-| loop_ripple | at most 2 % | 0.1181 % at tt, 2.085 % at fast_cold and 4.063 % at fast_hot, missed | slow_cold, slow_hot |
-| model_a, model_b | at most 5 % | 1.19 to 3.46 % in range A and 1.87 to 3.87 % in range B, worst at slow_cold, met (model against the extracted core) | |
-| phase_noise (stretch) | at most -80 dBc/Hz | -84.09 dBc/Hz at slow_hot, -85.19 at tt, estimate from .noise (model) | |
+| function_typical | at most 0.5 % | 0.0013 % at tt, met | |
+| function_corners | at most 0.5 % | 0.0073 % worst, at slow_hot | slow_cold |
+| range_a_low | at most 0.40 GHz | 0.3695 GHz at tt, 0.4903 GHz at fast_hot, missed | slow_cold, slow_hot, fast_cold |
+| range_a_high | at least 0.50 GHz | 0.7852 GHz at tt, 0.8579 GHz at fast_hot | slow_cold, slow_hot, fast_cold |
+| range_b_low | at most 0.80 GHz | 0.476 GHz at tt, 0.4124 GHz at slow_hot, 0.7439 GHz at fast_hot | slow_cold, fast_cold |
+| range_b_high | at least 1.00 GHz | 1.304 GHz at tt, 1.074 GHz at slow_hot, 1.403 GHz at fast_hot | slow_cold, fast_cold |
+| amplitude_a_min, amplitude_a_max | 250 to 450 mVpp | 265.1 to 266.9 mVpp at tt, 281.9 to 287.3 mVpp at fast_hot | slow_cold, slow_hot, fast_cold |
+| amplitude_b_min, amplitude_b_max | 250 to 450 mVpp | 260.4 to 267.7 mVpp at tt, 268.2 to 273.4 at slow_hot, 277.5 to 287.6 at fast_hot | slow_cold, fast_cold |
+| startup | at most 150 ns | 116.8 ns at tt, 149.5 ns at slow_hot, 164.9 ns at fast_cold and 153.8 ns at fast_hot, missed | slow_cold |
+| supply_current | at most 2.2 mA | 2.151 mA at tt, met | |
+| duty_min, duty_max | 45 to 55 % in 32 samples | 48.73 to 50.93 % over 31 samples | sample 27 of 32 |
+| loop_overshoot | at most 25 % | 5.12 % at tt, 3.899 % at slow_hot, 15.59 % at fast_cold, 11.03 % at fast_hot | slow_cold |
+| loop_ripple | at most 2 % | 3.598 % at tt and 3.172 % at fast_cold, missed, 0.0264 % at slow_hot, 0.7255 % at fast_hot | slow_cold |
+| model_a, model_b | at most 5 % | 1.11 to 1.45 % in range A (worst at slow_cold) and 1.52 to 2.35 % in range B (worst at fast_hot), met (model against the extracted core) | |
+| phase_noise (stretch) | at most -80 dBc/Hz | -83.91 dBc/Hz at tt, -85.29 at fast_cold, estimate from .noise (model) | |
+| tuning_gain_a, tuning_gain_b (stretch) | at most 3 | 2.317 and 5.887 at tt, 1.828 and 4.957 at fast_hot | as the range rows |
 | logic_bench | no failure | 0 failures in 192 checks, met (Icarus, RTL) | |
 | logic_period, logic_slack_slow, logic_slack_fast, logic_route | at most 0.65 ns, slack of 0 or more, no violation | 0.57 ns, 0.0305 ns at slow (setup), 0.1507 ns at fast (hold), 0 violations, met (stock flow, routed) | |
-| startup_overshoot, startup_gate_bias (project rows) | at most 30 %, 5 mV | 360.3 % and 21.1 mV at tt, 393.3 % and 15.43 mV at fast_cold, 333.6 % and 20.82 mV at fast_hot | slow_cold, slow_hot |
-| ratio_a, ratio_b (project rows) | at most 0.5 % | 0.0041 % at fast_hot in range A, 0.0030 % at slow_hot and fast_hot in range B | as the range rows |
-| follower_spread_a, follower_spread_b (project rows) | at most 10 % | 0.17 % at tt in range A, 2.82 % at slow_hot in range B | as the range rows |
-| duty_amplitude_min, duty_amplitude_max (project rows) | 250 to 450 mVpp in 32 samples | 295.3 to 331.2 mVpp over all 32 samples, met | |
-| function_amplitude_min, function_amplitude_max (project rows) | 250 to 450 mVpp | 310.7 to 336.9 mVpp | slow_cold, slow_hot |
-| ai_factor_of_two (signoff/core.toml) | at most 5 % | 0.87 % at worst, met at every corner (core sign-off of 8c03e35 by .ci/run, extracted ai_load) | |
+| startup_overshoot, startup_gate_bias (project rows) | at most 30 %, 5 mV | 370.2 % and 20.79 mV at tt, 218.9 % and 12.47 mV at slow_hot, 423.1 % and 22.32 mV at fast_cold, 364.6 % and 30.2 mV at fast_hot | slow_cold |
+| ratio_a, ratio_b (project rows) | at most 0.5 % | 0.0027 % at fast_hot in range A, 0.0033 % at slow_hot in range B | as the range rows |
+| follower_spread_a, follower_spread_b (project rows) | at most 10 % | 0.31 % at fast_hot in range A, 1.50 % at slow_hot in range B | as the range rows |
+| duty_amplitude_min, duty_amplitude_max (project rows) | 250 to 450 mVpp in 32 samples | 253.0 to 279.0 mVpp over 31 samples | sample 27 of 32 |
+| function_amplitude_min, function_amplitude_max (project rows) | 250 to 450 mVpp | 260.9 to 281.8 mVpp | slow_cold |
+| ai_factor_of_two (signoff/core.toml) | at most 5 % | 4.013 % at slow_hot, met at every corner (core sign-off of c4dca01 by .ci/run, extracted ai_load) | |
 
-At slow_cold the swing dies once after the search and starts again near 120 ns, and at slow_hot
-the decay from the start overshoot lasts past the end of the records, which hold 18 or 19 of the
-20 settled cycles they need. At fast_cold tune_a and tune_b give no figure, since at vtune 0.2 V
-the frequency still rises at the end of the record, while the swing holds near 316 to 322 mVpp.
-ai_load's triode gate drive vp falls there at about 1 mV/ns, since the converter still passes
-about 0.44 uA at vtune 0.2 V (doc/failures.rst, Corners after the 32 um pair). The tuning gain ratios of
-the stretch rows are 2.216 in range A and 4.583 in range B at tt (tune_a, tune_b, kvco_ratio).
+At slow_cold the swing starts late and rings between about 200 and 470 mVpp to the end of the
+tune_b records at vtune 0.6 and 0.8 V. At fast_cold tune_a and tune_b give no figure, since their
+records do not settle, and at slow_hot tune_a holds 19 of the 20 cycles it needs. The corrected
+core's operating point, its loads and the tt ends are recorded in doc/operating_point.rst.
 
 Figures of earlier runs on the way to this design stand in signoff/pending beside each row. The ai_ac bench also prints the closed
 forms: at vtune 0.6 V with each follower at 0.69 mA, the closed form L = Rtune/w_T reads 71 % high
