@@ -871,3 +871,43 @@ level where the duty sample above restarted its search, but amp_loop's nodes wer
 this run, so the search comparator is the likely cause and not a confirmed one. The wider devices lift range B's top at slow_hot from 1.009 to 1.074 GHz and at fast_hot
 from 1.337 to 1.403 GHz in the same run, so they stay, and the loop's restarts are left to the
 rebuilt loop of the next issue (signoff/pending, the range B rows).
+
+First cuts of the start and the loop, not merged
+-------------------------------------------------
+The notes below come from first cuts of the next issue in the branches plain-loop (commit
+df179f6) and start-level (commit e2b63d2), which main does not hold. Their figures come from
+`signoff sim` runs and study decks on the extracted core of commit c4dca01.
+
+A pair-gate step does not ring the tank. A switch that pulls gate_p 50 to 65 mV low while the tail
+arrives left 10 to 60 mVpp one cycle after its release, against the 200 to 400 mVpp that the start
+budget wants, since the gate returns through RG(Cc + Cg) in about 2.8 ns and the tank sees only a
+small part of the step. The step's current also comes through vb's 4.7 kOhm source, so a 130 mV
+step held both gates 0.18 V low and the gate error at 20 ns reached 155.7 mV at tt. A follower-gate
+step, which relaxes on the tank's own time constant of about 0.34 ns, needs a switch and a port in
+ai_load and was not tried.
+
+The first starts at vtune 0.6 and 1.0 V burst to 760 to 1100 mVpp at tt with the plain loop, with
+the step switched off too. At en the outputs fall 0.25 V in 1 ns, the gates follow through Cc, the
+tail node drops to 0.11 to 0.19 V and the tail device runs in triode, so tail_mirror's tail loop
+raises its gate, and the tail reaches 0.7 to 0.8 mA against 0.6 mA once the gates recover. At
+slow_cold the tail node sits at 10 to 20 mV, the tail never arrives, and the tank never starts.
+Both are the tail headroom of the operating-point table (doc/operating_point.rst).
+
+The start level's target is not defined by the plan. With the other blocks joined, the loop's final
+tail in range B is 0.400, 0.610 and 0.776 mA at vtune 0.2, 0.6 and 1.0 V at tt, against core_hold's
+0.396, 0.552 and 0.686 mA for the core alone, and up to 1.089 mA at fast_hot (study bench of the
+whole circuit at 253 to 290 mVpp). A start level fitted within 7.1 % of core_hold's tails misses
+the joined circuit's by 10.5 to 16 %. The plan has to say which final tail the start level follows.
+
+vstart forms in 18 to 22 ns unloaded but in 82 to 119 ns with 3 pF on it, as amp_loop's filter puts,
+too slow for a restart after 30 ns off. A vstart buffer, or a smaller capacitor held at vstart, is
+needed.
+
+With the tail node at core_hold's 49 mV at slow_cold, tail_mirror's steered total spreads by 33 %
+over the vctl range against 5 %, since its sense amplifier holds the tail diode's drain at 29 mV and
+the tail device in triode carries more than its share. The spread is 1.9 % with the tail node at
+0.2 V. This is the present tail_mirror's, and it is mended only by the headroom of J5.
+
+core_hold's runs at vtune 0.6 and 0.2 V print figure names with a dot in them (v0.6_ratio), which
+`signoff sim` does not read as figures. The json record holds them, and `make core_hold`'s table
+reads the json, so only the printed figures are lost. Not mended.
