@@ -884,7 +884,11 @@ budget wants, since the gate returns through RG(Cc + Cg) in about 2.8 ns and the
 small part of the step. The step's current also comes through vb's 4.7 kOhm source, so a 130 mV
 step held both gates 0.18 V low and the gate error at 20 ns reached 155.7 mV at tt. A follower-gate
 step, which relaxes on the tank's own time constant of about 0.34 ns, needs a switch and a port in
-ai_load and was not tried.
+ai_load. As a study on main's circuit of commit c4dca01 (startup's deck at tt with an ideal switch
+that holds g_p 0.3 V below vdd until 12 ns after en), it gives 460 mVpp in the first cycle after the
+release at vtune 0.2 V, and 113 then 477 mVpp in the first two cycles at vtune 1.0 V, against 7 and
+4 mVpp without it. The swing then bursts to 1.1 Vpp within 10 ns either way, from the start
+transient below, and at vtune 1.0 V the tank died from 50 to 100 ns with the step.
 
 The first starts at vtune 0.6 and 1.0 V burst to 760 to 1100 mVpp at tt with the plain loop, with
 the step switched off too. At en the outputs fall 0.25 V in 1 ns, the gates follow through Cc, the
