@@ -6,6 +6,7 @@ import pytest
 from tunko.measure import (
     MeasureError,
     amplitude_pp,
+    clock_frequency,
     crossings,
     cycles,
     duty_cycle,
@@ -14,6 +15,7 @@ from tunko.measure import (
     kvco_ratio,
     level_at,
     overshoot_pct,
+    rail_error_pct,
     ratio_error_pct,
     read_table,
     settle_time,
@@ -249,6 +251,81 @@ def test_duty_needs_four_periods():
         duty_cycle(t, clk, 0.6, 2 * PERIOD)
 
 
+# divided clock and clk levels
+
+
+def test_clock_frequency_of_divided_clock():
+    t = uneven_time(60 * PERIOD, 5e-12, seed=4)
+    div2 = square_wave(t, 2 * PERIOD, 0.5, 40e-12)
+    assert clock_frequency(t, div2, 0.6, 5 * PERIOD) == pytest.approx(F_CORE / 2, rel=1e-4)
+    clk = square_wave(t, PERIOD, 0.5, 40e-12)
+    assert clock_frequency(t, clk, 0.6, 5 * PERIOD) == pytest.approx(F_CORE, rel=1e-4)
+
+
+@pytest.mark.parametrize("stopped_half", ["first", "second"])
+def test_clock_frequency_counts_lost_edges(stopped_half):
+    t = uneven_time(60 * PERIOD, 5e-12, seed=5)
+    div2 = square_wave(t, 2 * PERIOD, 0.5, 40e-12)
+    lost = t < 30 * PERIOD if stopped_half == "first" else t > 30 * PERIOD
+    div2 = np.where(lost, 0.0, div2)
+    assert clock_frequency(t, div2, 0.6, 0.0) == pytest.approx(F_CORE / 4, rel=0.05)
+
+
+def test_clock_frequency_of_stopped_clock_is_zero():
+    t = uneven_time(40 * PERIOD, 5e-12)
+    assert clock_frequency(t, np.zeros_like(t), 0.6, 2 * PERIOD) == 0.0
+    assert clock_frequency(t, np.full_like(t, 1.2), 0.6, 2 * PERIOD) == 0.0
+
+
+def test_clock_frequency_hysteresis_rejects_ripple():
+    t = uneven_time(40 * PERIOD, 5e-12)
+    ripple = 0.6 + 0.02 * np.sin(2 * np.pi * F_CORE * t)
+    assert clock_frequency(t, ripple, 0.6, 2 * PERIOD) == pytest.approx(F_CORE, rel=1e-3)
+    assert clock_frequency(t, ripple, 0.6, 2 * PERIOD, hysteresis=0.12) == 0.0
+
+
+def test_clock_frequency_refuses_bad_input():
+    t = uneven_time(20 * PERIOD, 5e-12)
+    clk = square_wave(t, PERIOD, 0.5, 40e-12)
+    with pytest.raises(MeasureError, match="window"):
+        clock_frequency(t, clk, 0.6, 30 * PERIOD)
+    with pytest.raises(MeasureError, match="backwards"):
+        clock_frequency(t[::-1], clk, 0.6, 0.0)
+
+
+def test_rail_error_of_full_and_short_swing():
+    t = uneven_time(30 * PERIOD, 5e-12, seed=6)
+    bounds = np.arange(2, 29) * PERIOD
+    clk = square_wave(t, PERIOD, 0.5, 40e-12)
+    assert rail_error_pct(t, clk, 1.2, bounds) == pytest.approx(0.0, abs=1e-9)
+    assert rail_error_pct(t, 0.12 + 0.8 * clk, 1.2, bounds) == pytest.approx(10.0, abs=0.01)
+    assert rail_error_pct(t, 0.06 + 0.7 * clk, 1.2, bounds) == pytest.approx(25.0, abs=0.01)
+    # a clock that never reaches vdd / 2 still reads
+    assert rail_error_pct(t, 0.5 + 0.1 * clk, 1.2, bounds) == pytest.approx(48.33, abs=0.01)
+
+
+@pytest.mark.parametrize("weak_half", ["first", "second"])
+def test_rail_error_picks_worst_cycle_either_order(weak_half):
+    t = uneven_time(30 * PERIOD, 5e-12, seed=7)
+    clk = square_wave(t, PERIOD, 0.5, 40e-12)
+    weak = t < 15 * PERIOD if weak_half == "first" else t >= 15 * PERIOD
+    clk = np.where(weak, 0.3 + 0.5 * clk, clk)
+    assert rail_error_pct(t, clk, 1.2, np.arange(2, 29) * PERIOD) == pytest.approx(25.0, abs=0.01)
+
+
+def test_rail_error_refuses_short_or_bad_bounds_and_vdd():
+    t = uneven_time(30 * PERIOD, 5e-12)
+    clk = square_wave(t, PERIOD, 0.5, 40e-12)
+    with pytest.raises(MeasureError, match="4 reference cycles"):
+        rail_error_pct(t, clk, 1.2, np.arange(2, 5) * PERIOD)
+    with pytest.raises(MeasureError, match="rise in time"):
+        rail_error_pct(t, clk, 1.2, np.arange(9, 2, -1) * PERIOD)
+    with pytest.raises(MeasureError, match="inside the record"):
+        rail_error_pct(t, clk, 1.2, np.arange(25, 35) * PERIOD)
+    with pytest.raises(MeasureError, match="vdd"):
+        rail_error_pct(t, clk, 0.0, np.arange(2, 29) * PERIOD)
+
+
 # settling and start
 
 
@@ -318,6 +395,9 @@ def test_ratio_error():
     assert ratio_error_pct(1e9, 1.002e9, 0.4975e9) == pytest.approx(0.5)
     assert ratio_error_pct(1e9, 0.995e9, 0.501e9) == pytest.approx(0.5)
     assert ratio_error_pct(1e9, 1e9, 1e9) == pytest.approx(100.0)
+    assert ratio_error_pct(1e9, 1e9, 0.0) == pytest.approx(100.0)
+    with pytest.raises(MeasureError, match="f_div2"):
+        ratio_error_pct(1e9, 1e9, -0.5e9)
     with pytest.raises(MeasureError, match="f_core"):
         ratio_error_pct(0.0, 1e9, 0.5e9)
 

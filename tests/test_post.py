@@ -81,6 +81,45 @@ def test_function_missing_range_fails(run_folder, capsys):
     assert "function_1.txt" in capsys.readouterr().err
 
 
+def clock_table(path, f_core, f_div2, clk_low=0.0):
+    t = np.arange(0, 150e-9, STEP)
+    write(path, {
+        "time": t,
+        "core": 0.26 * np.sin(2 * np.pi * f_core * t),
+        "v(clk)": clk_low + (1 - clk_low / VDD) * square(t, f_core, 0.3),
+        "v(clk_div2)": square(t, f_div2, 0.7) if f_div2 else np.zeros_like(t),
+    })
+
+
+def test_clock_clean_divider(run_folder, capsys):
+    clock_table(run_folder / "clock_0.txt", 1.17e9, 0.585e9)
+    clock_table(run_folder / "clock_1.txt", 1.17e9, 0.585e9)
+    assert post.main(["post", "clock"]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["f_div2_1_ghz"] == pytest.approx(0.585, rel=2e-3)
+    assert values["ratio_error_pct"] < 0.2
+    assert values["clk_rail_pct"] < 0.1
+
+
+@pytest.mark.parametrize("lost", [0, 1])
+def test_clock_stopped_divider_and_weak_clk_either_load(run_folder, capsys, lost):
+    for load in (0, 1):
+        stopped = load == lost
+        clock_table(run_folder / f"clock_{load}.txt", 1.17e9, 0.0 if stopped else 0.585e9,
+                    clk_low=0.36 if stopped else 0.0)
+    assert post.main(["post", "clock"]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values[f"f_div2_{lost}_ghz"] == 0.0
+    assert values["ratio_error_pct"] == pytest.approx(100.0)
+    assert values["clk_rail_pct"] == pytest.approx(30.0, abs=0.1)
+
+
+def test_clock_missing_load_fails(run_folder, capsys):
+    clock_table(run_folder / "clock_0.txt", 1.17e9, 0.585e9)
+    assert post.main(["post", "clock"]) == 1
+    assert "clock_1.txt" in capsys.readouterr().err
+
+
 def duty_table(path, high_fraction, f=0.9e9, amplitude=0.35):
     t = np.arange(0, 120e-9, STEP)
     phase = (f * t) % 1.0

@@ -248,12 +248,67 @@ def envelope_trend(t, v, start, stop=None):
 
 
 def ratio_error_pct(f_core, f_clk, f_div2):
-    """Larger of |f_clk / f_core - 1| and |2 f_div2 / f_core - 1|, in percent."""
-    for name, value in (("f_core", f_core), ("f_clk", f_clk), ("f_div2", f_div2)):
+    """Larger of |f_clk / f_core - 1| and |2 f_div2 / f_core - 1|, in percent.
+
+    A divided output that has stopped (f_div2 of zero) reads 100 %.
+    """
+    for name, value in (("f_core", f_core), ("f_clk", f_clk)):
         if not (np.isfinite(value) and value > 0):
             raise MeasureError(f"{name} must be a positive frequency, not {value}")
+    if not (np.isfinite(f_div2) and f_div2 >= 0):
+        raise MeasureError(f"f_div2 must be a frequency of zero or more, not {f_div2}")
     return float(100.0 * max(abs(f_clk / f_core - 1.0),
                              abs(2.0 * f_div2 / f_core - 1.0)))
+
+
+def clock_frequency(t, v, level, start, stop=None, hysteresis=0.0):
+    """Mean frequency of a clock from its rising edges at level in the window.
+
+    Where the clock stops for part of the window, the edges are counted over
+    the window's length instead, so that lost edges lower the figure. The
+    clock counts as stopped where an interval, the window's start to the
+    first edge and the last edge to the window's end included, exceeds 1.5
+    times the median interval between edges. A clock with fewer than two
+    edges in the window gives their count over its length, at most one edge.
+    """
+    t, v = _signal(t, v)
+    stop = t[-1] if stop is None else stop
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError("the window lies outside the record or is empty")
+    edges = crossings(t, v, level, "rise", hysteresis)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 2:
+        return float(edges.size / (stop - start))
+    intervals = np.diff(edges)
+    bounds = np.concatenate(([start], edges, [stop]))
+    if np.diff(bounds).max() > 1.5 * np.median(intervals):
+        return float(edges.size / (stop - start))
+    return float(intervals.size / (edges[-1] - edges[0]))
+
+
+def rail_error_pct(t, v, vdd, bounds):
+    """Largest distance of a clock's low or high level from its rail, in percent of vdd.
+
+    Each span between consecutive times in bounds (the reference cycles, such
+    as the core's) gives the clock's lowest and highest value, and the one
+    furthest from its rail is returned, so a clock that no longer crosses
+    vdd / 2 still reads. A level beyond its rail counts as on it.
+    """
+    t, v = _signal(t, v)
+    if not vdd > 0:
+        raise MeasureError(f"vdd must be positive, not {vdd}")
+    bounds = np.asarray(bounds, dtype=float)
+    if bounds.ndim != 1 or bounds.size - 1 < MIN_CYCLES:
+        raise MeasureError(f"the clock's levels need {MIN_CYCLES} reference cycles, "
+                           f"the bounds give {max(bounds.size - 1, 0)}")
+    if np.any(np.diff(bounds) <= 0) or bounds[0] < t[0] or bounds[-1] > t[-1]:
+        raise MeasureError("the reference cycles must rise in time and lie inside the record")
+    index = np.searchsorted(t, bounds)
+    distance = 0.0
+    for first, last in zip(index[:-1], index[1:]):
+        segment = v[first:max(last, first + 1)]
+        distance = max(distance, segment.min(), vdd - segment.max())
+    return float(100.0 * distance / vdd)
 
 
 def worst(values, pick):

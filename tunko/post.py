@@ -59,6 +59,28 @@ def function():
     report("amp_max_mvpp", 1e3 * measure.worst(amps, "max"))
 
 
+def clock():
+    vdd = supply()
+    errors, rails = [], []
+    for load in (0, 1):
+        data = table(f"clock_{load}.txt", [CORE, "v(clk)", "v(clk_div2)"])
+        t = data["time"]
+        start = measure.settle_time(t, data[CORE])
+        f_core = measure.frequency(t, data[CORE], start)
+        f_clk = measure.frequency(t, data["v(clk)"] - vdd / 2, start)
+        f_div2 = measure.clock_frequency(t, data["v(clk_div2)"], vdd / 2, start, hysteresis=vdd / 10)
+        errors.append(measure.ratio_error_pct(f_core, f_clk, f_div2))
+        core = measure.cycles(t, data[CORE], start)
+        bounds = np.append(core.start, core.start[-1] + core.period[-1]) if core.start.size else []
+        rails.append(measure.rail_error_pct(t, data["v(clk)"], vdd, bounds))
+        report(f"f_{load}_ghz", f_core / 1e9)
+        report(f"f_div2_{load}_ghz", f_div2 / 1e9)
+        report(f"ratio_{load}_pct", errors[-1])
+        report(f"clk_rail_{load}_pct", rails[-1])
+    report("ratio_error_pct", measure.worst(errors, "max"))
+    report("clk_rail_pct", measure.worst(rails, "max"))
+
+
 VTUNE = (0.2, 0.4, 0.6, 0.8, 1.0)
 
 
@@ -226,7 +248,7 @@ def amploop():
     report("ripple_pct", measure.worst(ripples, "max"))
 
 
-BENCHES = {"ai_ac": ai_ac, "startup": startup, "duty": duty, "amploop": amploop, "function": function, "tune_a": tune, "tune_b": tune}
+BENCHES = {"ai_ac": ai_ac, "startup": startup, "duty": duty, "amploop": amploop, "function": function, "clock": clock, "tune_a": tune, "tune_b": tune}
 
 
 def main(argv):
