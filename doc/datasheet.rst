@@ -97,7 +97,8 @@ Ports
      - 20 uA reference current sourced into the pin.
    * - clk
      - output
-     - Buffered oscillator output, full CMOS swing, in antiphase with out_p.
+     - Buffered oscillator output, full CMOS swing, in antiphase with out_p. It carries the
+       divider and at most one sg13g2_inv_1.
    * - clk_div2
      - output
      - clk divided by two.
@@ -129,7 +130,8 @@ Operating conditions
      - as driven in the benches
 
 The benches drive vtune through 10 kOhm, range and en through 1 kOhm, and load clk_div2 with one
-sg13g2_inv_1. en rises 5 ns into each record. The results hold at the five corners below, with the
+sg13g2_inv_1. clk carries the divider alone, and the clock bench runs it once more with one
+sg13g2_inv_1 beside the divider. en rises 5 ns into each record. The results hold at the five corners below, with the
 kit's models at those corners.
 
 .. list-table::

@@ -388,3 +388,8 @@ start to be rebuilt on the corrected core.
      - serious
      - J5's headroom lines keep the tail device in saturation.
      - core_hold at slow_cold (doc/operating_point.rst)
+   * - K6
+     - At slow_cold near 1.17 GHz clk stops short of the rails and clk_div2 stops.
+     - serious
+     - The buffer's self-bias resistors in rhigh, 1 fF a node in place of 5.
+     - clock_ratio_b and clock_swing_b at every corner

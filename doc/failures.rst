@@ -915,3 +915,24 @@ the tail device in triode carries more than its share. The spread is 1.9 % with 
 core_hold's runs at vtune 0.6 and 0.2 V print figure names with a dot in them (v0.6_ratio), which
 `signoff sim` does not read as figures. The json record holds them, and `make core_hold`'s table
 reads the json, so only the printed figures are lost. Not mended.
+
+Buffer stops at slow_cold near the top of range B
+-------------------------------------------------
+At slow_cold, in range B at vtune 1.0 V, the core ran at 1.154 GHz but clk stayed 41 % of vdd from
+a rail with clk unloaded and 48 % with one sg13g2_inv_1 on it, and clk_div2 stopped with either
+load (clock bench, extracted core). The other benches never looked there: function runs at
+mid-vtune, tune_b's records at slow_cold do not settle, and duty runs at tt.
+
+Each amplifying node of the buffer carried one end of a 52 kOhm self-bias resistor drawn in rppd,
+0.5 by 100 um, whose body puts about 5 fF on each end, more than the small inverters' own drain
+capacitance. At ss, 1.08 V and 0 C the self-biased inverters run at a third of their current at
+tt, and with that load the small-signal gain at 1.17 GHz from the input to clk fell to 1.2 (78 at
+tt): 1.31 in the input inverters, 1.92 in the pair, 0.43 in the restoring inverter and 1.25 in the
+driver (ac run of the buffer with the divider and one sg13g2_inv_1, study bench). R3, R4 and R5
+are now rhigh of 0.5 by 19 um, about 1 fF an end. The same run gives 5.1 at slow_cold, with 1.95 in
+the input inverters and 0.90 in the restoring inverter. Driven alone by 252 mVpp at the core's
+slow_cold common mode through 200 Ohm a side, clk's lowest and highest values over the last
+10 ns of a 40 ns run lie at or beyond its rails, and clk_div2 swings rail to rail, at every corner
+up to 1.5 GHz, with clk unloaded and with one sg13g2_inv_1 on it. At 1.7 GHz and slow_cold clk's
+lowest value is 16 % of vdd with the inverter on it (study bench of the buffer and the divider).
+The quiescent current is unchanged.

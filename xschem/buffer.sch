@@ -76,12 +76,12 @@ C {sg13g2_pr/rhigh.sym} 900 440 0 0 {name=R2 w=0.5u l=16u model=rhigh body=vss s
 T {52 kOhm, corner well below 330 MHz, rhigh keeps its body off C2, load budget of the buffer} 940 380 0 0 0.2 0.2 {}
 C {lab_pin.sym} 900 410 0 1 {name=l39 lab=coupled_n}
 C {lab_pin.sym} 900 470 0 1 {name=l40 lab=middle_n}
-C {sg13g2_pr/rppd.sym} 0 660 0 0 {name=R3 w=0.5u l=100u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {52 kOhm, light output load} 40 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 660 0 0 {name=R3 w=0.5u l=19u model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {52 kOhm, rhigh puts 1 fF on the pair gate where rppd put 5} 40 600 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 630 0 1 {name=l41 lab=middle_p}
 C {lab_pin.sym} 0 690 0 1 {name=l42 lab=amplified_p}
-C {sg13g2_pr/rppd.sym} 300 660 0 0 {name=R4 w=0.5u l=100u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {52 kOhm, light output load} 340 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 300 660 0 0 {name=R4 w=0.5u l=19u model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {52 kOhm, rhigh puts 1 fF on the pair gate where rppd put 5} 340 600 0 0 0.2 0.2 {}
 C {lab_pin.sym} 300 630 0 1 {name=l43 lab=middle_n}
 C {lab_pin.sym} 300 690 0 1 {name=l44 lab=amplified_n}
 C {sg13g2_pr/cap_cmim.sym} 600 660 0 0 {name=C3 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
@@ -162,8 +162,8 @@ C {sg13g2_pr/cap_cmim.sym} 900 1320 0 0 {name=C5 model=cap_cmim w=5u l=5u m=1 sp
 T {37 fF, drops the pair offset} 940 1260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 900 1290 0 1 {name=l93 lab=pair_out}
 C {lab_pin.sym} 900 1350 0 1 {name=l94 lab=restored}
-C {sg13g2_pr/rppd.sym} 0 1540 0 0 {name=R5 w=0.5u l=100u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {52 kOhm, self bias at trip point} 40 1480 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 1540 0 0 {name=R5 w=0.5u l=19u model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {52 kOhm, self bias at trip point, rhigh for 1 fF a node} 40 1480 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 1510 0 1 {name=l95 lab=restored}
 C {lab_pin.sym} 0 1570 0 1 {name=l96 lab=clock_bar}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 1540 0 0 {name=M20 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

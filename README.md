@@ -256,7 +256,7 @@ at reltol 1e-3, which moved tune_b's figures at tt by 0.1 % or less against 1e-4
 |---|---|
 | xschem | leaf schematics and their generator |
 | spice | the hand-written levels above the leaves and the wire loads |
-| benches | ngspice decks, one per bench of the specification's table, ai_ac, the configuration of core_hold, and the divider's Icarus bench with its reference model |
+| benches | ngspice decks, one per bench of the specification's table, the clock bench of range B's top with both clk loads, ai_ac, the configuration of core_hold, and the divider's Icarus bench with its reference model |
 | benches/blocks | characterisation benches of amp_loop, tail_mirror and buffer alone, run by hand beside their netlists and not part of the sign-off |
 | tunko | measurement code (measure.py), the benches' post scripts (post.py), the core with its tail held (core_hold.py), the divider's bench and flow runner (logic.py) and the datasheet's plots (plots.py) |
 | model | the tuning model, its command bench and the rest of the tank that it simulates without ai_load |
