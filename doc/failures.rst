@@ -872,6 +872,12 @@ this run, so the search comparator is the likely cause and not a confirmed one. 
 from 1.337 to 1.403 GHz in the same run, so they stay, and the loop's restarts are left to the
 rebuilt loop of the next issue (signoff/pending, the range B rows).
 
+In the sign-off of commit fcaa00d, whose only circuit change is the buffer's self-bias resistors,
+tune_b at slow_cold settles at every vtune point (0.427 to 1.153 GHz at 251.4 to 255.4 mVpp). With
+the old buffer clk_div2 stopped at vtune 1.0 V (Buffer stops at slow_cold near the top of range B),
+which alone leaves tune_b without a figure, but the hunting at vtune 0.6 and 0.8 V was read in the
+records themselves. How the buffer's change bears on that hunting was not examined.
+
 First cuts of the start and the loop, not merged
 -------------------------------------------------
 The notes below come from first cuts of the next issue in the branches plain-loop (commit

@@ -26,53 +26,58 @@ The [datasheet](doc/datasheet.rst) describes the IP for a designer who uses it.
 
 ## Results
 
-The figures below come from the whole sign-off of commit c4dca01 by .ci/run on a clean clone with
+The figures below come from the whole sign-off of commit fcaa00d by .ci/run on a clean clone with
 an empty HOME (`signoff run signoff/tunko.toml`, the core extracted from its layout, the other
-blocks as schematics, SIGNOFF OPEN). The core is the corrected one of issue 13: followers of 36 um,
-coupling capacitors of 22 um sides, the 32 um pair, I0 of 1.55 mA, lighter bleed cascodes, range-B
-triode devices of 12 um and the compact layout. amp_loop and tail_mirror are those of the drawn
-core's last start attempt. The tuning model meets model_a and model_b at every corner, the
-divider's logic meets its five rows, and the planted faults of both configurations are caught.
-function_typical and supply_current are met. Against the drawn core's sign-off (commit 8c03e35),
-range B's top at slow_hot rose from 0.7751 to 1.074 GHz, so range_b_high is met wherever a record
-settles, and the swing fell from about 310 to 253 to 288 mVpp, since the detector reads the pair's
-gates, which carry a larger share of the swing with the larger coupling capacitors. The loop sits
-close to where its search comparator trips, so duty sample 27 runs a relaxation cycle and gives no
-figure, and slow_cold settles in none of tune_a, tune_b, function, startup and amploop. The start
-still overshoots by 219 to 423 %. Every row not met stands in signoff/pending, with its figures
-and each attempt. The core passes its own sign-off (signoff/core.toml, SIGNOFF PASS).
+blocks as schematics, SIGNOFF OPEN). The core has followers of 36 um, coupling capacitors of 22 um
+sides, the 32 um pair, I0 of 1.55 mA, lighter bleed cascodes, range-B triode devices of 12 um and
+the compact layout. amp_loop and tail_mirror are those of the drawn core's last start attempt, and
+the buffer's self-bias resistors are rhigh. The tuning model meets model_a and model_b at every
+corner, the divider's logic meets its five rows, clk_div2 runs at half the core frequency with clk
+at its rails at the top of range B at every corner with either clk load, and the planted faults of
+both configurations are caught. function_typical and supply_current are met. Range B now gives a
+figure at slow_cold as well (0.427 to 1.153 GHz at 251.4 to 255.4 mVpp), so range_b_low,
+range_b_high and the range-B swing are met at every corner but fast_cold, whose tune_b records do
+not settle. The swing lies at 251 to 288 mVpp, since the detector reads the pair's gates, which
+carry a larger share of the swing with the larger coupling capacitors. The loop sits close to where
+its search comparator trips, so duty sample 27 runs a relaxation cycle and gives no figure, and
+slow_cold settles in none of tune_a, function, startup and amploop. The start still overshoots by
+225 to 425 %. Every row not met stands in signoff/pending, with its figures and each attempt. The
+core passes its own sign-off (signoff/core.toml, SIGNOFF PASS).
 
-| row | limit | sign-off of c4dca01, extracted core | corners without a figure |
+| row | limit | sign-off of fcaa00d, extracted core | corners without a figure |
 |---|---|---|---|
-| function_typical | at most 0.5 % | 0.0013 % at tt, met | |
-| function_corners | at most 0.5 % | 0.0073 % worst, at slow_hot | slow_cold |
-| range_a_low | at most 0.40 GHz | 0.3695 GHz at tt, 0.4903 GHz at fast_hot, missed | slow_cold, slow_hot, fast_cold |
-| range_a_high | at least 0.50 GHz | 0.7852 GHz at tt, 0.8579 GHz at fast_hot | slow_cold, slow_hot, fast_cold |
-| range_b_low | at most 0.80 GHz | 0.476 GHz at tt, 0.4124 GHz at slow_hot, 0.7439 GHz at fast_hot | slow_cold, fast_cold |
-| range_b_high | at least 1.00 GHz | 1.304 GHz at tt, 1.074 GHz at slow_hot, 1.403 GHz at fast_hot | slow_cold, fast_cold |
-| amplitude_a_min, amplitude_a_max | 250 to 450 mVpp | 265.1 to 266.9 mVpp at tt, 281.9 to 287.3 mVpp at fast_hot | slow_cold, slow_hot, fast_cold |
-| amplitude_b_min, amplitude_b_max | 250 to 450 mVpp | 260.4 to 267.7 mVpp at tt, 268.2 to 273.4 at slow_hot, 277.5 to 287.6 at fast_hot | slow_cold, fast_cold |
-| startup | at most 150 ns | 116.8 ns at tt, 149.5 ns at slow_hot, 164.9 ns at fast_cold and 153.8 ns at fast_hot, missed | slow_cold |
-| supply_current | at most 2.2 mA | 2.151 mA at tt, met | |
-| duty_min, duty_max | 45 to 55 % in 32 samples | 48.73 to 50.93 % over 31 samples | sample 27 of 32 |
-| loop_overshoot | at most 25 % | 5.12 % at tt, 3.899 % at slow_hot, 15.59 % at fast_cold, 11.03 % at fast_hot | slow_cold |
-| loop_ripple | at most 2 % | 3.598 % at tt and 3.172 % at fast_cold, missed, 0.0264 % at slow_hot, 0.7255 % at fast_hot | slow_cold |
-| model_a, model_b | at most 5 % | 1.11 to 1.45 % in range A (worst at slow_cold) and 1.52 to 2.35 % in range B (worst at fast_hot), met (model against the extracted core) | |
-| phase_noise (stretch) | at most -80 dBc/Hz | -83.91 dBc/Hz at tt, -85.29 at fast_cold, estimate from .noise (model) | |
-| tuning_gain_a, tuning_gain_b (stretch) | at most 3 | 2.317 and 5.887 at tt, 1.828 and 4.957 at fast_hot | as the range rows |
+| function_typical | at most 0.5 % | 0.0011 % at tt, met | |
+| function_corners | at most 0.5 % | 0.0051 % worst, at slow_hot | slow_cold |
+| range_a_low | at most 0.40 GHz | 0.3685 GHz at tt, 0.4906 GHz at fast_hot, missed | slow_cold, slow_hot, fast_cold |
+| range_a_high | at least 0.50 GHz | 0.7821 GHz at tt, 0.8566 GHz at fast_hot | slow_cold, slow_hot, fast_cold |
+| range_b_low | at most 0.80 GHz | 0.4746 GHz at tt, 0.427 GHz at slow_cold, 0.4113 GHz at slow_hot, 0.7433 GHz at fast_hot | fast_cold |
+| range_b_high | at least 1.00 GHz | 1.300 GHz at tt, 1.153 GHz at slow_cold, 1.072 GHz at slow_hot, 1.398 GHz at fast_hot | fast_cold |
+| amplitude_a_min, amplitude_a_max | 250 to 450 mVpp | 265.3 to 266.9 mVpp at tt, 281.8 to 287.7 mVpp at fast_hot | slow_cold, slow_hot, fast_cold |
+| amplitude_b_min, amplitude_b_max | 250 to 450 mVpp | 260.4 to 267.7 mVpp at tt, 251.4 to 255.4 at slow_cold, 268.2 to 273.0 at slow_hot, 277.5 to 287.6 at fast_hot | fast_cold |
+| startup | at most 150 ns | 115.6 ns at tt, 150.6 ns at slow_hot, 165.1 ns at fast_cold and 152.5 ns at fast_hot, missed | slow_cold |
+| supply_current | at most 2.2 mA | 2.146 mA at tt, met | |
+| duty_min, duty_max | 45 to 55 % in 32 samples | 48.93 to 50.85 % over 31 samples | sample 27 of 32 |
+| loop_overshoot | at most 25 % | 17.13 % at tt, 4.144 % at slow_hot, 17.13 % at fast_cold, 4.782 % at fast_hot | slow_cold |
+| loop_ripple | at most 2 % | 3.617 % at tt and 3.134 % at fast_cold, missed, 0.0278 % at slow_hot, 0.7822 % at fast_hot | slow_cold |
+| model_a, model_b | at most 5 % | 1.165 to 1.531 % in range A (worst at slow_cold) and 1.566 to 2.338 % in range B (worst at fast_hot), met (model against the extracted core) | |
+| phase_noise (stretch) | at most -80 dBc/Hz | -83.91 dBc/Hz at tt, -85.30 at fast_cold, estimate from .noise (model) | |
+| tuning_gain_a, tuning_gain_b (stretch) | at most 3 | 2.316 and 5.865 at tt, 1.832 and 4.968 at fast_hot, range B 4.676 at slow_cold and 6.422 at slow_hot | as the range rows |
 | logic_bench | no failure | 0 failures in 192 checks, met (Icarus, RTL) | |
 | logic_period, logic_slack_slow, logic_slack_fast, logic_route | at most 0.65 ns, slack of 0 or more, no violation | 0.57 ns, 0.0305 ns at slow (setup), 0.1507 ns at fast (hold), 0 violations, met (stock flow, routed) | |
-| startup_overshoot, startup_gate_bias (project rows) | at most 30 %, 5 mV | 370.2 % and 20.79 mV at tt, 218.9 % and 12.47 mV at slow_hot, 423.1 % and 22.32 mV at fast_cold, 364.6 % and 30.2 mV at fast_hot | slow_cold |
-| ratio_a, ratio_b (project rows) | at most 0.5 % | 0.0027 % at fast_hot in range A, 0.0033 % at slow_hot in range B | as the range rows |
-| follower_spread_a, follower_spread_b (project rows) | at most 10 % | 0.31 % at fast_hot in range A, 1.50 % at slow_hot in range B | as the range rows |
-| duty_amplitude_min, duty_amplitude_max (project rows) | 250 to 450 mVpp in 32 samples | 253.0 to 279.0 mVpp over 31 samples | sample 27 of 32 |
-| function_amplitude_min, function_amplitude_max (project rows) | 250 to 450 mVpp | 260.9 to 281.8 mVpp | slow_cold |
-| ai_factor_of_two (signoff/core.toml) | at most 5 % | 4.013 % at slow_hot, met at every corner (core sign-off of c4dca01 by .ci/run, extracted ai_load) | |
+| startup_overshoot, startup_gate_bias (project rows) | at most 30 %, 5 mV | 380.7 % and 26.82 mV at tt, 224.6 % and 12.46 mV at slow_hot, 424.5 % and 22.51 mV at fast_cold, 364.7 % and 30.03 mV at fast_hot | slow_cold |
+| ratio_a, ratio_b (project rows) | at most 0.5 % | 0.0025 % at fast_hot in range A, 0.0063 % at slow_cold in range B | as the range rows |
+| clock_ratio_b, clock_swing_b (project rows) | at most 0.5 %, 10 % of vdd | 0.0142 % at slow_cold, clk at its rails at every corner with clk unloaded and with one sg13g2_inv_1 on it, met | |
+| follower_spread_a, follower_spread_b (project rows) | at most 10 % | 0.31 % at fast_hot in range A, 2.52 % at slow_cold in range B | as the range rows |
+| duty_amplitude_min, duty_amplitude_max (project rows) | 250 to 450 mVpp in 32 samples | 253.0 to 278.9 mVpp over 31 samples | sample 27 of 32 |
+| function_amplitude_min, function_amplitude_max (project rows) | 250 to 450 mVpp | 261.0 to 281.8 mVpp | slow_cold |
+| ai_factor_of_two (signoff/core.toml) | at most 5 % | 4.013 % at slow_hot, met at every corner (core sign-off of fcaa00d by .ci/run, extracted ai_load) | |
 
-At slow_cold the swing starts late and rings between about 200 and 470 mVpp to the end of the
-tune_b records at vtune 0.6 and 0.8 V. At fast_cold tune_a and tune_b give no figure, since their
-records do not settle, and at slow_hot tune_a holds 19 of the 20 cycles it needs. The corrected
-core's operating point, its loads and the tt ends are recorded in doc/operating_point.rst.
+At fast_cold tune_a and tune_b give no figure, since their records do not settle, and at slow_hot
+tune_a holds 19 of the 20 cycles it needs. Against the sign-off of commit c4dca01, whose buffer lost
+clk_div2 at slow_cold near the top of range B, the only circuit change is the buffer's resistors,
+and the figures at the other corners moved by 0.4 % or less in frequency, 1.0 % or less in startup and
+12 percentage points in loop_overshoot at tt (5.12 to 17.13 %). The corrected core's operating
+point, its loads and the tt ends are recorded in doc/operating_point.rst.
 
 Figures of earlier runs on the way to this design stand in signoff/pending beside each row. The ai_ac bench also prints the closed
 forms: at vtune 0.6 V with each follower at 0.69 mA, the closed form L = Rtune/w_T reads 71 % high
@@ -242,14 +247,12 @@ the whole sign-off, `make plots` draws the datasheet's plots from the sign-off's
 Icarus bench and its stock flow as the sign-off does, and `make crossings` runs ai_ac, function and startup at the four crossings of
 the specification's ranges (doc/crossings.rst). `make core_hold` runs the core alone with its tail held at the five corners, outside CI, and
 prints the operating-point table of doc/operating_point.rst. .ci/run runs both configurations whole and prints
-the sign-off's wall time. For commit 8c03e35 the sign-off took 49 min 47 s
-of wall time on 8 cores from a clean clone (43 min 37 s of spec checks, 5 min 50 s of planted
-faults), and the whole of .ci/run about 51 min, over the 30 minutes that the specification aims at
-(signoff/pending, ci_time). The spec checks keep the 8 cores busy from start to end, and their runs
-add up to about 348 CPU-minutes by the run folders' file times, of which the model bench takes about
-27 and the divider's flow 1.5. The planted fault of the swapped core pins reruns the model at the
-five corners in 5 min 50 s. The same transistor benches took 32 min 59 s in the CI of commit
-93262d7, a run that was not repeated here. The whole-circuit benches run
+the sign-off's wall time. For commit fcaa00d the sign-off took 114 min 18 s
+of wall time on 8 cores from a clean clone with nothing else running (105 min 29 s of spec checks
+and 8 min 13 s of planted faults in signoff/tunko.toml), and the whole of .ci/run 114 min 45 s,
+over the 30 minutes that the specification aims at (signoff/pending, ci_time). The spec checks keep
+the 8 cores busy from start to end, and the 32 duty samples run for 51 minutes of it beside the other
+benches. The whole-circuit benches run
 at reltol 1e-3, which moved tune_b's figures at tt by 0.1 % or less against 1e-4.
 
 | folder | content |
