@@ -131,8 +131,8 @@ Operating conditions
 
 The benches drive vtune through 10 kOhm, range and en through 1 kOhm, and load clk_div2 with one
 sg13g2_inv_1. clk carries the divider alone, and the clock bench runs it once more with one
-sg13g2_inv_1 beside the divider. en rises 5 ns into each record. The results hold at the five corners below, with the
-kit's models at those corners.
+sg13g2_inv_1 beside the divider. en rises 5 ns into each record. The results hold at the five
+corners below, with the kit's models at those corners.
 
 .. list-table::
    :header-rows: 1
