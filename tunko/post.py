@@ -71,7 +71,7 @@ def clock():
         f_div2 = measure.clock_frequency(t, data["v(clk_div2)"], vdd / 2, start, hysteresis=vdd / 10)
         errors.append(measure.ratio_error_pct(f_core, f_clk, f_div2))
         core = measure.cycles(t, data[CORE], start)
-        bounds = np.append(core.start, core.start[-1] + core.period[-1]) if core.start.size else []
+        bounds = np.append(core.start, core.start[-1] + core.period[-1])
         rails.append(measure.rail_error_pct(t, data["v(clk)"], vdd, bounds))
         report(f"f_{load}_ghz", f_core / 1e9)
         report(f"f_div2_{load}_ghz", f_div2 / 1e9)
