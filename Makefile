@@ -7,7 +7,7 @@ PYTHON ?= python3
 
 export PDK := ihp-sg13g2
 
-.PHONY: deps netlist sim test signoff crossings core_hold schematics layout pictures plots rtl flow clean
+.PHONY: deps netlist sim test signoff crossings core_hold powerup_hold schematics layout pictures plots rtl flow clean
 
 netlist: $(NETLISTS)
 
@@ -66,6 +66,17 @@ crossings: netlist layout
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 8 --out build/crossings \
 	  > build/crossings.log 2>&1 || echo "signoff sim exited non-zero, see build/crossings.log"
 	grep -E "^row " build/crossings.log
+
+# en's least low time after power-up, outside CI; results go to the datasheet's operating conditions
+POWERUP_CORNERS := tt,slow_cold,slow_hot
+EN_HOLDS := 400n,500n,600n,700n,800n,1u,1.2u,1.5u,2u
+POWERUP_JOBS ?= 8
+
+powerup_hold: netlist layout
+	signoff sim signoff/tunko.toml powerup --corner $(POWERUP_CORNERS) --at en_hold=$(EN_HOLDS) -j $(POWERUP_JOBS) --out build/powerup_hold \
+	  > build/powerup_hold.log 2>&1 || echo "signoff sim exited non-zero, see build/powerup_hold.log"
+	grep -E "^powerup " build/powerup_hold.log
+	@for log in build/powerup_hold/spec/powerup/*/post.log; do echo "$$(basename $$(dirname $$log)): $$(tr '\n' ' ' < $$log)"; done
 
 # the divider's Icarus bench and its stock flow, as signoff runs them
 rtl:

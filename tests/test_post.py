@@ -228,6 +228,70 @@ def test_startup_missing_gate_fails(run_folder, capsys):
     assert "no column gate" in capsys.readouterr().err
 
 
+def powerup_table(path, t_enable, start_after, vctl, edges=1, detector=-0.004, f=0.9e9):
+    """en rises at t_enable, the envelope steps from a small start to its final level start_after later."""
+    t = np.arange(0, t_enable + 200e-9, STEP)
+    en = np.clip((t - t_enable) / 100e-12 + 0.5, 0, 1) * VDD
+    if edges == 2:
+        en = np.where((t > t_enable + 10e-9) & (t < t_enable + 20e-9), 0.0, en)
+    elif edges == 0:
+        en = np.zeros_like(t)
+    envelope = np.where(t < t_enable + start_after, 0.02, 0.175)
+    write(path, {
+        "time": t,
+        "core": envelope * np.sin(2 * np.pi * f * t),
+        "gate": np.full(t.size, 0.55),
+        "v(xdut.vctl)": np.where(t < t_enable + 1e-9, vctl, 0.46),
+        "v(en_drive)": en,
+        "detector": np.where(t < t_enable + 1e-9, detector, 0.0),
+    })
+
+
+@pytest.mark.parametrize("settled_ns, powerup_ns, ratio", [(50, 80, 160), (80, 50, 62.5)])
+def test_powerup_start_and_ratio_either_order(run_folder, capsys, settled_ns, powerup_ns, ratio):
+    powerup_table(run_folder / "powerup_1.txt", 5.05e-9, settled_ns * 1e-9, 0.46)
+    powerup_table(run_folder / "powerup_0.txt", 401.05e-9, powerup_ns * 1e-9, 0.07, detector=0.054)
+    assert post.main(["post", "powerup"]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["t_start_ns"] == pytest.approx(powerup_ns, abs=1.2)
+    assert values["settled_ns"] == pytest.approx(settled_ns, abs=1.2)
+    assert values["start_ratio_pct"] == pytest.approx(ratio, rel=0.04)
+    assert values["vctl_powerup_v"] == pytest.approx(0.07, abs=1e-3)
+    assert values["vctl_settled_v"] == pytest.approx(0.46, abs=1e-3)
+    assert values["detector_powerup_mv"] == pytest.approx(54, abs=0.5)
+    assert values["detector_settled_mv"] == pytest.approx(-4, abs=0.5)
+
+
+@pytest.mark.parametrize("edges", [0, 2])
+def test_powerup_needs_one_en_edge(run_folder, capsys, edges):
+    powerup_table(run_folder / "powerup_1.txt", 5.05e-9, 50e-9, 0.46)
+    powerup_table(run_folder / "powerup_0.txt", 401.05e-9, 50e-9, 0.46, edges=edges)
+    assert post.main(["post", "powerup"]) == 1
+    assert f"en rises {edges} times" in capsys.readouterr().err
+
+
+def test_powerup_unsettled_reference_keeps_the_state(run_folder, capsys):
+    powerup_table(run_folder / "powerup_1.txt", 5.05e-9, 50e-9, 0.46)
+    powerup_table(run_folder / "powerup_0.txt", 401.05e-9, 60e-9, 0.07, detector=0.054)
+    path = run_folder / "powerup_1.txt"
+    rows = np.loadtxt(path, skiprows=1)
+    rows[:, 1] *= np.exp(rows[:, 0] / 10e-9)
+    write(path, dict(zip(path.read_text().split("\n", 1)[0].split(), rows.T)))
+    assert post.main(["post", "powerup"]) == 1
+    captured = capsys.readouterr()
+    values = figures(captured.out)
+    assert values["detector_powerup_mv"] == pytest.approx(54, abs=0.5)
+    assert values["powerup_ns"] == pytest.approx(60, abs=1.2)
+    assert "start_ratio_pct" not in values
+    assert "does not settle" in captured.err
+
+
+def test_powerup_missing_run_fails(run_folder, capsys):
+    powerup_table(run_folder / "powerup_1.txt", 5.05e-9, 50e-9, 0.46)
+    assert post.main(["post", "powerup"]) == 1
+    assert "powerup_0.txt" in capsys.readouterr().err
+
+
 def ai_tables(folder, diff_scale):
     f = np.logspace(7, np.log10(4e9), 200)
     s = 2j * np.pi * f

@@ -210,6 +210,35 @@ def startup():
     report("gate_error_mv", measure.worst(gate_errors, "max"))
 
 
+def enable_time(t, en_drive, vdd):
+    """en's drive crossing half of vdd, the only rising edge of the record."""
+    edges = measure.crossings(t, en_drive, vdd / 2, "rise")
+    if edges.size != 1:
+        raise MeasureError(f"en rises {edges.size} times in the record, not once")
+    return float(edges[0])
+
+
+def powerup():
+    """The state at en of both runs first, so that a start that never settles still leaves it."""
+    vdd = supply()
+    records = {}
+    for settled, name in ((1, "settled"), (0, "powerup")):
+        data = table(f"powerup_{settled}.txt", [CORE, "gate", "v(xdut.vctl)", "v(en_drive)", "detector"])
+        t = data["time"]
+        t_enable = enable_time(t, data["v(en_drive)"], vdd)
+        report(f"vctl_{name}_v", measure.level_at(t, data["v(xdut.vctl)"], t_enable))
+        report(f"detector_{name}_mv", 1e3 * measure.level_at(t, data["detector"], t_enable))
+        records[name] = data, t_enable
+    times = {}
+    for name in ("powerup", "settled"):
+        data, t_enable = records[name]
+        times[name] = start_figures(data["time"], data[CORE], data["gate"], t_enable, name)[0]
+    report("t_start_ns", times["powerup"])
+    if times["settled"] <= 0:
+        raise MeasureError("the start from a settled bias takes no time")
+    report("start_ratio_pct", 100.0 * times["powerup"] / times["settled"])
+
+
 def duty():
     vdd = supply()
     duties, amps = [], []
@@ -248,7 +277,7 @@ def amploop():
     report("ripple_pct", measure.worst(ripples, "max"))
 
 
-BENCHES = {"ai_ac": ai_ac, "startup": startup, "duty": duty, "amploop": amploop, "function": function, "clock": clock, "tune_a": tune, "tune_b": tune}
+BENCHES = {"ai_ac": ai_ac, "startup": startup, "powerup": powerup, "duty": duty, "amploop": amploop, "function": function, "clock": clock, "tune_a": tune, "tune_b": tune}
 
 
 def main(argv):
