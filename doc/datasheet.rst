@@ -128,11 +128,24 @@ Operating conditions
    * - en, range
      - vss or vdd
      - as driven in the benches
+   * - en low after power-up
+     - 1 us or more
+     - from vdd within its range
 
 The benches drive vtune through 10 kOhm, range and en through 1 kOhm, and load clk_div2 with one
 sg13g2_inv_1. clk carries the divider alone, and the clock bench runs it once more with one
-sg13g2_inv_1 beside the divider. en rises 5 ns into each record. The results hold at the five
-corners below, with the kit's models at those corners.
+sg13g2_inv_1 beside the divider. en rises 5 ns into each record but the power-up bench's first.
+The results hold at the five corners below, with the kit's models at those corners.
+
+en must be held low while vdd comes up, and for the time in the table above once vdd is within its
+range. The power-up bench ramps vdd, iref, range and vtune from 0 in 1 ns with no operating point,
+raises en a set time after the ramp and times the start in range B at vtune 0.6 V against a start
+from a settled bias. That time is the shortest hold of a sweep from 0.4 to 2 us from which every
+longer hold keeps the start within 110 % of the settled one at tt and slow_hot. With it the start
+takes 81.8 ns against 93.22 ns at tt and 144.8 ns against 134.3 ns at slow_hot. At slow_cold neither
+start settles within 200 ns of en, and from 1 us on vctl lies within 0.6 mV of its settled level at
+en. Shorter holds start late, up to 139.2 ns at tt with 400 ns and 176.7 ns at slow_hot with 500 ns
+(``make powerup_hold`` on the bench of commit 97800e2, extracted core).
 
 .. list-table::
    :header-rows: 1

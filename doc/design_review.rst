@@ -393,3 +393,8 @@ start to be rebuilt on the corrected core.
      - serious
      - The buffer's self-bias resistors in rhigh, 1 fF a node in place of 5.
      - clock_ratio_b and clock_swing_b at every corner
+   * - K7
+     - en raised soon after power-up finds the detector and vctl unsettled, and the start comes late.
+     - serious
+     - en held low 1 us after vdd is up, in the datasheet. No circuit change.
+     - powerup_start, make powerup_hold

@@ -246,7 +246,8 @@ the whole sign-off, `make plots` draws the datasheet's plots from the sign-off's
 (build/signoff/tunko, or `make plots RUN=FOLDER`), `make rtl` and `make flow` run the divider's
 Icarus bench and its stock flow as the sign-off does, and `make crossings` runs ai_ac, function and startup at the four crossings of
 the specification's ranges (doc/crossings.rst). `make core_hold` runs the core alone with its tail held at the five corners, outside CI, and
-prints the operating-point table of doc/operating_point.rst. .ci/run runs both configurations whole and prints
+prints the operating-point table of doc/operating_point.rst. `make powerup_hold` runs the power-up bench over en's low time after
+the ramp at tt and the slow corners, outside CI, for the datasheet's operating conditions. .ci/run runs both configurations whole and prints
 the sign-off's wall time. For commit fcaa00d the sign-off took 114 min 18 s
 of wall time on 8 cores from a clean clone with nothing else running (105 min 29 s of spec checks
 and 8 min 13 s of planted faults in signoff/tunko.toml), and the whole of .ci/run 114 min 45 s,
@@ -259,7 +260,7 @@ at reltol 1e-3, which moved tune_b's figures at tt by 0.1 % or less against 1e-4
 |---|---|
 | xschem | leaf schematics and their generator |
 | spice | the hand-written levels above the leaves and the wire loads |
-| benches | ngspice decks, one per bench of the specification's table, the clock bench of range B's top with both clk loads, ai_ac, the configuration of core_hold, and the divider's Icarus bench with its reference model |
+| benches | ngspice decks, one per bench of the specification's table, the clock bench of range B's top with both clk loads, the power-up bench, ai_ac, the configuration of core_hold, and the divider's Icarus bench with its reference model |
 | benches/blocks | characterisation benches of amp_loop, tail_mirror and buffer alone, run by hand beside their netlists and not part of the sign-off |
 | tunko | measurement code (measure.py), the benches' post scripts (post.py), the core with its tail held (core_hold.py), the divider's bench and flow runner (logic.py) and the datasheet's plots (plots.py) |
 | model | the tuning model, its command bench and the rest of the tank that it simulates without ai_load |
