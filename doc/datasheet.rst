@@ -145,7 +145,9 @@ longer hold keeps the start within 110 % of the settled one at tt and slow_hot. 
 takes 81.8 ns against 93.22 ns at tt and 144.8 ns against 134.3 ns at slow_hot. At slow_cold neither
 start settles within 200 ns of en, and from 1 us on vctl lies within 0.6 mV of its settled level at
 en. Shorter holds start late, up to 139.2 ns at tt with 400 ns and 176.7 ns at slow_hot with 500 ns
-(``make powerup_hold`` on the bench of commit 97800e2, extracted core).
+(``make powerup_hold`` on the bench of commit 97800e2, extracted core). The sweep leaves out the
+fast corners, and the sign-off's row powerup_start, which runs the 1 us hold at every corner, stands
+open at fast_hot (README, Results).
 
 .. list-table::
    :header-rows: 1

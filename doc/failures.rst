@@ -945,27 +945,29 @@ The quiescent current is unchanged.
 
 No start for about a microsecond when en rises soon after power-up
 ------------------------------------------------------------------
-Every bench started from an operating point with en low, so none looked at power-up. With vdd,
-iref, range and vtune ramped from 0 in 1 ns and en raised soon after, the start in range B at
-vtune 0.6 V came late. With en raised 400 ns after the ramp it took 139.2 ns at tt against
-92.88 ns from a settled bias, and with 500 ns 176.7 ns at slow_hot against 134.3 ns (``make
-powerup_hold`` on the bench of commit 97800e2, extracted core).
+Every bench started from an operating point with en low, so none looked at power-up. With vdd, iref,
+range and vtune ramped from 0 in 1 ns and en raised soon after, the start in range B at vtune 0.6 V
+came late. With en raised 400 ns after the ramp it took 139.2 ns at tt against 92.88 ns from a
+settled bias, and with 500 ns 176.7 ns at slow_hot against 134.3 ns (``make powerup_hold`` on the
+bench of commit 97800e2, extracted core).
 
-At power-up, amp_loop's detector capacitor and its reference capacitor charge with vdd through
-their followers, and drain only through the sinks, whose bias comes up with the reference over
-several hundred nanoseconds (study deck at tt, every node at 300 and 600 ns against the operating
-point). Until they are down, the detector reads above its reference, 36.55 mV
-at tt and 57.29 mV at slow_hot with 400 ns against -2.5 and -4.2 mV settled, and at en the loop
-takes vctl and the tail down. Once they are down, the start level held on vctl still stands high,
-0.5107 V at tt with 500 ns against 0.4658 V, and the start bursts to 428.9 % of its final swing and
-comes late. Both are gone within 1 us at tt and slow_hot, where vctl lies within 4 mV and the
-detector within 0.2 mV of their settled levels.
+At power-up, amp_loop's detector capacitor and its reference capacitor charge with vdd through their
+followers, and drain only through the sinks, whose bias comes up with the reference over several
+hundred nanoseconds (study deck at tt, every node at 300 and 600 ns against the operating point).
+Until they are down, the detector reads above its reference, 36.55 mV at tt and 57.29 mV at slow_hot
+with 400 ns against -2.535 and -4.2 mV settled, and at en the loop takes vctl and the tail down.
+Once they are down, the start level held on vctl still stands high, 0.5107 V at tt with 500 ns
+against 0.4658 V, and the start overshoots its final swing by 428.9 % and comes late. Both are gone
+within 1 us at tt and slow_hot, where vctl lies within 4 mV and the detector within 0.2 mV of their
+settled levels.
 
 The circuit is unchanged. The datasheet asks for en held low while vdd comes up and for 1 us after,
-and the project row powerup_start holds the start after that hold within 110 % of the start from a
-settled bias at every corner. A longer hold does not bring the two together. The triode drive's
-replica node floats while en is low and charges towards vdd only by the replica's subthreshold
-current, the one node still apart from the operating point after 2 us in a study deck of the same
-circuit at tt. After any hold of the sweep the start at tt stays 9 to 11 ns faster than from a
-settled bias and at slow_hot 8 to 11 ns slower (81.8 to 83.53 ns against 92.88 to 93.22 ns, and
-142.6 to 144.8 ns against 133.1 to 134.3 ns, with 800 ns to 2 us at tt and 1 to 2 us at slow_hot).
+and the project row powerup_start bounds the start after that hold at 110 % of the start from a
+settled bias at every corner. It stands open at fast_hot, outside the sweep, with 125.8 % in the
+sign-off of commit 578688e, and has no figure at slow_cold, where neither start settles. A longer
+hold does not bring the two together. The triode drive's replica node floats while en is low and
+charges towards vdd only by the replica's subthreshold current, the one node still apart from the
+operating point after 2 us in a study deck of the same circuit at tt. After any hold of the sweep
+the start at tt stays 9 to 11 ns faster than from a settled bias and at slow_hot 8 to 11 ns slower
+(81.8 to 83.53 ns against 92.88 to 93.22 ns, and 142.6 to 144.8 ns against 133.1 to 134.3 ns, with
+800 ns to 2 us at tt and 1 to 2 us at slow_hot).

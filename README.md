@@ -28,7 +28,9 @@ The [datasheet](doc/datasheet.rst) describes the IP for a designer who uses it.
 
 The figures below come from the whole sign-off of commit fcaa00d by .ci/run on a clean clone with
 an empty HOME (`signoff run signoff/tunko.toml`, the core extracted from its layout, the other
-blocks as schematics, SIGNOFF OPEN). The core has followers of 36 um, coupling capacitors of 22 um
+blocks as schematics, SIGNOFF OPEN). The sign-off of commit 578688e in the same way, which adds the
+power-up bench and changes no circuit, gave the same figure in every cell of the table below, and
+gave powerup_start's. The core has followers of 36 um, coupling capacitors of 22 um
 sides, the 32 um pair, I0 of 1.55 mA, lighter bleed cascodes, range-B triode devices of 12 um and
 the compact layout. amp_loop and tail_mirror are those of the drawn core's last start attempt, and
 the buffer's self-bias resistors are rhigh. The tuning model meets model_a and model_b at every
@@ -64,6 +66,7 @@ core passes its own sign-off (signoff/core.toml, SIGNOFF PASS).
 | tuning_gain_a, tuning_gain_b (stretch) | at most 3 | 2.316 and 5.865 at tt, 1.832 and 4.968 at fast_hot, range B 4.676 at slow_cold and 6.422 at slow_hot | as the range rows |
 | logic_bench | no failure | 0 failures in 192 checks, met (Icarus, RTL) | |
 | logic_period, logic_slack_slow, logic_slack_fast, logic_route | at most 0.65 ns, slack of 0 or more, no violation | 0.57 ns, 0.0305 ns at slow (setup), 0.1507 ns at fast (hold), 0 violations, met (stock flow, routed) | |
+| powerup_start (project row) | at most 110 % | 87.75 % at tt, 107.9 % at slow_hot, 59.15 % at fast_cold, 125.8 % at fast_hot (66.81 ns against 53.11 ns from a settled bias), missed (sign-off of 578688e) | slow_cold |
 | startup_overshoot, startup_gate_bias (project rows) | at most 30 %, 5 mV | 380.7 % and 26.82 mV at tt, 224.6 % and 12.46 mV at slow_hot, 424.5 % and 22.51 mV at fast_cold, 364.7 % and 30.03 mV at fast_hot | slow_cold |
 | ratio_a, ratio_b (project rows) | at most 0.5 % | 0.0025 % at fast_hot in range A, 0.0063 % at slow_cold in range B | as the range rows |
 | clock_ratio_b, clock_swing_b (project rows) | at most 0.5 %, 10 % of vdd | 0.0142 % at slow_cold, clk at its rails at every corner with clk unloaded and with one sg13g2_inv_1 on it, met | |
@@ -248,13 +251,13 @@ Icarus bench and its stock flow as the sign-off does, and `make crossings` runs 
 the specification's ranges (doc/crossings.rst). `make core_hold` runs the core alone with its tail held at the five corners, outside CI, and
 prints the operating-point table of doc/operating_point.rst. `make powerup_hold` runs the power-up bench over en's low time after
 the ramp at tt and the slow corners, outside CI, for the datasheet's operating conditions. .ci/run runs both configurations whole and prints
-the sign-off's wall time. For commit fcaa00d the sign-off took 114 min 18 s
-of wall time on 8 cores from a clean clone with nothing else running (105 min 29 s of spec checks
-and 8 min 13 s of planted faults in signoff/tunko.toml), and the whole of .ci/run 114 min 45 s,
-over the 30 minutes that the specification aims at (signoff/pending, ci_time). The spec checks keep
-the 8 cores busy from start to end, and the 32 duty samples run for 51 minutes of it beside the other
-benches. The whole-circuit benches run
-at reltol 1e-3, which moved tune_b's figures at tt by 0.1 % or less against 1e-4.
+the sign-off's wall time. For commit 578688e the sign-off took 88 min 28 s
+of wall time on 8 cores from a clean clone with nothing else running (78 min 18 s of spec checks
+and 9 min 40 s of planted faults in signoff/tunko.toml), over the 30 minutes that the
+specification aims at (signoff/pending, ci_time). In the sign-off of commit fcaa00d the spec
+checks kept the 8 cores busy from start to end, and the 32 duty samples ran for 51 minutes of it
+beside the other benches. The whole-circuit benches run at reltol 1e-3, which moved tune_b's figures
+at tt by 0.1 % or less against 1e-4.
 
 | folder | content |
 |---|---|
