@@ -66,7 +66,7 @@ core passes its own sign-off (signoff/core.toml, SIGNOFF PASS).
 | tuning_gain_a, tuning_gain_b (stretch) | at most 3 | 2.316 and 5.865 at tt, 1.832 and 4.968 at fast_hot, range B 4.676 at slow_cold and 6.422 at slow_hot | as the range rows |
 | logic_bench | no failure | 0 failures in 192 checks, met (Icarus, RTL) | |
 | logic_period, logic_slack_slow, logic_slack_fast, logic_route | at most 0.65 ns, slack of 0 or more, no violation | 0.57 ns, 0.0305 ns at slow (setup), 0.1507 ns at fast (hold), 0 violations, met (stock flow, routed) | |
-| powerup_start (project row) | at most 110 % | 87.75 % at tt, 107.9 % at slow_hot, 59.15 % at fast_cold, 125.8 % at fast_hot (66.81 ns against 53.11 ns from a settled bias), missed (sign-off of 578688e) | slow_cold |
+| powerup_start (project row) | at most 110 % | 87.75 % at tt, 107.9 % at slow_hot, 59.15 % at fast_cold, 125.8 % at fast_hot (66.81 ns against 53.11 ns from a settled bias), missed (sign-off of 578688e, extracted core) | slow_cold |
 | startup_overshoot, startup_gate_bias (project rows) | at most 30 %, 5 mV | 380.7 % and 26.82 mV at tt, 224.6 % and 12.46 mV at slow_hot, 424.5 % and 22.51 mV at fast_cold, 364.7 % and 30.03 mV at fast_hot | slow_cold |
 | ratio_a, ratio_b (project rows) | at most 0.5 % | 0.0025 % at fast_hot in range A, 0.0063 % at slow_cold in range B | as the range rows |
 | clock_ratio_b, clock_swing_b (project rows) | at most 0.5 %, 10 % of vdd | 0.0142 % at slow_cold, clk at its rails at every corner with clk unloaded and with one sg13g2_inv_1 on it, met | |
