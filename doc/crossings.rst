@@ -37,11 +37,13 @@ other blocks as schematics. The corners are defined in benches/crossings.toml.
 Results
 -------
 
-One run of `make crossings` on the committed design, with records of 300 ns (function) and 455 ns
-(startup), gave the figures below. ai_ac measures ai_load alone. function and startup give no figure
-at any crossing, since no record settles, as at the five corners of the sign-off. The swing and
-frequency given for them were read from the records (the last 50 ns of function, 150 to 200 ns
-after en in startup's first start), not printed by the benches.
+The figures below come from one run of `make crossings` on the design of commit cf98260, with
+records of 300 ns (function) and 455 ns (startup). Every analog block has changed since, and `make
+crossings` has not been run on the present design, so the table describes that earlier design alone.
+ai_ac measures ai_load alone. function and startup give no figure at any crossing, since no record
+settles, as in that design's sign-off. The swing and frequency given for them were read from the
+records (the last 50 ns of function, 150 to 200 ns after en in startup's first start), not printed
+by the benches.
 
 .. list-table::
    :header-rows: 1
@@ -72,8 +74,9 @@ after en in startup's first start), not printed by the benches.
      - no figure, 723 mVpp at 0.730 GHz
      - no figure, 850 mVpp at vtune 0.2 V, dead at 0.6 and 1.0 V
 
-ai_load holds its factor of two at every crossing (at most 5 %). The whole circuit does not work at
-any of them. The start overshoots to 1.2 to 1.9 Vpp, and at fast_hot_low and slow_bcs, the two
-crossings at 1.08 V and 85 C, range B dies at vtune 0.6 and 1.0 V. Range B at vtune 0.6 V runs at
-0.73 to 0.90 GHz, inside its band, but the top of the band is not measured here. The causes are
-those of the start and range rows in signoff/pending, and no crossing has a row of its own yet.
+On that design ai_load holds its factor of two at every crossing (at most 5 %), and the whole
+circuit does not work at any of them. The start overshoots to 1.2 to 1.9 Vpp, and at fast_hot_low
+and slow_bcs, the two crossings at 1.08 V and 85 C, range B dies at vtune 0.6 and 1.0 V. Range B at
+vtune 0.6 V runs at 0.73 to 0.90 GHz, inside its band, but the top of the band is not measured here.
+The causes were taken to be those of the start and range rows in signoff/pending, and no crossing
+has a row of its own yet.

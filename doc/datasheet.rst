@@ -3,8 +3,9 @@ Tunko datasheet
 
 Tunko is an inductor-free, two-range voltage-controlled oscillator on IHP SG13G2. Range A covers
 0.40 to 0.50 GHz (433 MHz) and range B 0.80 to 1.00 GHz (868 and 915 MHz) over vtune 0.2 to 1.0 V,
-from a 1.08 to 1.32 V supply at 0 to 85 C. It starts within 150 ns of enable, gives a buffered CMOS
-clock and that clock divided by two.
+from a 1.08 to 1.32 V supply at 0 to 85 C. It gives a buffered CMOS clock and that clock divided
+by two. The specification asks for a start within 150 ns of enable, which is not yet met at every
+corner (Results).
 
 The design is not signed off. The sign-off of the whole circuit ends in SIGNOFF OPEN, and the rows
 that are missed or have no figure at some corners stand in the project's pending list. The drawn
@@ -85,7 +86,9 @@ Ports
      - 1.08 to 1.32 V.
    * - en
      - input
-     - High runs the oscillator. Low powers it down and holds the divider in reset.
+     - High runs the oscillator. Low stops it and holds the divider in reset, while the
+       reference, the pair's replica bias, the standby bleed of each side and vctl's start level
+       stay on. No bench reports the current drawn while en is low.
    * - range
      - input
      - Low selects range A, high selects range B.
@@ -187,16 +190,16 @@ Results
 -------
 
 Every row of the specification's table and every row of the project's own follows, with its limit
-and its worst figure over the corners that gave one. All figures come from the whole sign-off of
-commit 8c03e35 on a clean clone with an empty HOME (``signoff run signoff/tunko.toml`` from
-.ci/run), with ai_load and negm_pair extracted from their layout and the other blocks as
-schematics. The transistor figures equal those of the sign-off of commit 93262d7, since the circuit
-is unchanged. model_a, model_b and phase_noise come from the model bench, whose model is fitted to
-block runs of the same netlists at each corner. The logic rows come from the divider's Icarus bench
-and its stock flow. A corner without a figure
-is a failed row in the sign-off, since no record there settled within its window (Design failures,
-Corners after the 32 um pair). The duty rows run 32 mismatch samples at tt. Rows marked stretch are
-printed and gate nothing.
+and its worst figure over the corners that gave one. All figures but supply_current's come from the
+whole sign-off of commit 8c03e35 on a clean clone with an empty HOME
+(``signoff run signoff/tunko.toml`` from .ci/run), with ai_load and negm_pair extracted from their layout and the
+other blocks as schematics. The transistor figures equal those of the sign-off of commit 93262d7,
+since the circuit is unchanged. model_a, model_b and phase_noise come from the model bench, whose
+model is fitted to block runs of the same netlists at each corner. The logic rows come from the
+divider's Icarus bench and its stock flow. A corner without a figure is a failed row in the
+sign-off, since no record there settled within its window (Design failures, Corners after the 32 um
+pair). The duty rows run 32 mismatch samples at tt. Rows marked stretch are printed and gate
+nothing.
 
 .. list-table::
    :header-rows: 1
@@ -264,7 +267,7 @@ printed and gate nothing.
      - missed
    * - supply_current
      - 2.2 mA or less, at tt
-     - 1.939 mA at tt
+     - 2.146 mA at tt on the present core, sign-off of fcaa00d (README, Results)
      -
      - met
    * - duty_min
@@ -394,6 +397,13 @@ lies outside the limit. The range rows judge the frequency at the end of the vtu
 range_a_low is met only at or below 0.40 GHz and range_b_high only at or above 1.00 GHz. The
 tuning-gain figures are the largest over the smallest tuning gain within each range (tune_a,
 tune_b, kvco_ratio).
+
+supply_current is the mean current into vdd over the settled part of each tune_b record in range
+B, the highest of its five points from vtune 0.2 to 1.0 V. It counts every block and the
+sg13g2_inv_1 on clk_div2, with clk carrying the divider alone. The 20 uA into iref is not counted,
+and with it the figure would be 2.166 mA. A load on clk beyond the divider adds its own current,
+which no bench reports. Unlike the rest of the table, this row gives the present core's figure,
+since the corrected core draws more than the drawn core did.
 
 The phase-noise row is an estimate from .noise of the core around the active inductor, since
 ngspice has no periodic noise analysis. It is not a measured phase noise of the running

@@ -302,7 +302,7 @@ start to be rebuilt on the corrected core.
      - Both return to the functions that the budgets name once H1 to H4 are fixed.
      - the device tables' reasons, each naming its budget line
    * - H7
-     - The whole circuit fails at all four crossings.
+     - The whole circuit of commit cf98260 fails at all four crossings.
      - minor
      - Rerun after H1 to H4, and keep each failing case as a row or list it.
      - make crossings (doc/crossings.rst)
@@ -398,3 +398,9 @@ start to be rebuilt on the corrected core.
      - serious
      - en held low 1 us after vdd is up, in the datasheet. No circuit change.
      - powerup_start, make powerup_hold
+   * - K8
+     - The datasheet and README gave en low as powering the circuit down, the start as met and
+       supply_current without what it counts.
+     - minor
+     - Each now states what stays on, that the start is not yet met and what is counted.
+     - the datasheet's Ports and Results, the README's Results

@@ -324,7 +324,7 @@ Range B dead at the hot crossings at 1.08 V
 -------------------------------------------
 At the crossings fast_hot_low and slow_bcs (1.08 V, 85 C) range B dies after its first burst at
 vtune 0.6 and 1.0 V in function and startup, while range A and vtune 0.2 V keep running (`make
-crossings`, extracted core, doc/crossings.rst). The onset at the top of range B is hard on this
+crossings` on the design of commit cf98260, extracted core, doc/crossings.rst). The onset at the top of range B is hard on this
 core (Amplitude against held vctl on the extracted core), so the swing dies wherever vctl falls
 below its holding level. vctl was not read in these records. Not fixed, and the cause is taken to be
 that of the start rows in signoff/pending.
@@ -579,8 +579,7 @@ and 15 um capacitors cost 9 % of the top of range B at tt. A narrower pair sheds
 raises k and the frequency together. Screened on the extracted core with Cc resized and pair fingers
 left out (the same deck, vtune 1.0 V):
 
-=============================  ==================  ===========
-
+=============================  ==================  ==================
 pair width, Cc side            tt                  fast_hot
 =============================  ==================  ==================
 60 um, 11 um (as drawn)        1.13 mA, 1.03 GHz   1.79 mA, 1.15 GHz

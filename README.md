@@ -75,6 +75,12 @@ core passes its own sign-off (signoff/core.toml, SIGNOFF PASS).
 | function_amplitude_min, function_amplitude_max (project rows) | 250 to 450 mVpp | 261.0 to 281.8 mVpp | slow_cold |
 | ai_factor_of_two (signoff/core.toml) | at most 5 % | 4.013 % at slow_hot, met at every corner (core sign-off of fcaa00d by .ci/run, extracted ai_load) | |
 
+supply_current is the mean current into vdd over the settled part of each tune_b record in range B
+at tt, the highest of its five points from vtune 0.2 to 1.0 V. It counts every block and the
+sg13g2_inv_1 on clk_div2, with clk carrying the divider alone. The 20 uA into iref is not counted,
+and with it the figure would be 2.166 mA. A load on clk beyond the divider adds its own current,
+which no bench reports, and no bench reports the current drawn while en is low.
+
 At fast_cold tune_a and tune_b give no figure, since their records do not settle, and at slow_hot
 tune_a holds 19 of the 20 cycles it needs. Against the sign-off of commit c4dca01, whose buffer lost
 clk_div2 at slow_cold near the top of range B, the only circuit change is the buffer's resistors,
@@ -92,7 +98,7 @@ in range B and 135 % high in range A, and the full form with the gate-node capac
 | port | direction | function |
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
-| en | input | high runs the oscillator, low powers it down and holds the divider in reset |
+| en | input | high runs the oscillator, low stops it and holds the divider in reset while the reference, the pair's replica bias, the standby bleed of each side and vctl's start level stay on |
 | range | input | low selects range A, high selects range B |
 | vtune | input | 0.2 to 1.0 V, a high-impedance gate input |
 | iref | input | 20 uA reference current sourced into the pin |
