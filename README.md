@@ -244,6 +244,7 @@ kit's deck.
 table in signoff/tunko.limits.toml and the drawn core against signoff/core.limits.toml, and only a
 last line of SIGNOFF PASS is signed off. signoff/core.toml ends in SIGNOFF PASS. signoff/tunko.toml
 ends in SIGNOFF OPEN, because the rows and parts in signoff/pending are not met or not built.
+.ci/run prints that list after the sign-off.
 
 On a fresh machine with the kit, ngspice, xschem, KLayout's Python module and signoff installed,
 two commands do everything:
