@@ -30,8 +30,8 @@ The figures below come from the whole sign-off of commit fcaa00d by .ci/run on a
 an empty HOME (`signoff run signoff/tunko.toml`, the core extracted from its layout, the other
 blocks as schematics, SIGNOFF OPEN). The sign-off of commit 578688e in the same way, which adds the
 power-up bench and changes no circuit, gave the same figure in every cell of the table below, and
-gave powerup_start's. The sign-off of commit c496fbf, which changes documents alone, gave the same
-figures again. The core has followers of 36 um, coupling capacitors of 22 um
+gave powerup_start's. The sign-offs of commits c496fbf and bba9bc4, which change documents and what
+CI prints alone, gave the same figures again. The core has followers of 36 um, coupling capacitors of 22 um
 sides, the 32 um pair, I0 of 1.55 mA, lighter bleed cascodes, range-B triode devices of 12 um and
 the compact layout. amp_loop and tail_mirror are those of the drawn core's last start attempt, and
 the buffer's self-bias resistors are rhigh. The tuning model meets model_a and model_b at every
@@ -259,11 +259,11 @@ Icarus bench and its stock flow as the sign-off does, and `make crossings` runs 
 the specification's ranges (doc/crossings.rst). `make core_hold` runs the core alone with its tail held at the five corners, outside CI, and
 prints the operating-point table of doc/operating_point.rst. `make powerup_hold` runs the power-up bench over en's low time after
 the ramp at tt and the slow corners, outside CI, for the datasheet's operating conditions. .ci/run runs both configurations whole and prints
-the sign-off's wall time. For commit c496fbf the sign-off took 138 min 43 s
-of wall time on 8 cores from a clean clone with nothing else running (128 min 2 s of spec checks
-and 10 min 1 s of planted faults in signoff/tunko.toml), against 88 min 28 s for commit 578688e
-with the same benches, and over the 30 minutes that the specification aims at (signoff/pending,
-ci_time). The cause of the longer time was not studied. In the sign-off of commit fcaa00d the spec
+the sign-off's wall time. For commit bba9bc4 the sign-off took 96 min 25 s
+of wall time on 8 cores from a clean clone with nothing else running (86 min 37 s of spec checks
+and 9 min 16 s of planted faults in signoff/tunko.toml), over the 30 minutes that the
+specification aims at (signoff/pending, ci_time). The same benches took 138 min 43 s for commit
+c496fbf and 88 min 28 s for commit 578688e, so the time varies from run to run on this machine. In the sign-off of commit fcaa00d the spec
 checks kept the 8 cores busy from start to end, and the 32 duty samples ran for 51 minutes of it
 beside the other benches. The whole-circuit benches run at reltol 1e-3, which moved tune_b's figures
 at tt by 0.1 % or less against 1e-4.
